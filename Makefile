@@ -1,0 +1,33 @@
+DESIGN ?= designs/hand.toml
+VENV ?= .venv
+PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+MIDTANK := $(PYTHON) -m midtank
+export PYTHONPATH := $(CURDIR)/src
+
+# Runs a recipe and prints its wall time, keeping its exit status.
+define stage
+@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+.PHONY: all views test pending signoff check clean
+
+all: views
+
+views:
+	$(call stage,views,$(MIDTANK) build $(DESIGN))
+
+test:
+	$(call stage,unit tests,$(PYTHON) -m pytest -q tests)
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "(empty)"
+
+signoff: views
+	$(call stage,signoff,signoff run signoff/resonator.toml)
+
+check: views test pending
+	$(call stage,signoff,signoff run signoff/resonator.toml)
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+# midtank
+
+midtank sizes a fully differential switched-capacitor resonator for the loop filter of a bandpass delta-sigma modulator on SKY130 1.8 V devices, draws it in Magic and signs it off. The first block is the 5 MHz resonator clocked at 20 MHz. Today the project holds the two central cells of that block, the folded-cascode OTA and its bias cell, hand-sized in the OTA design note (doc/ota.md) and drawn by the project's own Magic layout writer.
+
+## Set-up
+
+The main job writes the netlists and the layouts of the default design (designs/hand.toml) under build/:
+
+    make
+
+The test command builds everything from source, runs the unit tests, prints the pending list and runs the sign-off:
+
+    make check
+
+`make check` expects a Python 3.11 with the project installed (`python3 -m venv .venv && .venv/bin/pip install -e '.[test]'`), which .ci/run sets up.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
+| Magic | layout, through its sky130 device generators |
+| netgen | LVS, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| ngspice | every bench |
+| sky130A under `PDK_ROOT` | models, Magic technology and device generators |
+
+A design is signed off only when the last line of `signoff run signoff/resonator.toml` is `SIGNOFF PASS`. Items not met yet are listed with their reasons in signoff/pending, which `make check` prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| src/midtank/ | design files, netlist writer, Magic layout writer, command line |
+| designs/ | design files (device sizes) |
+| benches/ | ngspice decks run by `signoff` |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review table |
+| tests/ | pytest cases |
