@@ -1,5 +1,5 @@
 * OTA open-loop differential AC with the integrator load
-.param cload = 550f
+.param cload = 600f
 
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}

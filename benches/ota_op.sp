@@ -80,5 +80,11 @@ let vds = 1000*abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = 1000*abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = vds - vdsat
 echo "margin xbias.xmp3 $&vds $&vdsat $&margin"
+let gm_pair = 1e6*@m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
+let id_pair = 1e6*@m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
+let gm_pcascode = 1e6*@m.xdut.xm5.msky130_fd_pr__pfet_01v8[gm]
+let gm_ncascode = 1e6*@m.xdut.xm7.msky130_fd_pr__nfet_01v8[gm]
+echo "pair: gm $&gm_pair uS at $&id_pair uA; cascodes: gm $&gm_pcascode uS (PMOS), $&gm_ncascode uS (NMOS)"
+echo "bias: VBP $&v(vbp) VCP $&v(vcp) VCN $&v(vcn) VCMI $&v(vcmi) VBN $&v(ibias)"
 .endc
 .end

@@ -11,6 +11,7 @@ MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 W_MIN = {"nfet": 0.42, "pfet": 0.42}
 L_MIN = 0.15
 GRID = 0.005
+SIZE_STEP = 0.01  # the device generators shift an odd 5 nm size by one grid step
 
 
 @dataclass(frozen=True)
@@ -71,7 +72,7 @@ BIAS_PORTS = ("VDD", "VSS", "IBIAS", "VBP", "VCP", "VCN", "VCMI")
 
 
 def _on_grid(value: float) -> bool:
-    return abs(value / GRID - round(value / GRID)) < 1e-6
+    return abs(value / SIZE_STEP - round(value / SIZE_STEP)) < 1e-6
 
 
 def _size(table: dict, where: str, kind: str) -> Size:
@@ -88,7 +89,7 @@ def _size(table: dict, where: str, kind: str) -> Size:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MidtankError(f"{where}.{key}: expected a number in um, got {value!r}")
         if not _on_grid(value):
-            raise MidtankError(f"{where}.{key}: {value} um is off the {GRID} um grid")
+            raise MidtankError(f"{where}.{key}: {value} um is not a multiple of {SIZE_STEP} um")
         values[key] = float(value)
     if "fingers" not in table:
         raise MidtankError(f"{where}.fingers: missing")

@@ -2,7 +2,7 @@
 pair = { l = 0.5, fingers = 4 }
 tail = { w = 4.2, l = 1.0, fingers = 4 }
 source = { w = 5.0, l = 0.5, fingers = 6 }
-pcascode = { w = 5.0, l = 0.35, fingers = 4 }
+pcascode = { w = 5.0, l = 0.3, fingers = 4 }
 ncascode = { w = 3.5, l = 0.5, fingers = 2 }
 sink = { w = 2.8, l = 1.0, fingers = 2 }
 

@@ -1,0 +1,79 @@
+Design review of the resonator plan
+===================================
+
+Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Driven-plate switch opened before the top-plate switch, so its charge injection was signal dependent and moved f0 by about +1.3%.
+     - high
+     - Top-plate switches open first on p1 and p2, driven-plate switches later on p1d and p2d.
+     - Step 4: ring bench at two kick amplitudes, f0 equal within 0.1 point (not built yet).
+   * - 2
+     - Noise averaged near the peak and divided by one tone's gain read 0.4 to 0.54 of the true density.
+     - high
+     - Gain from a noiseless run at the bin centres, division bin by bin, no tone in the noise run, average over f0 +- 500 kHz.
+     - Step 6: synthetic resonator at Q = 20 and Q = 1000 recovers a known density within 10% (not built yet).
+   * - 3
+     - Settling model without switch resistance let the minimiser shrink switches until the RC alone took 70 to 90 ns.
+     - high
+     - Switch on-resistance at VCMI or VCM per corner enters the settling and sampling equations.
+     - Step 3: settling equation with and without a 20 kOhm switch against one integrator in ngspice (not built yet).
+   * - 4
+     - Slow and cold was not a sizing corner, where the tail went into triode and an NMOS switch to 0.9 V had 63 kOhm.
+     - high
+     - Five sizing corners, VCMI from a replica of the pair and tail, CMOS switches to VCMI, 50 mV saturation margin on every device.
+     - Step 1: the OTA operating-point bench at ss -40 C gives a tail margin of 480 mV and at least 68 mV on every other device (OTA design note, Operating point). Step 2: tables at five corners (not built yet). Step 4: shortest resonator bench at ss -40 C (not built yet).
+   * - 5
+     - Ring fit without a DC term read a true Q of 20 as 41 with a 3 mV offset.
+     - high
+     - Fit with a constant term over the samples whose envelope is above 20 times the residual.
+     - Step 3: fit test with a 3 mV offset recovers Q within 1% (not built yet).
+   * - 6
+     - The planned benches did not fit the CI time once model loading and transient cost were counted.
+     - high
+     - Ring 120 periods, noise 1000 periods, hd3 at tt only, prediction tests read the sign-off report, stage times printed.
+     - Every landing: .ci/run and make check print the time of each stage. Step 5: counts set from a timed run at ss_hot (not done yet).
+   * - 7
+     - OTA noise counted only the input pair and counted gamma twice, and Ca was referred through its coefficient.
+     - medium
+     - Full folded-cascode noise expression with gamma from the tables, each source referred through its own transfer at f0.
+     - Step 2: OTA noise against .noise of the static case within 20%. Step 6: total against the noise bench (neither built yet).
+   * - 8
+     - The f0 shortcut counted the leak twice: 1.24% low against the exact 0.82% at A = 300.
+     - medium
+     - Poles solved numerically from the characteristic polynomial.
+     - Step 3: hand check at A = 300 gives -0.82% and Q = 123 (not built yet).
+   * - 9
+     - The feedback_cap fault could not be drawn, because 10% of two units snaps back to two and a patched design had no rebuild path.
+     - medium
+     - One extra unit in Cb of integrator 1, rebuilt with ``midtank build DESIGN``.
+     - Step 4: fault entry fails spec:f0 (not built yet). ``midtank build`` exists for the OTA and bias cell.
+   * - 10
+     - Integrator 2's transfer is near zero every other period, so a stretched phase on a small transfer divides feedthrough by a tiny step.
+     - medium
+     - Stretch the first integration phase after the step, and fail when the transfer is below 20% of the step.
+     - Step 4: settle post-script test with a near-zero transfer (not built yet).
+   * - 11
+     - The static .noise case had no operating point with capacitors alone on the virtual grounds.
+     - medium
+     - 1 GOhm across each integrating capacitor, a bench common-mode loop, and a saturation check before .noise.
+     - Step 2: the static bench prints every device's region and fails when one is not saturated (not built yet). The OTA benches of step 1 already hold the operating point with a 1e9 s DC servo and a bench common-mode loop.
+   * - R2-1
+     - The settle step had no size, so both settling rows could pass on a 10 mV step that never slews the pair, and fail at the 400 mV swing the modulator uses.
+     - high
+     - The settle step moves each integrator output by at least 400 mV differential at every corner, and the settling equation uses the same step.
+     - Step 3 and step 4: the rule stands in the pending rows resonator:spec:settle1, resonator:spec:settle2 and midtank:equations (not built yet).
+   * - R2-2
+     - No output load was given, so settling could be signed off with open outputs and miss by ten times with a 17-level quantizer on OUT1 and OUT2.
+     - high
+     - 150 fF per side on OUT1 and OUT2 is the specified load. It is part of the 600 fF OTA load of the OTA design note and is to be connected in every resonator bench.
+     - Step 1: the OTA bench carries it. Step 3 and step 4: settling equation and resonator benches (pending rows resonator:spec:settle1, resonator:spec:settle2 and midtank:equations).
