@@ -12,7 +12,7 @@ The test command builds everything from source, runs the unit tests, prints the 
 
     make check
 
-`make check` expects a Python 3.11 with the project installed (`python3 -m venv .venv && .venv/bin/pip install -e '.[test]'`), which .ci/run sets up.
+Both run in the project's virtual environment (.venv) when it exists, which .ci/run creates from PyPI before it calls `make check`.
 
 ## Tools
 
