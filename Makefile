@@ -9,12 +9,15 @@ define stage
 @start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views test pending signoff check clean
+.PHONY: all views tables test pending signoff check clean
 
 all: views
 
 views:
 	$(call stage,views,$(MIDTANK) build $(DESIGN))
+
+tables:
+	$(call stage,tables,$(MIDTANK) tables --pdk sky130)
 
 test:
 	$(call stage,unit tests,$(PYTHON) -m pytest -q tests)
@@ -26,7 +29,7 @@ pending:
 signoff: views
 	$(call stage,signoff,signoff run signoff/resonator.toml)
 
-check: views test pending
+check: views tables test pending
 	$(call stage,signoff,signoff run signoff/resonator.toml)
 
 clean:

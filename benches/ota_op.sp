@@ -72,6 +72,14 @@ let vds = 1000*abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = 1000*abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = vds - vdsat
 echo "margin xdut.xm6 $&vds $&vdsat $&margin"
+let vds = 1000*abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = 1000*abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = vds - vdsat
+echo "margin xbias.xmp0 $&vds $&vdsat $&margin"
+let vds = 1000*abs(@m.xbias.xmp4.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = 1000*abs(@m.xbias.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = vds - vdsat
+echo "margin xbias.xmp4 $&vds $&vdsat $&margin"
 let vds = 1000*abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = 1000*abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = vds - vdsat

@@ -31,7 +31,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - Slow and cold was not a sizing corner, where the tail went into triode and an NMOS switch to 0.9 V had 63 kOhm.
      - high
      - Five sizing corners, VCMI from a replica of the pair and tail, CMOS switches to VCMI, 50 mV saturation margin on every device.
-     - Step 1: the OTA operating-point bench at ss -40 C gives a tail margin of 480 mV and at least 68 mV on every other device (OTA design note, Operating point). Step 2: tables at five corners (not built yet). Step 4: shortest resonator bench at ss -40 C (not built yet).
+     - Step 1: the OTA operating-point bench at ss -40 C gives a tail margin of 549 mV and at least 88 mV on every other device (OTA design note, Operating point). Step 2: gm/ID tables at the five sizing corners (tests/test_tables.py), the model's saturation margins at every sizing corner (tests/test_ota.py::test_model_margins_hold_at_every_sizing_corner) and the static noise bench saturated at every sizing corner (tests/test_ota.py::test_static_case_is_saturated_at_every_sizing_corner). Step 4: shortest resonator bench at ss -40 C (not built yet).
    * - 5
      - Ring fit without a DC term read a true Q of 20 as 41 with a 3 mV offset.
      - high
@@ -46,7 +46,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - OTA noise counted only the input pair and counted gamma twice, and Ca was referred through its coefficient.
      - medium
      - Full folded-cascode noise expression with gamma from the tables, each source referred through its own transfer at f0.
-     - Step 2: OTA noise against .noise of the static case within 20%. Step 6: total against the noise bench (neither built yet).
+     - Step 2: the OTA model's noise, with gamma and the flicker slope from the tables, against .noise of the static case within 20% (tests/test_ota.py::test_model_noise_against_the_static_case; 54.8 against 58.5 nV/rtHz at tt). Step 6: total against the noise bench (not built yet).
    * - 8
      - The f0 shortcut counted the leak twice: 1.24% low against the exact 0.82% at A = 300.
      - medium
@@ -66,7 +66,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The static .noise case had no operating point with capacitors alone on the virtual grounds.
      - medium
      - 1 GOhm across each integrating capacitor, a bench common-mode loop, and a saturation check before .noise.
-     - Step 2: the static bench prints every device's region and fails when one is not saturated (not built yet). The OTA benches of step 1 already hold the operating point with a 1e9 s DC servo and a bench common-mode loop.
+     - Step 2: benches/ota_noise.sp prints every device's VDS and VDSAT and is failed when one is not saturated (tests/test_ota.py::test_static_case_is_saturated_at_every_sizing_corner, and the parsing cases in tests/test_ota.py). The OTA benches of step 1 hold the operating point with a 1e9 s DC servo and a bench common-mode loop.
    * - R2-1
      - The settle step had no size, so both settling rows could pass on a 10 mV step that never slews the pair, and fail at the 400 mV swing the modulator uses.
      - high

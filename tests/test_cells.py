@@ -9,7 +9,7 @@ CASES = cells.Path(__file__).parent / "cases"
 def test_hand_design_loads(hand_design):
     design = cells.load(hand_design)
     assert [cell.name for cell in design.cells()] == ["ota", "bias"]
-    assert design.ota.device("M1").size == cells.Size(5.25, 0.5, 4)
+    assert design.ota.device("M1").size == cells.Size(5.0, 0.5, 4)
     assert design.ota.ports == cells.OTA_PORTS
 
 
@@ -19,17 +19,15 @@ def test_pair_is_symmetric(hand_design):
         assert ota.device(left).size == ota.device(right).size
 
 
-def test_mirror_ratios_follow_the_hand_sizing(hand_design):
-    # 10 uA reference, 120 uA tail and 100 uA sources at equal current density
+def test_mirrors_are_ratioed_by_equal_fingers(hand_design):
+    # 10 uA reference: 140 uA tail; 40 uA into the VBP diode of three fingers, 93 uA in each source
     design = cells.load(hand_design)
-
-    def width(cell, name):
-        size = cell.device(name).size
-        return size.w * size.fingers
-
-    assert width(design.ota, "M0") / width(design.bias, "MB0") == pytest.approx(12.0)
-    assert width(design.ota, "M3") / width(design.bias, "MP0") == pytest.approx(10.0)
-    assert design.ota.device("M0").size.l == design.bias.device("MB0").size.l
+    pairs = (("M0", "MB0", 14), ("M3", "MP0", 7 / 3))
+    for mirrored, reference, ratio in pairs:
+        big, small = design.ota.device(mirrored).size, design.bias.device(reference).size
+        assert (big.w, big.l) == (small.w, small.l)
+        assert big.fingers / small.fingers == pytest.approx(ratio)
+    assert design.bias.device("MB1").size.fingers == 4
 
 
 def test_missing_field_is_named():
@@ -50,14 +48,14 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("w = 5.25, l = 0.5, fingers = 4", 'w = "5.25", l = 0.5, fingers = 4', r"ota\.pair\.w: expected a number"),
-        ("w = 5.25, l = 0.5, fingers = 4", "w = 5.25, l = 0.5, fingers = 2.5", r"ota\.pair\.fingers: expected a whole number"),
-        ("w = 5.25, l = 0.5, fingers = 4", "w = 5.25, l = 0.5, fingers = 0", r"ota\.pair\.fingers"),
-        ("w = 5.25, l = 0.5, fingers = 4", "w = 5.25, l = 0.5, fingers = 3", r"ota\.pair\.fingers: must be even"),
-        ("w = 5.25, l = 0.5, fingers = 4", "w = 5.255, l = 0.5, fingers = 4", r"ota\.pair\.w: .* not a multiple"),
-        ("w = 5.25, l = 0.5, fingers = 4", "w = 0.41, l = 0.5, fingers = 4", r"ota\.pair\.w: .* below"),
-        ("w = 5.25, l = 0.5, fingers = 4", "w = 5.25, l = 0.14, fingers = 4", r"ota\.pair\.l: .* below"),
-        ("w = 5.25, l = 0.5, fingers = 4", "w = 5.25, l = 0.5, fingers = 4, nf = 2", r"ota\.pair\.nf: unknown field"),
+        ("w = 5.0, l = 0.5, fingers = 4", 'w = "5.0", l = 0.5, fingers = 4', r"ota\.pair\.w: expected a number"),
+        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.5, fingers = 2.5", r"ota\.pair\.fingers: expected a whole number"),
+        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.5, fingers = 0", r"ota\.pair\.fingers"),
+        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.5, fingers = 3", r"ota\.pair\.fingers: must be even"),
+        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.005, l = 0.5, fingers = 4", r"ota\.pair\.w: .* not a multiple"),
+        ("w = 5.0, l = 0.5, fingers = 4", "w = 0.41, l = 0.5, fingers = 4", r"ota\.pair\.w: .* below"),
+        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.14, fingers = 4", r"ota\.pair\.l: .* below"),
+        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.5, fingers = 4, nf = 2", r"ota\.pair\.nf: unknown field"),
         ("[bias]", "[biass]", r"unknown section \[biass\]"),
     ],
 )
@@ -71,7 +69,7 @@ def test_bad_fields_are_named(tmp_path, hand_text, old, new, message):
 
 def test_limits_just_inside_pass(tmp_path, hand_text):
     path = tmp_path / "design.toml"
-    path.write_text(hand_text.replace("w = 5.25, l = 0.5, fingers = 4", "w = 0.42, l = 0.15, fingers = 2", 1))
+    path.write_text(hand_text.replace("w = 5.0, l = 0.5, fingers = 4", "w = 0.42, l = 0.15, fingers = 2", 1))
     assert cells.load(path).ota.device("M1").size == cells.Size(0.42, 0.15, 2)
 
 

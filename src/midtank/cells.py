@@ -62,7 +62,7 @@ OTA_GROUPS = {
     "pcascode": "pfet", "ncascode": "nfet", "sink": "nfet",
 }
 BIAS_GROUPS = {
-    "reference": "nfet", "mirror": "nfet", "pdiode": "pfet", "pmirror": "pfet",
+    "reference": "nfet", "mirror": "nfet", "vbp_mirror": "nfet", "pdiode": "pfet", "pdiode_cascode": "pfet", "pmirror": "pfet",
     "pcascode_diode": "pfet", "ncascode_diode": "nfet",
     "pair_replica": "nfet", "tail_replica": "nfet",
 }
@@ -144,9 +144,10 @@ def bias(sizes: dict[str, Size]) -> Cell:
     n, p = "nfet", "pfet"
     devices = (
         Device("MB0", n, sizes["reference"], "IBIAS", "IBIAS", "VSS", "VSS"),
-        Device("MB1", n, sizes["mirror"], "VBP", "IBIAS", "VSS", "VSS"),
+        Device("MB1", n, sizes["vbp_mirror"], "VBP", "IBIAS", "VSS", "VSS"),
         Device("MB2", n, sizes["mirror"], "VCP", "IBIAS", "VSS", "VSS"),
-        Device("MP0", p, sizes["pdiode"], "VBP", "VBP", "VDD", "VDD"),
+        Device("MP0", p, sizes["pdiode"], "PA", "VBP", "VDD", "VDD"),
+        Device("MP4", p, sizes["pdiode_cascode"], "VBP", "VCP", "PA", "VDD"),
         Device("MP1", p, sizes["pcascode_diode"], "VCP", "VCP", "VDD", "VDD"),
         Device("MP2", p, sizes["pmirror"], "VCN", "VBP", "VDD", "VDD"),
         Device("MP3", p, sizes["pmirror"], "VCMI", "VBP", "VDD", "VDD"),

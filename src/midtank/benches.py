@@ -1,0 +1,63 @@
+import re
+from pathlib import Path
+
+from . import spice
+from .errors import MidtankError
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+REGION = re.compile(r"^region\s+(\S+)\s+(.*)$", re.MULTILINE)
+
+
+def deck(bench: Path, netlists: list[Path], corner: spice.Corner, kit: str = "sky130", vdd: float = 1.8) -> str:
+    """A bench deck with the models, the supply and the schematic subcircuits put in, as signoff does."""
+    try:
+        title, body = bench.read_text().split("\n", 1)
+    except FileNotFoundError:
+        raise MidtankError(f"bench {bench} does not exist") from None
+    parts = [title, spice.header(kit, corner), f".param vdd={vdd:g}"]
+    for path in netlists:
+        try:
+            parts.append(path.read_text())
+        except FileNotFoundError:
+            raise MidtankError(f"netlist {path} does not exist; run make") from None
+    return "\n".join(parts) + "\n" + body
+
+
+def _netlists(folder: Path) -> list[Path]:
+    return [folder / "ota.spice", folder / "bias.spice"]
+
+
+def ota_ac(netlist_folder: Path, corner: spice.Corner, run_folder: Path) -> dict[str, float]:
+    text = deck(BENCHES / "ota_ac.sp", _netlists(netlist_folder), corner)
+    output = spice.run(text, run_folder, "ota_ac")
+    return spice.values(output, ["gain_db", "ugf_mhz", "pm_deg", "idd_ua"])
+
+
+def regions(output: str, expected: int) -> dict[str, tuple[float, float]]:
+    """Reads 'region NAME VDS VDSAT' lines in mV; a garbled line or a missing device fails."""
+    found = {}
+    for name, rest in REGION.findall(output):
+        fields = rest.split()
+        try:
+            vds, vdsat = (float(value) for value in fields)
+        except ValueError:
+            raise MidtankError(f"region line of {name} is not two numbers: '{rest}'") from None
+        found[name] = (vds, vdsat)
+    if len(found) != expected:
+        raise MidtankError(f"the bench printed the region of {len(found)} devices, not {expected}")
+    return found
+
+
+def check_saturated(found: dict[str, tuple[float, float]]) -> None:
+    out = [f"{name} ({vds:.0f} mV against {vdsat:.0f} mV)" for name, (vds, vdsat) in found.items() if vds <= vdsat]
+    if out:
+        raise MidtankError("not saturated: " + ", ".join(out))
+
+
+def static_noise(netlist_folder: Path, corner: spice.Corner, run_folder: Path, devices: int) -> float:
+    """Input-referred density of the static integrator at 5 MHz in V/rtHz, once every device is saturated."""
+    text = deck(BENCHES / "ota_noise.sp", _netlists(netlist_folder), corner)
+    output = spice.run(text, run_folder, "ota_noise")
+    check_saturated(regions(output, devices))
+    return spice.values(output, ["vin_nv_rthz"])["vin_nv_rthz"] * 1e-9

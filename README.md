@@ -14,6 +14,8 @@ The test command builds everything from source, runs the unit tests, prints the 
 
 Both run in the project's virtual environment (.venv) when it exists, which .ci/run creates from PyPI before it calls `make check`.
 
+The OTA model reads gm/ID tables of the nfet and pfet at the five sizing corners. `make check` builds them first with ngspice under build/tables/sky130, one run per device and corner, and they are never committed. The tables are per um of width of a 5 um finger, so devices are drawn from 5 um fingers. A single finger of another width falls elsewhere in the width dependence of the SKY130 models. For example, the pfet gds per um of a 6 um finger differs from the table by up to 23%. `midtank model designs/hand.toml` prints the model's OTA figures at the five sizing corners.
+
 ## Tools
 
 | Tool | Use |

@@ -2,7 +2,9 @@
 
 The OTA is a fully differential folded cascode with an NMOS input pair (M1, M2) on a tail (M0), PMOS current sources (M3, M4), wide-swing PMOS and NMOS cascodes (M5 to M8) and NMOS sinks (M9, M10). The sinks' gates form the CMFB input, which the switched-capacitor common-mode feedback of the resonator drives. The output common mode follows VCM (0.9 V) through that loop. One bias cell serves both OTAs of the resonator.
 
-The bias cell takes the 10 uA reference into a diode (MB0) whose gate line VBN biases the tails. The sinks run at the same current density and length as the tail, so VBN is also the reference level of the CMFB. Mirrors of VBN feed a PMOS diode for VBP and a long PMOS diode for the PMOS cascode gate VCP. A PMOS mirror feeds a long NMOS diode for the NMOS cascode gate VCN. VCMI is the gate of a diode-connected replica of one pair device (MN4, at the pair's current density) stacked on a diode-connected replica of the tail (MN5), so VCMI = VGS(pair) + VGS(MN5) follows process and temperature. MN5 runs in weak inversion to keep VCMI low, because the PMOS mirror MP3 that feeds the stack loses its headroom first at slow and cold.
+The bias cell takes the 10 uA reference into a diode (MB0) whose gate line VBN biases the tails. The sinks run at the same current density and length as the tail, so VBN is also the reference level of the CMFB. A mirror of VBN (MB1) feeds the PMOS reference MP0 through the cascode MP4, whose gate is VCP, so MP0 sees the drain-source voltage of the sources M3 and M4 and the source current follows the finger ratio. Another mirror (MB2) feeds a long PMOS diode for the PMOS cascode gate VCP, and a PMOS mirror (MP2) feeds a long NMOS diode for the NMOS cascode gate VCN. VCMI is the gate of a diode-connected replica of one pair device (MN4, at the pair's current density) stacked on a diode-connected replica of the tail (MN5), so VCMI = VGS(pair) + VGS(MN5) follows process and temperature. MN5 runs in weak inversion to keep VCMI low, because the PMOS mirror MP3 that feeds the stack loses its headroom first at slow and cold.
+
+Every mirror is ratioed by equal 5 um fingers of equal length. The SKY130 models change with finger width, so a narrower reference finger would not carry the current density of the mirrored device, and the gm/ID tables are taken on 5 um fingers for the same reason.
 
 ## Ports
 
@@ -24,36 +26,38 @@ The load is that of integrator 1 during its integration phase, with the capacito
 - Feedback factor: beta = C1 / (C1 + Cin + Cb + Cp) = 200 / 750 = 0.267.
 - Load per side: C_Leff = Ca + C_out + C1 (1 - beta) + C_OTA = 280 + 150 + 147 + 20 = 600 fF, where C_out is the 150 fF per side that OUT1 and OUT2 must drive.
 - Settling: 0.1% needs ln(1000) = 6.9 time constants in the 22 ns left of a half period, so tau = C_Leff / (beta gm) must be at most 3.2 ns. The open-loop unity-gain frequency with the load on the output must then be at least 6.9 / (2 pi beta 22 ns) = 187 MHz, which gives the 190 MHz row.
-- Transconductance: gm = 2 pi 190 MHz x 600 fF = 0.72 mS at the weakest corner. We run each pair device at 60 uA and a gm/ID near 15 S/A for 0.9 mS at typical, and at a length of 0.5 um, where the pair's width (21 um a side) keeps the input capacitance within the 70 fF assumed above.
-- Gain: finite gain shifts f0 and lowers Q. 60 dB keeps the f0 shift near a quarter of the 0.82% that the design equations give at A = 300. The PMOS side of the output resistance is gm5 ro5 (ro1 || ro3) and the NMOS side gm7 ro7 ro9. With sources and sinks at lengths of 0.5 um and 1 um and cascodes at 0.3 um and 0.5 um the gain is 64 dB to 69 dB over the sizing corners.
-- Currents: 120 uA tail, 100 uA in each PMOS source, 40 uA in each output branch, so each side can sink or source 40 uA while slewing. The OTA draws 156 uA to 174 uA, and two OTAs with the 50 uA of the bias cell leave more than 200 uA of the 800 uA row for the clock generator and the switches.
-- Phase margin: the non-dominant pole sits at the folding node, where the PMOS source (30 um) and the pair drain load the cascode's source. The PMOS cascode length trades this pole against gain. On the extracted OTA at ss -40 C, 0.35 um gave a phase margin of 62.2 degrees and 0.3 um gives 64.1 degrees, while the gain at ff 85 C falls from 64.8 dB to 63.7 dB (OTA bench, `signoff sim signoff/resonator.toml ota --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=85`). We took 0.3 um. At 0.25 um the phase margin reached 66.1 degrees but the gain fell to 62.3 dB.
-- Wide swing: VCP is set so that the PMOS sources keep at least 151 mV above their saturation voltage, and VCN so that the sinks keep at least 113 mV. At typical each output can move from 0.41 V (VDS9 + VDSAT7) to 1.33 V (VDD - VDS3 - VDSAT5) before a device leaves saturation, from the operating-point run below.
+- Transconductance: gm = 2 pi 190 MHz x 600 fF = 0.72 mS at the weakest corner. The tail carries 140 uA (14 fingers against the one-finger reference), so each pair device runs at 70 uA with a gm near 1 mS at typical, at a length of 0.5 um and 20 um of width a side.
+- Gain: finite gain shifts f0 and lowers Q. 60 dB keeps the f0 shift near a quarter of the 0.82% that the design equations give at A = 300. The PMOS side of the output resistance is gm5 ro5 (ro1 || ro3) and the NMOS side gm7 ro7 ro9. With sources and sinks at lengths of 0.5 um and 1 um and cascodes at 0.3 um and 0.5 um the gain is 64 dB to 67 dB over the sizing corners.
+- Currents: 40 uA into the three-finger PMOS reference gives 93 uA in each seven-finger source, so each output branch carries about 23 uA. The OTA draws 183 uA to 189 uA, and two OTAs with the 86 uA that the bias cell draws by its finger ratios leave about 340 uA of the 800 uA row for the clock generator and the switches. The branch current also sets the slewing current of each output, which the settle bench must show to be enough.
+- Phase margin: the non-dominant pole sits at the folding node, where the PMOS source (35 um) and the pair drain load the cascode's source. A PMOS cascode length of 0.3 um keeps this pole near 1 GHz, well above the unity-gain frequency.
+- Wide swing: VCP is set so that the PMOS sources keep at least 128 mV above their saturation voltage, and VCN so that the sinks keep at least 159 mV. At typical each output can move from 0.40 V (VDS9 + VDSAT7) to 1.33 V (VDD - VDS3 - VDSAT5) before a device leaves saturation, from the operating-point run below.
 
-| Group | Devices | Type | W per finger (um) | L (um) | Fingers | Current (uA) |
+| Group | Devices | Type | W per finger (um) | L (um) | Fingers | Current at typical (uA) |
 |---|---|---|---|---|---|---|
-| pair | M1, M2 | nfet_01v8 | 5.25 | 0.5 | 4 | 60 |
-| tail | M0 | nfet_01v8 | 4.2 | 1.0 | 4 | 120 |
-| source | M3, M4 | pfet_01v8 | 5.0 | 0.5 | 6 | 100 |
-| pcascode | M5, M6 | pfet_01v8 | 5.0 | 0.3 | 4 | 40 |
-| ncascode | M7, M8 | nfet_01v8 | 3.5 | 0.5 | 2 | 40 |
-| sink | M9, M10 | nfet_01v8 | 2.8 | 1.0 | 2 | 40 |
-| reference, mirror | MB0, MB1, MB2 | nfet_01v8 | 1.4 | 1.0 | 1 | 10 |
-| pdiode, pmirror | MP0, MP2, MP3 | pfet_01v8 | 3.0 | 0.5 | 1 | 10 |
+| pair | M1, M2 | nfet_01v8 | 5 | 0.5 | 4 | 69 |
+| tail | M0 | nfet_01v8 | 5 | 1.0 | 14 | 139 |
+| source | M3, M4 | pfet_01v8 | 5 | 0.5 | 7 | 93 |
+| pcascode | M5, M6 | pfet_01v8 | 5 | 0.3 | 4 | 24 |
+| ncascode | M7, M8 | nfet_01v8 | 5 | 0.5 | 2 | 24 |
+| sink | M9, M10 | nfet_01v8 | 5 | 1.0 | 3 | 24 |
+| reference, mirror | MB0, MB2 | nfet_01v8 | 5 | 1.0 | 1 | 10 |
+| vbp_mirror | MB1 | nfet_01v8 | 5 | 1.0 | 4 | 40 |
+| pdiode, pdiode_cascode | MP0, MP4 | pfet_01v8 | 5 | 0.5, 0.3 | 3, 4 | 40 |
+| pmirror | MP2, MP3 | pfet_01v8 | 5 | 0.5 | 1 | 13 |
 | pcascode_diode | MP1 | pfet_01v8 | 1.2 | 1.0 | 1 | 10 |
-| ncascode_diode | MN3 | nfet_01v8 | 1.0 | 3.0 | 1 | 10 |
-| pair_replica | MN4 | nfet_01v8 | 3.5 | 0.5 | 1 | 10 |
-| tail_replica | MN5 | nfet_01v8 | 4.2 | 1.0 | 6 | 10 |
+| ncascode_diode | MN3 | nfet_01v8 | 1.5 | 3.0 | 1 | 13 |
+| pair_replica | MN4 | nfet_01v8 | 5 | 0.5 | 1 | 13 |
+| tail_replica | MN5 | nfet_01v8 | 5 | 1.0 | 8 | 13 |
 
-The sizes live in designs/hand.toml, which `midtank build` turns into the netlists and the layouts.
+The sizes live in designs/hand.toml, which `midtank build` turns into the netlists and the layouts. The two cascode-gate diodes MP1 and MN3 set voltages only and are narrower than 5 um.
 
 ## OTA bench
 
-benches/ota_ac.sp biases the OTA from the bias cell and 10 uA, drives the inputs at VCMI, and loads each output with 600 fF. A DC servo through a 1e9 s low-pass holds the differential output at zero, so offsets can't rail the open-loop OTA, and a bench common-mode loop drives CMFB from the output common mode. It prints the DC gain at 100 Hz, the unity-gain frequency, the phase margin there, the OTA's own supply current and the tail's drain-source voltage. The tail row asks for 300 mV, which is the largest tail saturation voltage of the five sizing corners (248 mV at ss 85 C, table below) plus 50 mV.
+benches/ota_ac.sp biases the OTA from the bias cell and 10 uA, drives the inputs at VCMI, and loads each output with 600 fF. A DC servo through a 1e9 s low-pass holds the differential output at zero, so offsets can't rail the open-loop OTA, and a bench common-mode loop drives CMFB from the output common mode. It prints the DC gain at 100 Hz, the unity-gain frequency, the phase margin there, the OTA's own supply current and the tail's drain-source voltage. The tail row asks for 300 mV, which is more than the largest tail saturation voltage of the five sizing corners (140 mV at ss 85 C, table below) plus 50 mV.
 
 ## Layout
 
-`midtank build` draws both cells with Magic's sky130 device generators and writes the Magic script, the .mag views and the GDS under build/hand/layout/. The PMOS devices of the OTA sit in one n-well inside a closed N+ ring tied to VDD, in the order M3 M5 | M6 M4. The NMOS row has three closed P+ rings tied to VSS: M9, M7 and half of M0 on the left, the input quad M1 M2 | M2 M1 in the centre (each piece half of its device's fingers, so the two devices share a centroid), and the mirror image on the right. The gate pads face a routing channel between the rows, with one metal2 track per net and a metal1 column from every terminal to its track. The OTA is 34.1 um x 24.7 um (840 um2) and the bias cell 405 um2, as signoff's LVS reports them.
+`midtank build` draws both cells with Magic's sky130 device generators and writes the Magic script, the .mag views and the GDS under build/hand/layout/. The PMOS devices of the OTA sit in one n-well inside a closed N+ ring tied to VDD, in the order M3 M5 | M6 M4. The NMOS row has three closed P+ rings tied to VSS: M9, M7 and half of M0 on the left, the input quad M1 M2 | M2 M1 in the centre (each piece half of its device's fingers, so the two devices share a centroid), and the mirror image on the right. The gate pads face a routing channel between the rows, with one metal2 track per net and a metal1 column from every terminal to its track. The OTA covers 1209 um2 and the bias cell 615 um2, as signoff's LVS reports them.
 
 ## Results
 
@@ -61,24 +65,24 @@ Extracted layout, from `signoff run signoff/resonator.toml` for tt, ss_hot and f
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Current (uA) | Tail VDS (mV) |
 |---|---|---|---|---|---|
-| tt 27 C | 66.3 | 226 | 72.1 | 166 | 600 |
-| ss_hot (ss 85 C) | 65.6 | 205 | 73.0 | 174 | 581 |
-| ff_cold (ff -40 C) | 67.2 | 259 | 69.9 | 156 | 629 |
-| ss -40 C | 69.3 | 259 | 64.1 | 159 | 656 |
-| ff 85 C | 63.7 | 201 | 75.5 | 171 | 554 |
+| tt 27 C | 65.9 | 237 | 72.9 | 187 | 584 |
+| ss_hot (ss 85 C) | 65.6 | 210 | 73.2 | 188 | 563 |
+| ff_cold (ff -40 C) | 66.0 | 280 | 72.4 | 185 | 615 |
+| ss -40 C | 67.3 | 273 | 71.5 | 183 | 645 |
+| ff 85 C | 64.4 | 215 | 74.0 | 189 | 532 |
 | row | >= 60 | >= 190 | >= 60 | <= 200 | >= 300 |
 
-The ss runs carry high capacitance and resistance and the ff runs low, as in the specification's corner table. The thinnest margins are the unity-gain frequency at ff 85 C (6%) and the phase margin at ss -40 C (4 degrees). Extraction costs 3% to 6% of unity-gain frequency and 5 to 7 degrees of phase margin against the schematic.
+The ss runs carry high capacitance and resistance and the ff runs low, as in the specification's corner table. The thinnest margins are the supply current at ff 85 C (5%) and the unity-gain frequency at ss 85 C (10%). Extraction costs 3% to 4% of unity-gain frequency and about 5 degrees of phase margin against the schematic.
 
 Schematic, from `signoff sim signoff/resonator.toml ota --schematic --corner CORNER --at temp=T`:
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Current (uA) | Tail VDS (mV) |
 |---|---|---|---|---|---|
-| tt 27 C | 66.3 | 234 | 77.1 | 166 | 600 |
-| ss 85 C | 65.6 | 211 | 78.0 | 174 | 581 |
-| ss -40 C | 69.3 | 275 | 70.8 | 159 | 656 |
-| ff -40 C | 67.2 | 269 | 75.2 | 156 | 629 |
-| ff 85 C | 63.7 | 206 | 79.6 | 171 | 554 |
+| tt 27 C | 65.9 | 245 | 77.9 | 187 | 584 |
+| ss 85 C | 65.6 | 218 | 78.3 | 188 | 563 |
+| ss -40 C | 67.3 | 283 | 76.7 | 183 | 645 |
+| ff -40 C | 66.0 | 290 | 77.2 | 185 | 615 |
+| ff 85 C | 64.4 | 222 | 78.8 | 189 | 532 |
 
 ### Operating point
 
@@ -86,17 +90,43 @@ benches/ota_op.sp prints |VDS| and |VDSAT| of every device that is not diode-con
 
 | Device | tt 27 C | ss 85 C | ss -40 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|
-| M0 tail | 391 | 332 | 480 | 464 | 318 |
-| M1, M2 pair | 731 | 692 | 727 | 770 | 734 |
-| M3, M4 source | 163 | 174 | 155 | 151 | 175 |
-| M5, M6 PMOS cascode | 449 | 395 | 522 | 516 | 391 |
-| M7, M8 NMOS cascode | 472 | 395 | 519 | 556 | 433 |
-| M9, M10 sink | 143 | 156 | 180 | 133 | 113 |
-| MB1 mirror to VBP | 421 | 447 | 346 | 390 | 499 |
-| MB2 mirror to VCP | 153 | 142 | 116 | 165 | 199 |
-| MP2 mirror to VCN | 511 | 427 | 532 | 599 | 503 |
-| MP3 mirror to VCMI | 167 | 171 | 68 | 148 | 254 |
+| M0 tail | 465 | 423 | 549 | 520 | 395 |
+| M1, M2 pair | 748 | 706 | 763 | 793 | 740 |
+| M3, M4 source | 160 | 181 | 128 | 135 | 186 |
+| M5, M6 PMOS cascode | 432 | 375 | 501 | 500 | 377 |
+| M7, M8 NMOS cascode | 495 | 425 | 562 | 575 | 443 |
+| M9, M10 sink | 192 | 220 | 170 | 159 | 205 |
+| MB1 mirror to VBP | 521 | 570 | 428 | 464 | 611 |
+| MB2 mirror to VCP | 243 | 247 | 193 | 236 | 299 |
+| MP0 PMOS reference | 133 | 151 | 105 | 113 | 157 |
+| MP4 reference cascode | 691 | 567 | 875 | 839 | 532 |
+| MP2 mirror to VCN | 542 | 472 | 563 | 616 | 532 |
+| MP3 mirror to VCMI | 191 | 201 | 88 | 165 | 281 |
 
-Every device keeps more than 50 mV. The tail's saturation voltage is 209, 248, 174, 164 and 235 mV at these corners. VCMI is 1.42 V at typical and moves from 1.32 V (ff 85 C) to 1.55 V (ss -40 C). Each pair device carries 60 uA to 68 uA with a gm of 0.84 mS (ff 85 C) to 1.18 mS (ss -40 C).
+Every device keeps more than 50 mV. The tail's saturation voltage is 119, 140, 96, 95 and 137 mV at these corners. VCMI is 1.41 V at typical and moves from 1.31 V (ff 85 C) to 1.54 V (ss -40 C). Each pair device carries 69 uA with a gm of 0.89 mS (ss 85 C) to 1.20 mS (ff -40 C).
 
 This bench reads device quantities by their schematic names, so it runs on the schematic only, and signoff leaves it out of `signoff run` because no row uses it.
+
+## OTA model
+
+`midtank.ota` predicts the OTA from the gm/ID tables alone. It solves the bias cell and the OTA's operating point from the drawn sizes (the diodes, the cascoded PMOS reference, the replica stack, then the folding nodes with the outputs at 0.9 V), looks up each device's small-signal values at that point, and returns the DC gain, the unity-gain frequency with a given load, the folding-node pole and the phase margin from those two poles, the input-referred noise, the supply current, the gate area and the saturation margin of every device. The noise counts the pair, the PMOS sources and the sinks per side, 8kT/gm1 (gamma1 + gamma3 gm3/gm1 + gamma9 gm9/gm1) plus each device's flicker density carried from 1 kHz with its own slope. The flicker term is not small at 5 MHz: the nfet's flicker density falls only as f^-0.84, and at typical it is as large as the thermal term in the model. `ota.size` goes the other way, from the gm/ID, length and current of each group to whole 5 um fingers, with the bias cell following by current density. `midtank model designs/hand.toml` prints the model at the five sizing corners.
+
+The model was compared with ngspice on the schematic (benches/ota_ac.sp and benches/ota_noise.sp, run by tests/test_ota.py at tt and by a one-off run of the same functions at the other corners):
+
+| Corner | Gain (dB) model / ngspice | UGF (MHz) | Current (uA) | PM (deg) | Static-case noise (nV/rtHz) |
+|---|---|---|---|---|---|
+| tt 27 C | 66.6 / 65.9 | 252 / 245 | 187 / 187 | 77.2 / 77.9 | 54.8 / 58.5 |
+| ss 85 C | 66.1 / 65.5 | 224 / 217 | 188 / 188 | 77.3 / 78.3 | 61.5 / 64.4 |
+| ss -40 C | 68.0 / 67.2 | 292 / 283 | 183 / 183 | 75.8 / 76.7 | 48.4 / 51.7 |
+| ff -40 C | 67.1 / 66.2 | 300 / 290 | 185 / 185 | 77.0 / 77.2 | 46.4 / 51.8 |
+| ff 85 C | 65.2 / 64.5 | 230 / 223 | 189 / 189 | 78.3 / 78.7 | 61.1 / 64.1 |
+
+The tests hold the typical corner to 3 dB of gain, 20% of unity-gain frequency, 5% of current and 20% of noise. The model reads the schematic's operating point without junction capacitances, as the schematic has none, so the extracted phase margin is about 5 degrees below both.
+
+### Static noise case
+
+benches/ota_noise.sp holds integrator 1 in a static feedback configuration: 200 fF input capacitors, 200 fF integrating capacitors with 1 GOhm across each, 280 fF for Cb on each virtual ground and 430 fF on each output. The resistors return each output to the opposite input through a bench source that shifts it by VCMI - VCM, so the inputs sit at VCMI as in the resonator, and they are noiseless. The bench prints every device's VDS and VDSAT, and the test fails it when a device is not saturated, before it reads the input-referred density at 5 MHz. That density is the OTA's own input noise times (Cin + C1 + Cb + Cp) / Cin, independent of the OTA's gain, which is the form the model predicts. The bench holds every device saturated at all five sizing corners (tests/test_ota.py).
+
+## gm/ID tables
+
+`make tables` (`midtank tables --pdk sky130`) sweeps nfet_01v8 and pfet_01v8 at the five sizing corners, one ngspice process per device and corner. Each run sweeps VGS (20 mV steps) and VDS (50 mV steps) at six source-bulk voltages, with one 5 um finger for each of 21 lengths from 0.15 um to 4 um, and adds .noise points at 1 kHz and 1 MHz for the thermal factor, the flicker density and its slope. The tables go to build/tables/sky130/ and are never committed. The last run took 184 s of ngspice CPU time for the ten sweeps (`make tables` prints each sweep's time). Against a direct ngspice .op of a three-finger device at three points between grid points, gm, gds and cgg agree within 2% (tests/test_tables.py).
