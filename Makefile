@@ -9,15 +9,18 @@ define stage
 @start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views tables test pending signoff check clean
+.PHONY: all views tables size test pending signoff check clean
 
-all: views
+all: views size
 
 views:
 	$(call stage,views,$(MIDTANK) build $(DESIGN))
 
 tables:
 	$(call stage,tables,$(MIDTANK) tables --pdk sky130)
+
+size: tables
+	$(call stage,size,$(MIDTANK) size specs/if5m.toml)
 
 test:
 	$(call stage,unit tests,$(PYTHON) -m pytest -q tests)
@@ -29,7 +32,7 @@ pending:
 signoff: views
 	$(call stage,signoff,signoff run signoff/resonator.toml)
 
-check: views tables test pending
+check: views tables size test pending
 	$(call stage,signoff,signoff run signoff/resonator.toml)
 
 clean:

@@ -26,7 +26,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - Settling model without switch resistance let the minimiser shrink switches until the RC alone took 70 to 90 ns.
      - high
      - Switch on-resistance at VCMI or VCM per corner enters the settling and sampling equations.
-     - Step 3: settling equation with and without a 20 kOhm switch against one integrator in ngspice (not built yet).
+     - Step 3: the settling equation with and without a 20 kOhm switch against one integrator in ngspice, 80.0 ns in both with the switch (tests/test_design.py::test_settling_time_against_one_integrator_in_ngspice). The switch resistances of the drawn switches enter with step 4.
    * - 4
      - Slow and cold was not a sizing corner, where the tail went into triode and an NMOS switch to 0.9 V had 63 kOhm.
      - high
@@ -36,7 +36,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - Ring fit without a DC term read a true Q of 20 as 41 with a 3 mV offset.
      - high
      - Fit with a constant term over the samples whose envelope is above 20 times the residual.
-     - Step 3: fit test with a 3 mV offset recovers Q within 1% (not built yet).
+     - Step 3: synthetic rings with a 3 mV offset recover Q within 1%, and a true Q of 20 does not read 41 (tests/test_measure.py).
    * - 6
      - The planned benches did not fit the CI time once model loading and transient cost were counted.
      - high
@@ -46,12 +46,12 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - OTA noise counted only the input pair and counted gamma twice, and Ca was referred through its coefficient.
      - medium
      - Full folded-cascode noise expression with gamma from the tables, each source referred through its own transfer at f0.
-     - Step 2: the OTA model's noise, with gamma and the flicker slope from the tables, against .noise of the static case within 20% (tests/test_ota.py::test_model_noise_against_the_static_case; 54.8 against 58.5 nV/rtHz at tt). Step 6: total against the noise bench (not built yet).
+     - Step 2: the OTA model's noise, with gamma and the flicker slope from the tables, against .noise of the static case within 20% (tests/test_ota.py::test_model_noise_against_the_static_case; 54.8 against 58.5 nV/rtHz at tt). Step 3: each source referred through its own transfer, Ca through sqrt(2)/b (tests/test_design.py::test_each_source_through_its_own_transfer and test_ca_is_referred_through_b_not_a1). Step 6: total against the noise bench (not built yet).
    * - 8
      - The f0 shortcut counted the leak twice: 1.24% low against the exact 0.82% at A = 300.
      - medium
      - Poles solved numerically from the characteristic polynomial.
-     - Step 3: hand check at A = 300 gives -0.82% and Q = 123 (not built yet).
+     - Step 3: hand check at A = 300 gives -0.82% and Q = 123 (tests/test_design.py::test_finite_gain_hand_check), and the ideal-element resonator in ngspice agrees with the solved poles within 0.001 point at A = 300 and A = 3000 (tests/test_ideal_resonator.py).
    * - 9
      - The feedback_cap fault could not be drawn, because 10% of two units snaps back to two and a patched design had no rebuild path.
      - medium
@@ -71,9 +71,9 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The settle step had no size, so both settling rows could pass on a 10 mV step that never slews the pair, and fail at the 400 mV swing the modulator uses.
      - high
      - The settle step moves each integrator output by at least 400 mV differential at every corner, and the settling equation uses the same step.
-     - Step 3 and step 4: the rule stands in the pending rows resonator:spec:settle1, resonator:spec:settle2 and midtank:equations (not built yet).
+     - Step 3: the specification holds the 400 mV step and the settling equation uses it (specs/if5m.toml, tests/test_design.py::test_slewing_adds_its_time). Step 4: the settle bench (pending rows resonator:spec:settle1 and resonator:spec:settle2).
    * - R2-2
      - No output load was given, so settling could be signed off with open outputs and miss by ten times with a 17-level quantizer on OUT1 and OUT2.
      - high
      - 150 fF per side on OUT1 and OUT2 is the specified load. It is part of the 600 fF OTA load of the OTA design note and is to be connected in every resonator bench.
-     - Step 1: the OTA bench carries it. Step 3 and step 4: settling equation and resonator benches (pending rows resonator:spec:settle1, resonator:spec:settle2 and midtank:equations).
+     - Step 1: the OTA bench carries it. Step 3: the specification holds it and the settling equation counts it in C_L (midtank.size). Step 4: the resonator benches (pending rows resonator:spec:settle1 and resonator:spec:settle2).

@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -51,6 +52,41 @@ def _model(args) -> int:
     return 0
 
 
+def _size(args) -> int:
+    from . import design, size, spec
+
+    requirements = spec.load(args.spec)
+    corners = size.corners_from_tables(Path(args.design), Path(args.tables), args.kit)
+    result = size.plan(requirements, corners, design.ratios())
+    name = Path(args.spec).stem
+    out = Path(args.out) if args.out else Path("build") / name / "design.toml"
+    size.write(result, corners, args.spec, args.design, out)
+
+    ratio = result.ratio
+    print(f"criterion sqrt(3) f0/BW = {design.q_criterion(requirements.f0, requirements.bandwidth):.2f}, "
+          f"Q target {max(requirements.q_min, requirements.q_margin * design.q_criterion(requirements.f0, requirements.bandwidth)):.1f}")
+    print(f"coefficients a1 = {ratio.a1}, a2 = {ratio.a2}, b = {ratio.b}; units c1 {ratio.c1} cin {ratio.cin} "
+          f"cb {ratio.cb} c2 {ratio.c2} ca {ratio.ca}; swing |V2|/|V1| = {ratio.swing:.2f}")
+    print(f"unit capacitor {result.unit * 1e15:.1f} fF nominal; noise {result.worst['noise'][1] * 1e9:.0f} nV/rtHz "
+          f"at {result.worst['noise'][0]}, low capacitor corner")
+    for part, value in result.noise.items():
+        print(f"  {part:6s} {value ** 0.5 * 1e9:6.1f} nV/rtHz")
+    print(f"least OTA gain {20 * math.log10(result.gain):.1f} dB, least pair gm {result.gm * 1e6:.0f} uS")
+    print(f"{'corner':>8s} {'OTA gain dB':>11s} {'OTA gm uS':>9s} {'f0 error %':>10s} {'Q':>6s} {'settle1 %':>9s} {'settle2 %':>9s}")
+    for corner in corners:
+        f0, q = result.resonance[corner.name]
+        settle = result.settle[corner.name]
+        print(f"{corner.name:>8s} {corner.amplifier.gain_db:11.1f} {corner.amplifier.gm * 1e6:9.0f} {f0:10.3f} {q:6.1f} "
+              f"{settle[0]:9.2e} {settle[1]:9.2e}")
+    short = [corner for corner in corners if corner.amplifier.gm < result.gm]
+    if short:
+        weakest = min(short, key=lambda corner: corner.amplifier.gm)
+        print(f"the OTA of {args.design} is short of gm at {len(short)} of {len(corners)} corners: "
+              f"{weakest.amplifier.gm * 1e6:.0f} uS at {weakest.name} against {result.gm * 1e6:.0f} uS")
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="midtank", description="Switched-capacitor resonator sizing and layout on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,6 +103,14 @@ def main(argv: list[str] | None = None) -> int:
     sweep.add_argument("--out", default=str(Path("build") / "tables"), help="output folder (default build/tables)")
     sweep.add_argument("--jobs", type=int, help="parallel ngspice runs (default the number of CPUs)")
     sweep.set_defaults(run=_tables)
+
+    sizing = commands.add_parser("size", help="capacitors and the OTA's least gain and gm from a specification")
+    sizing.add_argument("spec", help="specification, such as specs/if5m.toml")
+    sizing.add_argument("--design", default="designs/hand.toml", help="design file whose OTA is checked (default designs/hand.toml)")
+    sizing.add_argument("--kit", default="sky130", help="process kit (default sky130)")
+    sizing.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
+    sizing.add_argument("--out", help="output file (default build/<spec name>/design.toml)")
+    sizing.set_defaults(run=_size)
 
     model = commands.add_parser("model", help="OTA figures from the gm/ID tables at the five sizing corners")
     model.add_argument("design", help="design file, such as designs/hand.toml")

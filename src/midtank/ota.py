@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field, replace
 
-from .cells import Cell, Design, Size, ota as ota_cell, bias as bias_cell
+from .cells import Design, Size, ota as ota_cell, bias as bias_cell
 from .errors import MidtankError
 
 BOLTZMANN = 1.380649e-23
@@ -162,6 +162,12 @@ class Figures:
     idd: float  # the OTA's own supply current
     gate_area_um2: float
     margins: dict = field(default_factory=dict)
+    gm: float = 0.0  # pair device
+    i_tail: float = 0.0
+    i_source: float = 0.0
+    c_in: float = 0.0  # each input
+    c_out: float = 0.0  # each output, the OTA's own
+    thermal_v_rthz: float = 0.0  # the white part of noise_v_rthz
 
 
 def _parallel(*values: float) -> float:
@@ -195,15 +201,16 @@ def figures(op: OperatingPoint, load: Load, temp: float, frequency: float = 5e6)
     pm = 180 - math.degrees(math.atan(ugf / dominant)) - math.degrees(math.atan(ugf / pole))
 
     kt4 = 4 * BOLTZMANN * (temp + 273.15)
-    drain_noise = sum(
-        kt4 * device.gamma * device.gm + device.flicker * (1e3 / frequency) ** device.flicker_slope
-        for device in (pair, source, sink))
-    noise = math.sqrt(2 * drain_noise) / pair.gm
+    thermal = sum(kt4 * device.gamma * device.gm for device in (pair, source, sink))
+    flicker = sum(device.flicker * (1e3 / frequency) ** device.flicker_slope for device in (pair, source, sink))
+    noise = math.sqrt(2 * (thermal + flicker)) / pair.gm
     c_sum = load.c_in + load.c_integrate + load.c_feedback + pair.cgg
     return Figures(
         gain_db=20 * math.log10(gain), ugf_hz=ugf, pole_hz=pole, pm_deg=pm,
         noise_v_rthz=noise, static_noise_v_rthz=noise * c_sum / load.c_in,
         idd=2 * source.id, gate_area_um2=op.gate_area_um2, margins=op.margins(),
+        gm=pair.gm, i_tail=p["M0"].id, i_source=source.id, c_in=pair.cgg, c_out=pcas.cdd + ncas.cdd,
+        thermal_v_rthz=math.sqrt(2 * thermal) / pair.gm,
     )
 
 

@@ -1,0 +1,165 @@
+import dataclasses
+import math
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from midtank import design, spice
+from midtank.errors import MidtankError
+
+ROOT = Path(__file__).resolve().parents[1]
+KT85 = design.BOLTZMANN * design.kelvin(85)
+
+
+# RESONANCE
+
+def test_finite_gain_hand_check():
+    # b = 1, a1 = a2 = sqrt(2), A = 300: 0.82% low and Q = 123
+    root = math.sqrt(2)
+    result = design.resonance(root, root, 300, 1 + root, root)
+    assert result.f0_error_pct == pytest.approx(-0.82, abs=0.005)
+    assert result.q == pytest.approx(123, abs=0.5)
+
+
+def test_ideal_integrators_ring_at_fs_over_4():
+    result = design.resonance(2, 1, math.inf, 2, 2)
+    assert result.f0_error_pct == pytest.approx(0, abs=1e-9)
+    assert result.q == math.inf
+
+
+def test_more_gain_more_q():
+    root = math.sqrt(2)
+    low, high = (design.resonance(root, root, gain, 1 + root, root) for gain in (300, 3000))
+    assert high.q > 9 * low.q
+    assert abs(high.f0_error_pct) < abs(low.f0_error_pct) / 9
+
+
+def test_gain_of_each_integrator_counts():
+    root = math.sqrt(2)
+    first = design.resonance(root, root, (300, 3000), 1 + root, root)
+    second = design.resonance(root, root, (3000, 300), 1 + root, root)
+    assert first.q != pytest.approx(second.q, rel=1e-3)
+    with pytest.raises(MidtankError):
+        design.resonance(root, root, (300, -1), 1 + root, root)
+
+
+def test_product_error_moves_f0_by_0_64():
+    assert design.f0_shift_pct(0.01) == pytest.approx(0.64, abs=0.005)
+    # one more unit in Cb of 63 units moves f0 by about 1%
+    one_more = design.resonance(1, 2 * 64 / 63, math.inf, 1, 1)
+    assert one_more.f0_error_pct == pytest.approx(100 / 63 * 0.637, rel=0.02)
+
+
+def test_criterion():
+    assert design.q_criterion(5e6, 1e6) == pytest.approx(8.660, abs=1e-3)
+
+
+# RATIOS
+
+def test_ratios_have_an_exact_product_of_two():
+    found = design.ratios(12)
+    assert all(ratio.a1 * ratio.a2 == 2 for ratio in found)
+    assert design.Ratio(7, 5, 10, 7, 7) in found
+    assert [ratio.units for ratio in found] == sorted(ratio.units for ratio in found)
+    assert found[0].units == 6
+    assert design.Ratio(7, 5, 10, 7, 7).a1 == Fraction(7, 5)
+
+
+# SETTLING
+
+INTEGRATOR = design.Integrator(200e-15, 480e-15, 70e-15, 0.0, 450e-15)
+LINEAR = design.Amplifier(0.9e-3, 1.0, math.inf)
+
+
+def test_single_pole_hand_check():
+    # One pole of tau = C_Leff/(beta gm), from an output that first steps the wrong way by the
+    # feedthrough of C1: vg(0+) = Q/(750 - 200^2/650 fF), out(0+) = vg(0+) 200/650 against -Q/200 fF.
+    tau = INTEGRATOR.c_effective / (INTEGRATOR.beta * LINEAR.gm)
+    feedthrough = 200 / 650 / (750 - 200**2 / 650) * 200
+    result = design.settling(INTEGRATOR, LINEAR, 0.4, 5 * tau)
+    assert result.tau == pytest.approx(tau)
+    assert result.error == pytest.approx((1 + feedthrough) * math.exp(-5), rel=1e-3)
+
+
+def test_slewing_adds_its_time():
+    amplifier = design.Amplifier(0.9e-3, 90e-6, 0.05, math.inf)
+    result = design.settling(INTEGRATOR, amplifier, 0.4, 22e-9)
+    beta, load = INTEGRATOR.beta, INTEGRATOR.c_effective
+    expected = (beta * 0.4 - 0.05) / beta / (90e-6 / load)
+    assert result.slew_time == pytest.approx(expected)
+    linear_only = design.settling(INTEGRATOR, LINEAR, 0.4, 22e-9 - expected)
+    assert result.error == pytest.approx(linear_only.error * 0.05 / (beta * 0.4), rel=1e-6)
+
+
+def test_a_step_just_inside_the_linear_range_does_not_slew():
+    kick = INTEGRATOR.beta * 0.4
+    amplifier = design.Amplifier(0.9e-3, 90e-6, kick * 1.001, math.inf)
+    assert design.settling(INTEGRATOR, amplifier, 0.4, 22e-9).slew_time == 0
+    amplifier = design.Amplifier(0.9e-3, 90e-6, kick * 0.999, math.inf)
+    assert design.settling(INTEGRATOR, amplifier, 0.4, 22e-9).slew_time > 0
+
+
+def test_settling_that_never_ends_fails():
+    with pytest.raises(MidtankError, match="does not settle"):
+        design.settling_time(INTEGRATOR, design.Amplifier(1e-9, 1.0, math.inf), 0.4, 1e-3, longest=1e-6)
+
+
+def _simulated_settling(folder: Path, switch: str) -> float:
+    text = (ROOT / "tests" / "cases" / "one_integrator.sp").read_text().replace(".param rswitch = 20k", f".param rswitch = {switch}")
+    spice.run(text, folder)
+    data = np.loadtxt(folder / "integrator.txt")
+    time, output = data[:, 0], data[:, 1]
+    error = np.abs(output - output[-1]) / abs(output[-1] - output[0])
+    outside = np.nonzero(error > 1e-3)[0]
+    return float(time[outside[-1] + 1])
+
+
+@pytest.mark.parametrize("switch, resistance", [("1", 1.0), ("20k", 20e3)])
+def test_settling_time_against_one_integrator_in_ngspice(tmp_path, switch, resistance):
+    predicted = design.settling_time(dataclasses.replace(INTEGRATOR, r_switch=resistance), LINEAR, 0.4, 1e-3)
+    simulated = _simulated_settling(tmp_path, switch)
+    assert predicted == pytest.approx(simulated, rel=0.03)
+
+
+def test_the_switch_slows_settling_by_its_rc():
+    fast = design.settling_time(INTEGRATOR, LINEAR, 0.4, 1e-3)
+    slow = design.settling_time(dataclasses.replace(INTEGRATOR, r_switch=20e3), LINEAR, 0.4, 1e-3)
+    assert slow > 4 * fast
+
+
+# NOISE
+
+def _inputs(**changes) -> design.NoiseInputs:
+    base = dict(c1=200e-15, cin=200e-15, cb=280e-15, c2=200e-15, ca=280e-15, cp1=70e-15, cp2=70e-15,
+                ota1=1e-16, tau1=2e-9, ota2=1e-16, tau2=2e-9)
+    base.update(changes)
+    return design.NoiseInputs(**base)
+
+
+def test_input_capacitor_for_300_nv_at_85_c():
+    cin = 8 * KT85 / (20e6 * 300e-9**2)
+    assert cin == pytest.approx(21.98e-15, rel=1e-3)
+    parts = design.noise(_inputs(cin=cin, c1=cin), 20e6, 85)
+    assert math.sqrt(parts["Cin"]) == pytest.approx(300e-9, rel=1e-9)
+
+
+def test_each_source_through_its_own_transfer():
+    parts = design.noise(_inputs(), 20e6, 85)
+    assert parts["Cb"] == pytest.approx(8 * KT85 * 280e-15 / (200e-15**2 * 20e6))
+    assert parts["Ca"] == pytest.approx(2 * 8 * KT85 / (280e-15 * 20e6))  # sqrt(2)/b with b = 1
+    assert parts["OTA1"] == pytest.approx(2 * 1e-16 / 8e-9 / 20e6 * (750 / 200) ** 2)
+    assert parts["OTA2"] == pytest.approx(2 * 1e-16 / 8e-9 / 20e6 * (550 / 280) ** 2 * 2)
+    assert parts["total"] == pytest.approx(sum(value for key, value in parts.items() if key != "total"))
+
+
+def test_ca_is_referred_through_b_not_a1():
+    half = design.noise(_inputs(cin=100e-15), 20e6, 85)
+    assert half["Ca"] == pytest.approx(4 * design.noise(_inputs(), 20e6, 85)["Ca"])
+
+
+def test_flicker_at_f0_is_not_folded():
+    white = design.noise(_inputs(), 20e6, 85)["OTA1"]
+    with_flicker = design.noise(_inputs(flicker1=1e-16), 20e6, 85)["OTA1"]
+    assert with_flicker - white == pytest.approx(1e-16 * (750 / 200) ** 2)

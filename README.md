@@ -4,7 +4,7 @@ midtank sizes a fully differential switched-capacitor resonator for the loop fil
 
 ## Set-up
 
-The main job writes the netlists and the layouts of the default design (designs/hand.toml) under build/:
+The main job writes the netlists and the layouts of the default design (designs/hand.toml) and the first sizing of the 5 MHz resonator (specs/if5m.toml, written to build/if5m/design.toml) under build/:
 
     make
 

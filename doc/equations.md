@@ -1,0 +1,71 @@
+# Design equations
+
+midtank sizes the resonator from hand equations, so a sizing takes seconds and no trial runs a transient. The equations live in `midtank.design`, the specification in specs/if5m.toml (`midtank.spec`), and `midtank size specs/if5m.toml` applies both with the OTA model of the OTA design note. Each equation has a test against a hand calculation, and the loop and settling equations are also held against ngspice runs of ideal-element circuits.
+
+## Specification
+
+specs/if5m.toml gives every value with its unit ("20 MHz", "150 fF"), and `midtank.spec` refuses a missing field, an unknown unit or a unit of the wrong kind, naming the field. The equations of this release hold for f0 = fs/4 only, so any other ratio is refused. The limits equal those of the locked sign-off limits, which tests/test_spec.py checks, so the two can't drift. Besides the limits the file holds the design margins, the share of each limit that sizing may use:
+
+| Margin | Value | Use |
+|---|---|---|
+| q_criterion | 2.31 | Q target = 2.31 x sqrt(3) f0/BW = 20.0 |
+| f0_error | 0.5 | sizing keeps the finite-gain f0 shift within 0.5% |
+| noise | 0.85 | sizing keeps the noise within 255 nV/rtHz |
+| settle_error | 0.5 | sizing keeps each integrator's settling error within 0.05% |
+
+It also holds the 150 fF load on each output and the 400 mV differential settle step of the resonator note.
+
+## Criterion
+
+The Advanced Delta-Sigma lecture, section NLCOTD: High-Q Resonator, asks for Q >> sqrt(3) f0/BW for a small loss of SQNR. With f0 = 5 MHz and BW = 1 MHz that is 8.66, and the Q row of 20 is 2.31 times it.
+
+## Capacitor ratios
+
+a1 a2 = 2 puts the poles at z = +-j. `design.ratios` lists every unit choice (Ca/C2 and Cb/C1 in lowest terms, Cin = b C1 with b = 1) whose product is exactly 2, fewest units first. A relative error e in the product moves f0 by 2e/pi, 0.64 e, so one extra unit in a Cb of N units moves f0 by about 64/N percent. The swing ratio at fs/4 is |V2|/|V1| = a1/sqrt(2), and the first sizing keeps it within a factor sqrt(2) of one.
+
+## Finite gain
+
+Integrator i with DC gain A has the pole p_i = (1 + 1/A)/(1 + (1 + S_i)/A) and the gain factor g_i = 1/(1 + (1 + S_i)/A), where S_i is every capacitance on its virtual ground over C_i. `design.resonance` solves z^2 - (p1 + p2 - g1 g2 a1 a2) z + p1 p2 = 0 numerically and takes f0 from the pole angle and Q = theta/(2 ln(1/r)) from its radius. The hand check b = 1, a1 = a2 = sqrt(2), A = 300 gives f0 0.82% low and Q = 123.
+
+## Settling
+
+An integrator in its integration phase is solved from its nodal equations: the sampling capacitors behind the series resistance of their two switches, the virtual ground with its parasitic and C1, and the output with the next stage's sampling capacitor, the 150 fF load and the OTA's own capacitance. The OTA is its pair gm with the folding-node pole as a second pole. The closed-loop time constant of the single-pole case is C_Leff/(beta gm) with C_Leff = C_L + Cs_next + C_i (1 - beta). The OTA slews while the differential input exceeds I_tail/gm, at the differential source current over C_Leff, and settles linearly after. The error follows the definition of the architecture, |v(t_end) - v_final| / |v_final - v_start|, where v_start is the output before any charge moves. With a 400 mV step, 22 ns are available (half a period less 1 ns of non-overlap and 2 ns of edges).
+
+The equation was held against an ideal transconductor in ngspice (tests/cases/one_integrator.sp, 0.9 mS, 480 fF sampled, 200 fF integrating): 0.1% settling takes 17.39 ns by the equation and 17.33 ns in ngspice without a switch resistance, and 80.0 ns in both with 20 kOhm in series. That 80 ns is 3.6 times the 22 ns an integrator has, which is why the switch sizes have a floor set by settling (design review, row 3).
+
+## Noise
+
+Each sampling capacitor adds 2kT/C a side each period, so Cin gives 8kT/(Cin fs) differentially at the input. Cb is referred through Cb/Cin, and Ca and the second OTA through |1 - z^-1|/b = sqrt(2)/b at fs/4, whatever a1 is. The OTA's white noise, 8kT/gm1 (gamma1 + gamma3 gm3/gm1 + gamma9 gm9/gm1) from the OTA model, is sampled with the closed-loop noise bandwidth 1/(4 tau) and folds into the first Nyquist band, while its flicker noise at f0 is taken as it is. Each OTA's output error of vn/beta is referred to the input as the signal is, which counts it at its full noise gain. The noise bench of a later step will show how far this is conservative. A hand check holds each term (tests/test_design.py). For example 300 nV/rtHz from Cin alone at 85 C needs Cin = 22 fF.
+
+## kT/C budget and the first sizing
+
+The unit capacitor is the smallest whose noise stays within 255 nV/rtHz at the hottest sizing corners, with every capacitor at the low corner of cap_mim_m3_1 (0.89 of nominal). Among the ratios within sqrt(2) of swing balance, `midtank size` takes the least total capacitance that the given OTA settles at every sizing corner, then the least OTA gain for the Q target and the f0 share, and the least pair gm for the settling share. It writes build/if5m/design.toml, which the minimiser of a later step replaces.
+
+The run `midtank size specs/if5m.toml` with the OTA of designs/hand.toml gives:
+
+| Result | Value |
+|---|---|
+| coefficients | a1 = 2, a2 = 1, b = 1 (units C1 1, Cin 1, Cb 1, C2 1, Ca 2), swing 1.41 |
+| unit capacitor | 204.6 fF nominal |
+| noise at ff 85 C, low capacitor corner | 255 nV/rtHz: Cin, Cb and Ca 104 nV/rtHz each, OTA1 139, OTA2 115 |
+| least OTA gain | 54.8 dB (the OTA has 65.2 dB to 68.0 dB) |
+| least pair gm | 809 uS (the OTA has 890 uS to 1190 uS) |
+| predicted f0 error with the OTA's gain | -0.11% to -0.15% |
+| predicted Q | 611 to 844 |
+| predicted settling error | 0.019% (integrator 1, ss 85 C) and 0.0004% (integrator 2) at worst |
+
+The two OTAs carry half the noise power, so the budget is set by the OTA's load as much as by the sampling capacitors.
+
+## Ring fit
+
+`midtank.measure.ring_fit` fits x(n) = c + A r^n cos(theta n + phi) to the output sampled once a period, with the constant c for the offset. It starts from a linear prediction on the first differences, which removes the offset, refines by nonlinear least squares, and drops the samples whose envelope is not above 20 times the rms residual until the kept set stops changing. It fails with fewer than 12 samples, with r >= 1, with a decay smaller than three standard errors of ln r, or when it does not converge, never with a made-up Q. Synthetic rings with Q = 20, 123 and 1000 come back within 1%, also with a 3 mV offset, where a fit without the constant read a true Q of 20 as 41 (design review row 5).
+
+## Second simulation
+
+tests/cases/ideal_resonator.sp is the resonator of ideal elements: VCVS amplifiers of gain A, switches of 10 Ohm, ideal capacitors, b = 1 and a1 = a2 = sqrt(2), kicked for one period and left to ring for 120. The ring fit of its output against `design.resonance` (tests/test_ideal_resonator.py):
+
+| Case | f0 error, ngspice | f0 error, equation | Q, ngspice | Q, equation |
+|---|---|---|---|---|
+| A = 300 | -0.8223% | -0.8220% | 122.90 | 122.90 |
+| A = 3000 | -0.0833% | -0.0830% | 1230.7 | 1230.7 |
+| A = 300, one more unit in a Cb of 10 | +5.4522% | +5.4526% | 126.04 | 126.04 |
