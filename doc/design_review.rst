@@ -31,7 +31,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - Slow and cold was not a sizing corner, where the tail went into triode and an NMOS switch to 0.9 V had 63 kOhm.
      - high
      - Five sizing corners, VCMI from a replica of the pair and tail, CMOS switches to VCMI, 50 mV saturation margin on every device.
-     - Step 1: the OTA operating-point bench at ss -40 C gives a tail margin of 549 mV and at least 88 mV on every other device (OTA design note, Operating point). Step 2: gm/ID tables at the five sizing corners (tests/test_tables.py), the model's saturation margins at every sizing corner (tests/test_ota.py::test_model_margins_hold_at_every_sizing_corner) and the static noise bench saturated at every sizing corner (tests/test_ota.py::test_static_case_is_saturated_at_every_sizing_corner). Step 4: shortest resonator bench at ss -40 C (not built yet).
+     - Step 1: the OTA operating-point bench at ss -40 C gives a tail margin of 549 mV and at least 87 mV on every other device (OTA design note, Operating point). Step 2: gm/ID tables at the five sizing corners (tests/test_tables.py), the model's saturation margins at every sizing corner (tests/test_ota.py::test_model_margins_hold_at_every_sizing_corner) and the static noise bench saturated at every sizing corner (tests/test_ota.py::test_static_case_is_saturated_at_every_sizing_corner). Step 4: shortest resonator bench at ss -40 C (not built yet).
    * - 5
      - Ring fit without a DC term read a true Q of 20 as 41 with a 3 mV offset.
      - high

@@ -75,6 +75,17 @@ def test_model_against_the_ota_bench_at_typical(design, netlists, typical, tmp_p
     assert model.gain_db == pytest.approx(simulated["gain_db"], abs=3)
     assert model.ugf_hz / 1e6 == pytest.approx(simulated["ugf_mhz"], rel=0.2)
     assert model.idd * 1e6 == pytest.approx(simulated["idd_ua"], rel=0.05)
+    assert model.pm_deg == pytest.approx(simulated["pm_deg"], abs=5)
+
+
+def test_model_margins_against_the_static_case(design, netlists, typical, tmp_path):
+    op = ota.operating_point(design, typical)
+    devices = len(design.ota.devices) + len(design.bias.devices)
+    _, found = benches.static_case(netlists, TT, tmp_path, devices)
+    for name, prefix in (("M0", "xdut"), ("M1", "xdut"), ("M3", "xdut"), ("M5", "xdut"), ("M7", "xdut"),
+                         ("M9", "xdut"), ("MB2", "xbias"), ("MP0", "xbias"), ("MP3", "xbias")):
+        vds, vdsat = found[f"{prefix}.{name.lower()}"]
+        assert op.points[name].margin * 1e3 == pytest.approx(vds - vdsat, abs=30), name
 
 
 def test_model_noise_against_the_static_case(design, netlists, typical, tmp_path):

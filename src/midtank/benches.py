@@ -55,9 +55,15 @@ def check_saturated(found: dict[str, tuple[float, float]]) -> None:
         raise MidtankError("not saturated: " + ", ".join(out))
 
 
-def static_noise(netlist_folder: Path, corner: spice.Corner, run_folder: Path, devices: int) -> float:
-    """Input-referred density of the static integrator at 5 MHz in V/rtHz, once every device is saturated."""
+def static_case(netlist_folder: Path, corner: spice.Corner, run_folder: Path, devices: int) -> tuple[float, dict]:
+    """Input-referred density of the static integrator at 5 MHz in V/rtHz, and every device's VDS and VDSAT
+    in mV, once every device is saturated."""
     text = deck(BENCHES / "ota_noise.sp", _netlists(netlist_folder), corner)
     output = spice.run(text, run_folder, "ota_noise")
-    check_saturated(regions(output, devices))
-    return spice.values(output, ["vin_nv_rthz"])["vin_nv_rthz"] * 1e-9
+    found = regions(output, devices)
+    check_saturated(found)
+    return spice.values(output, ["vin_nv_rthz"])["vin_nv_rthz"] * 1e-9, found
+
+
+def static_noise(netlist_folder: Path, corner: spice.Corner, run_folder: Path, devices: int) -> float:
+    return static_case(netlist_folder, corner, run_folder, devices)[0]

@@ -46,12 +46,12 @@ The run `midtank size specs/if5m.toml` with the OTA of designs/hand.toml gives:
 | Result | Value |
 |---|---|
 | coefficients | a1 = 2, a2 = 1, b = 1 (units C1 1, Cin 1, Cb 1, C2 1, Ca 2), swing 1.41 |
-| unit capacitor | 204.6 fF nominal |
-| noise at ff 85 C, low capacitor corner | 255 nV/rtHz: Cin, Cb and Ca 104 nV/rtHz each, OTA1 139, OTA2 115 |
-| least OTA gain | 54.8 dB (the OTA has 65.2 dB to 68.0 dB) |
+| unit capacitor | 204.5 fF nominal |
+| noise at ff 85 C, low capacitor corner | 255 nV/rtHz: Cin, Cb and Ca 104 nV/rtHz each, OTA1 139, OTA2 114 |
+| least OTA gain | 54.8 dB (the OTA has 65.0 dB to 67.3 dB) |
 | least pair gm | 809 uS (the OTA has 890 uS to 1190 uS) |
-| predicted f0 error with the OTA's gain | -0.11% to -0.15% |
-| predicted Q | 611 to 844 |
+| predicted f0 error with the OTA's gain | -0.12% to -0.16% |
+| predicted Q | 597 to 777 |
 | predicted settling error | 0.019% (integrator 1, ss 85 C) and 0.0004% (integrator 2) at worst |
 
 The two OTAs carry half the noise power, so the budget is set by the OTA's load as much as by the sampling capacitors.

@@ -30,7 +30,7 @@ The load is that of integrator 1 during its integration phase, with the capacito
 - Gain: finite gain shifts f0 and lowers Q. 60 dB keeps the f0 shift near a quarter of the 0.82% that the design equations give at A = 300. The PMOS side of the output resistance is gm5 ro5 (ro1 || ro3) and the NMOS side gm7 ro7 ro9. With sources and sinks at lengths of 0.5 um and 1 um and cascodes at 0.3 um and 0.5 um the gain is 64 dB to 67 dB over the sizing corners.
 - Currents: 40 uA into the three-finger PMOS reference gives 93 uA in each seven-finger source, so each output branch carries about 23 uA. The OTA draws 183 uA to 189 uA, and two OTAs with the 86 uA that the bias cell draws by its finger ratios leave about 340 uA of the 800 uA row for the clock generator and the switches. The branch current also sets the slewing current of each output, which the settle bench must show to be enough.
 - Phase margin: the non-dominant pole sits at the folding node, where the PMOS source (35 um) and the pair drain load the cascode's source. A PMOS cascode length of 0.3 um keeps this pole near 1 GHz, well above the unity-gain frequency.
-- Wide swing: VCP is set so that the PMOS sources keep at least 128 mV above their saturation voltage, and VCN so that the sinks keep at least 159 mV. At typical each output can move from 0.40 V (VDS9 + VDSAT7) to 1.33 V (VDD - VDS3 - VDSAT5) before a device leaves saturation, from the operating-point run below.
+- Wide swing: VCP is set so that the PMOS sources keep at least 122 mV above their saturation voltage, and VCN so that the sinks keep at least 159 mV. At typical each output can move from 0.40 V (VDS9 + VDSAT7) to 1.33 V (VDD - VDS3 - VDSAT5) before a device leaves saturation, from the operating-point run below.
 
 | Group | Devices | Type | W per finger (um) | L (um) | Fingers | Current at typical (uA) |
 |---|---|---|---|---|---|---|
@@ -44,12 +44,12 @@ The load is that of integrator 1 during its integration phase, with the capacito
 | vbp_mirror | MB1 | nfet_01v8 | 5 | 1.0 | 4 | 40 |
 | pdiode, pdiode_cascode | MP0, MP4 | pfet_01v8 | 5 | 0.5, 0.3 | 3, 4 | 40 |
 | pmirror | MP2, MP3 | pfet_01v8 | 5 | 0.5 | 1 | 13 |
-| pcascode_diode | MP1 | pfet_01v8 | 1.2 | 1.0 | 1 | 10 |
+| pcascode_diode | MP1 | pfet_01v8 | 5 | 3.0 | 1 | 10 |
 | ncascode_diode | MN3 | nfet_01v8 | 1.5 | 3.0 | 1 | 13 |
 | pair_replica | MN4 | nfet_01v8 | 5 | 0.5 | 1 | 13 |
 | tail_replica | MN5 | nfet_01v8 | 5 | 1.0 | 8 | 13 |
 
-The sizes live in designs/hand.toml, which `midtank build` turns into the netlists and the layouts. The two cascode-gate diodes MP1 and MN3 set voltages only and are narrower than 5 um.
+The sizes live in designs/hand.toml, which `midtank build` turns into the netlists and the layouts. The NMOS cascode-gate diode MN3 is the one device narrower than 5 um: a 5 um finger at the table's longest length would need about 40 uA to reach VCN, so it stays at 1.5 um and 13 uA, and the model reads VCN about 30 mV low (OTA model, below).
 
 ## OTA bench
 
@@ -66,10 +66,10 @@ Extracted layout, from `signoff run signoff/resonator.toml` for tt, ss_hot and f
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Current (uA) | Tail VDS (mV) |
 |---|---|---|---|---|---|
 | tt 27 C | 65.9 | 237 | 72.9 | 187 | 584 |
-| ss_hot (ss 85 C) | 65.6 | 210 | 73.2 | 188 | 563 |
-| ff_cold (ff -40 C) | 66.0 | 280 | 72.4 | 185 | 615 |
-| ss -40 C | 67.3 | 273 | 71.5 | 183 | 645 |
-| ff 85 C | 64.4 | 215 | 74.0 | 189 | 532 |
+| ss_hot (ss 85 C) | 65.5 | 210 | 73.2 | 188 | 563 |
+| ff_cold (ff -40 C) | 66.2 | 281 | 72.4 | 185 | 614 |
+| ss -40 C | 67.1 | 273 | 71.5 | 184 | 645 |
+| ff 85 C | 64.4 | 216 | 74.0 | 189 | 532 |
 | row | >= 60 | >= 190 | >= 60 | <= 200 | >= 300 |
 
 The ss runs carry high capacitance and resistance and the ff runs low, as in the specification's corner table. The thinnest margins are the supply current at ff 85 C (5%) and the unity-gain frequency at ss 85 C (10%). Extraction costs 3% to 4% of unity-gain frequency and about 5 degrees of phase margin against the schematic.
@@ -79,9 +79,9 @@ Schematic, from `signoff sim signoff/resonator.toml ota --schematic --corner COR
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Current (uA) | Tail VDS (mV) |
 |---|---|---|---|---|---|
 | tt 27 C | 65.9 | 245 | 77.9 | 187 | 584 |
-| ss 85 C | 65.6 | 218 | 78.3 | 188 | 563 |
-| ss -40 C | 67.3 | 283 | 76.7 | 183 | 645 |
-| ff -40 C | 66.0 | 290 | 77.2 | 185 | 615 |
+| ss 85 C | 65.5 | 217 | 78.3 | 188 | 563 |
+| ss -40 C | 67.1 | 283 | 76.7 | 184 | 645 |
+| ff -40 C | 66.2 | 290 | 77.2 | 185 | 614 |
 | ff 85 C | 64.4 | 222 | 78.8 | 189 | 532 |
 
 ### Operating point
@@ -90,18 +90,18 @@ benches/ota_op.sp prints |VDS| and |VDSAT| of every device that is not diode-con
 
 | Device | tt 27 C | ss 85 C | ss -40 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|
-| M0 tail | 465 | 423 | 549 | 520 | 395 |
-| M1, M2 pair | 748 | 706 | 763 | 793 | 740 |
-| M3, M4 source | 160 | 181 | 128 | 135 | 186 |
-| M5, M6 PMOS cascode | 432 | 375 | 501 | 500 | 377 |
-| M7, M8 NMOS cascode | 495 | 425 | 562 | 575 | 443 |
-| M9, M10 sink | 192 | 220 | 170 | 159 | 205 |
+| M0 tail | 465 | 423 | 549 | 519 | 394 |
+| M1, M2 pair | 749 | 716 | 769 | 785 | 733 |
+| M3, M4 source | 159 | 169 | 122 | 143 | 193 |
+| M5, M6 PMOS cascode | 432 | 386 | 508 | 492 | 370 |
+| M7, M8 NMOS cascode | 495 | 424 | 561 | 575 | 443 |
+| M9, M10 sink | 192 | 220 | 171 | 159 | 205 |
 | MB1 mirror to VBP | 521 | 570 | 428 | 464 | 611 |
-| MB2 mirror to VCP | 243 | 247 | 193 | 236 | 299 |
-| MP0 PMOS reference | 133 | 151 | 105 | 113 | 157 |
-| MP4 reference cascode | 691 | 567 | 875 | 839 | 532 |
-| MP2 mirror to VCN | 542 | 472 | 563 | 616 | 532 |
-| MP3 mirror to VCMI | 191 | 201 | 88 | 165 | 281 |
+| MB2 mirror to VCP | 243 | 261 | 200 | 227 | 290 |
+| MP0 PMOS reference | 133 | 139 | 99 | 121 | 164 |
+| MP4 reference cascode | 692 | 579 | 881 | 831 | 524 |
+| MP2 mirror to VCN | 542 | 471 | 563 | 616 | 533 |
+| MP3 mirror to VCMI | 191 | 200 | 87 | 165 | 281 |
 
 Every device keeps more than 50 mV. The tail's saturation voltage is 119, 140, 96, 95 and 137 mV at these corners. VCMI is 1.41 V at typical and moves from 1.31 V (ff 85 C) to 1.54 V (ss -40 C). Each pair device carries 69 uA with a gm of 0.89 mS (ss 85 C) to 1.20 mS (ff -40 C).
 
@@ -115,13 +115,13 @@ The model was compared with ngspice on the schematic (benches/ota_ac.sp and benc
 
 | Corner | Gain (dB) model / ngspice | UGF (MHz) | Current (uA) | PM (deg) | Static-case noise (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt 27 C | 66.6 / 65.9 | 252 / 245 | 187 / 187 | 77.2 / 77.9 | 54.8 / 58.5 |
-| ss 85 C | 66.1 / 65.5 | 224 / 217 | 188 / 188 | 77.3 / 78.3 | 61.5 / 64.4 |
-| ss -40 C | 68.0 / 67.2 | 292 / 283 | 183 / 183 | 75.8 / 76.7 | 48.4 / 51.7 |
-| ff -40 C | 67.1 / 66.2 | 300 / 290 | 185 / 185 | 77.0 / 77.2 | 46.4 / 51.8 |
-| ff 85 C | 65.2 / 64.5 | 230 / 223 | 189 / 189 | 78.3 / 78.7 | 61.1 / 64.1 |
+| tt 27 C | 66.3 / 65.9 | 252 / 245 | 187 / 187 | 77.2 / 77.9 | 54.8 / 58.5 |
+| ss 85 C | 65.7 / 65.4 | 224 / 217 | 188 / 188 | 77.2 / 78.3 | 61.6 / 64.4 |
+| ss -40 C | 67.3 / 67.0 | 292 / 283 | 184 / 183 | 75.8 / 76.7 | 48.5 / 51.8 |
+| ff -40 C | 66.7 / 66.4 | 300 / 290 | 185 / 185 | 77.0 / 77.2 | 46.5 / 51.8 |
+| ff 85 C | 65.0 / 64.6 | 231 / 223 | 189 / 189 | 78.2 / 78.7 | 61.1 / 64.1 |
 
-The tests hold the typical corner to 3 dB of gain, 20% of unity-gain frequency, 5% of current and 20% of noise. The model reads the schematic's operating point without junction capacitances, as the schematic has none, so the extracted phase margin is about 5 degrees below both.
+The tests hold the typical corner to 3 dB of gain, 20% of unity-gain frequency, 5% of current, 5 degrees of phase margin, 20% of noise and 30 mV of saturation margin on the OTA's devices and the bias mirrors. The margins of the NMOS cascodes and sinks are the least accurate, 14 mV to 34 mV off over the five corners, because the model reads VCN from the narrow diode MN3. The model reads the schematic's operating point without junction capacitances, as the schematic has none, so the extracted phase margin is about 5 degrees below both.
 
 ### Static noise case
 
