@@ -1,6 +1,6 @@
 # midtank
 
-midtank sizes a fully differential switched-capacitor resonator for the loop filter of a bandpass delta-sigma modulator on SKY130 1.8 V devices, draws it in Magic and signs it off. The first block is the 5 MHz resonator clocked at 20 MHz. Today the project holds the two central cells of that block, the folded-cascode OTA and its bias cell, hand-sized in the OTA design note (doc/ota.md) and drawn by the project's own Magic layout writer.
+midtank sizes a fully differential switched-capacitor resonator for the loop filter of a bandpass delta-sigma modulator on SKY130 1.8 V devices, draws it in Magic and signs it off. The first block is the 5 MHz resonator clocked at 20 MHz. Today the project holds the two central cells of that block, the folded-cascode OTA and its bias cell, hand-sized in the OTA design note and drawn by the project's own Magic layout writer, together with the gm/ID tables and OTA model, the design equations of the resonator and a first sizing from them (design equations note).
 
 ## Set-up
 

@@ -29,7 +29,7 @@ Integrator i with DC gain A has the pole p_i = (1 + 1/A)/(1 + (1 + S_i)/A) and t
 
 ## Settling
 
-An integrator in its integration phase is solved from its nodal equations: the sampling capacitors behind the series resistance of their two switches, the virtual ground with its parasitic and C1, and the output with the next stage's sampling capacitor, the 150 fF load and the OTA's own capacitance. The OTA is its pair gm with the folding-node pole as a second pole. The closed-loop time constant of the single-pole case is C_Leff/(beta gm) with C_Leff = C_L + Cs_next + C_i (1 - beta). The OTA slews while the differential input exceeds I_tail/gm, at the differential source current over C_Leff, and settles linearly after. The error follows the definition of the architecture, |v(t_end) - v_final| / |v_final - v_start|, where v_start is the output before any charge moves. With a 400 mV step, 22 ns are available (half a period less 1 ns of non-overlap and 2 ns of edges).
+An integrator in its integration phase is solved from its nodal equations: the sampling capacitors behind the series resistance of their two switches, the virtual ground with its parasitic and C1, and the output with the next stage's sampling capacitor, the 150 fF load and the OTA's own capacitance. The OTA is its pair gm with the folding-node pole as a second pole. The closed-loop time constant of the single-pole case is C_Leff/(beta gm) with C_Leff = C_L + Cs_next + C_i (1 - beta). The OTA slews while the differential input exceeds I_tail/gm, at the differential source current over C_Leff, and settles linearly after. The error follows the midtank architecture, section Settling error definition: |v(t_end) - v_final| / |v_final - v_start|, where v_start is the output before any charge moves. With a 400 mV step, 22 ns are available (half a period less 1 ns of non-overlap and 2 ns of edges).
 
 The equation was held against an ideal transconductor in ngspice (tests/cases/one_integrator.sp, 0.9 mS, 480 fF sampled, 200 fF integrating): 0.1% settling takes 17.39 ns by the equation and 17.33 ns in ngspice without a switch resistance, and 80.0 ns in both with 20 kOhm in series. That 80 ns is 3.6 times the 22 ns an integrator has, which is why the switch sizes have a floor set by settling (design review, row 3).
 

@@ -1,6 +1,6 @@
 # Resonator
 
-The resonator is the two-integrator LDI loop of the architecture, built from two of the OTAs of the OTA design note and one bias cell. Only the OTA and the bias cell are drawn today. This note holds the rules that the resonator's benches and equations must follow once they are built.
+The resonator is the two-integrator LDI loop of the midtank architecture (section The resonator), built from two of the OTAs of the OTA design note and one bias cell. Only the OTA and the bias cell are drawn today. This note holds the rules that the resonator's benches and equations must follow once they are built.
 
 ## Ports
 
