@@ -91,14 +91,15 @@ def test_model_margins_against_the_static_case(design, netlists, typical, tmp_pa
 def test_model_noise_against_the_static_case(design, netlists, typical, tmp_path):
     model = ota.figures(ota.operating_point(design, typical), ota.Load(), temp=27)
     devices = len(design.ota.devices) + len(design.bias.devices)
-    simulated = benches.static_noise(netlists, TT, tmp_path, devices)
+    simulated, _ = benches.static_case(netlists, TT, tmp_path, devices)
     assert model.static_noise_v_rthz == pytest.approx(simulated, rel=0.2)
 
 
 @pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
 def test_static_case_is_saturated_at_every_sizing_corner(design, netlists, corner, tmp_path):
     devices = len(design.ota.devices) + len(design.bias.devices)
-    assert benches.static_noise(netlists, corner, tmp_path, devices) > 0
+    density, found = benches.static_case(netlists, corner, tmp_path, devices)
+    assert density > 0 and len(found) == devices
 
 
 def test_model_margins_hold_at_every_sizing_corner(design):
@@ -125,6 +126,10 @@ def test_sizing_from_gm_id_returns_the_hand_widths(design, typical):
     for name in ("M1", "M0", "M3", "M9"):
         drawn = design.ota.device(name).size
         new = sized.ota.device(name).size
+        assert new.w * new.fingers == pytest.approx(drawn.w * drawn.fingers, rel=0.15), name
+    for name in ("MB0", "MB1", "MP0", "MP2", "MN4"):
+        drawn = design.bias.device(name).size
+        new = sized.bias.device(name).size
         assert new.w * new.fingers == pytest.approx(drawn.w * drawn.fingers, rel=0.15), name
 
 

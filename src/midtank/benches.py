@@ -64,6 +64,3 @@ def static_case(netlist_folder: Path, corner: spice.Corner, run_folder: Path, de
     check_saturated(found)
     return spice.values(output, ["vin_nv_rthz"])["vin_nv_rthz"] * 1e-9, found
 
-
-def static_noise(netlist_folder: Path, corner: spice.Corner, run_folder: Path, devices: int) -> float:
-    return static_case(netlist_folder, corner, run_folder, devices)[0]

@@ -1,7 +1,7 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
-from .cells import Design, Size, ota as ota_cell, bias as bias_cell
+from .cells import OTA_GROUPS, SIZE_STEP, W_MIN, Design, Size, bias as bias_cell, ota as ota_cell
 from .errors import MidtankError
 
 BOLTZMANN = 1.380649e-23
@@ -237,37 +237,43 @@ def width(table, group: Group, vds: float, vsb: float) -> float:
     return group.current / density
 
 
-def _fingers(total: float, even: bool = False) -> Size:
+def _fingers(kind: str, total: float, l: float, even: bool = False) -> Size:
     fingers = max(1, math.ceil(total / FINGER_MAX - 1e-9))
     if even and fingers % 2:
         fingers += 1
-    w = max(0.42, round(total / fingers / 0.01) * 0.01)
-    return Size(round(w, 2), 0, fingers)
+    w = max(W_MIN[kind], round(total / fingers / SIZE_STEP) * SIZE_STEP)
+    return Size(round(w, 2), l, fingers)
 
 
 def size(groups: dict[str, Group], tables, fixed: Design) -> Design:
     """OTA widths from gm/ID, L and current at the typical corner; the bias cell follows by current density."""
-    kinds = {"pair": "nfet", "tail": "nfet", "source": "pfet", "pcascode": "pfet", "ncascode": "nfet", "sink": "nfet"}
     sizes = {}
     for name, group in groups.items():
-        if name not in kinds:
+        if name not in OTA_GROUPS:
             raise MidtankError(f"ota group '{name}' is unknown")
         vds, vsb = PLAN[name]
-        total = width(getattr(tables, kinds[name]), group, vds, vsb)
-        snapped = _fingers(total, even=name == "pair")
-        sizes[name] = replace(snapped, l=group.l)
-    missing = set(kinds) - set(sizes)
+        total = width(tables.device(OTA_GROUPS[name]), group, vds, vsb)
+        sizes[name] = _fingers(OTA_GROUPS[name], total, group.l, even=name == "pair")
+    missing = set(OTA_GROUPS) - set(sizes)
     if missing:
         raise MidtankError(f"ota groups missing: {', '.join(sorted(missing))}")
 
     def scaled(group: str, current: float) -> Size:
         total = sizes[group].w * sizes[group].fingers * current / groups[group].current
-        return replace(_fingers(total), l=sizes[group].l)
+        return _fingers(OTA_GROUPS[group], total, sizes[group].l)
 
-    bias_sizes = {device_group: fixed_size for device_group, fixed_size in _bias_sizes(fixed).items()}
+    # Branch currents keep the fixed design's mirror ratios; each device runs at the density of the
+    # OTA group it copies, but the pair replica is one finger of the pair, so that it stays on the
+    # finger width of the tables at some three quarters of the pair's density.
+    bias_sizes = _bias_sizes(fixed)
+    total = lambda key: bias_sizes[key].w * bias_sizes[key].fingers
+    i_vbp = REFERENCE * total("vbp_mirror") / total("reference")
+    i_mirror = i_vbp * total("pmirror") / total("pdiode")
     bias_sizes["reference"] = bias_sizes["mirror"] = scaled("tail", REFERENCE)
-    bias_sizes["pdiode"] = bias_sizes["pmirror"] = scaled("source", REFERENCE)
-    bias_sizes["pair_replica"] = scaled("pair", REFERENCE)
+    bias_sizes["vbp_mirror"] = scaled("tail", i_vbp)
+    bias_sizes["pdiode"] = scaled("source", i_vbp)
+    bias_sizes["pmirror"] = scaled("source", i_mirror)
+    bias_sizes["pair_replica"] = Size(sizes["pair"].w, sizes["pair"].l, 1)
     return Design(fixed.path, ota_cell(sizes), bias_cell(bias_sizes))
 
 
@@ -278,14 +284,6 @@ def _bias_sizes(design: Design) -> dict[str, Size]:
         "pdiode": bias.device("MP0").size, "pdiode_cascode": bias.device("MP4").size, "pmirror": bias.device("MP2").size,
         "pcascode_diode": bias.device("MP1").size, "ncascode_diode": bias.device("MN3").size,
         "pair_replica": bias.device("MN4").size, "tail_replica": bias.device("MN5").size,
-    }
-
-
-def evaluate(design: Design, tables_by_corner: dict, load: Load) -> dict[str, Figures]:
-    """Figures at every corner whose tables are given, keyed by corner name."""
-    return {
-        name: figures(operating_point(design, tables), load, temp=tables.corner.temp)
-        for name, tables in tables_by_corner.items()
     }
 
 

@@ -161,9 +161,6 @@ def plan(spec: Spec, corners: list[Corner], candidates: list[design.Ratio]) -> P
     worst = {
         "gain": max(gains.items(), key=lambda item: item[1]),
         "gm": max(gms.items(), key=lambda item: item[1]),
-        "settle": max(settles.items(), key=lambda item: max(item[1])),
-        "q": min(resonances.items(), key=lambda item: item[1][1]),
-        "f0": max(resonances.items(), key=lambda item: abs(item[1][0])),
         "noise": (noise_corner, math.sqrt(noise["total"])),
     }
     return Plan(ratio, unit, noise, worst["gain"][1], worst["gm"][1], settles, resonances, worst)
