@@ -1,4 +1,5 @@
-DESIGN ?= designs/hand.toml
+DESIGN ?= views/if5m/design.toml
+BUILT ?= build/if5m
 VENV ?= .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 MIDTANK := $(PYTHON) -m midtank
@@ -14,7 +15,7 @@ endef
 all: views size
 
 views:
-	$(call stage,views,$(MIDTANK) build $(DESIGN))
+	$(call stage,views,$(MIDTANK) build $(DESIGN) --out $(BUILT))
 
 tables:
 	$(call stage,tables,$(MIDTANK) tables --pdk sky130)

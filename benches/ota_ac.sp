@@ -29,9 +29,10 @@ Cln outn 0 {cload}
 set num_threads=1
 op
 let idd_ua = -i(vdda)*1e6
+let bias_ua = -i(vdd)*1e6
 let outcm = (v(outp)+v(outn))/2
 let tail_vds_mv = 1000*v(xdut.tail)
-print idd_ua tail_vds_mv
+print idd_ua bias_ua tail_vds_mv
 echo "op: output common mode $&outcm V, VCMI $&v(vcmi) V"
 ac dec 40 100 10g
 let gd = v(outp)-v(outn)

@@ -1,7 +1,7 @@
 Design review of the resonator plan
 ===================================
 
-Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
+Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, and rows R3-1 to R3-3 from the review of steps 4a, 4b and 5. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - Settling model without switch resistance let the minimiser shrink switches until the RC alone took 70 to 90 ns.
      - high
      - Switch on-resistance at VCMI or VCM per corner enters the settling and sampling equations.
-     - Step 3: the settling equation with and without a 20 kOhm switch against one integrator in ngspice, 80.0 ns in both with the switch (tests/test_design.py::test_settling_time_against_one_integrator_in_ngspice). The switch resistances of the drawn switches enter with step 4.
+     - Step 3: the settling equation with and without a 20 kOhm switch against one integrator in ngspice, 80.0 ns in both with the switch (tests/test_design.py::test_settling_time_against_one_integrator_in_ngspice). Step 4a: the next stage's sampling capacitor behind its switches, output and far plate within 5% of ngspice at 20 ns and 40 ns (tests/test_design.py::test_next_capacitor_behind_its_switches_against_ngspice). ``midtank size`` picks each switch kind from the tables at VDS near zero over its node voltages at the five sizing corners, with the switches in the settling equation (tests/test_size.py, switch cases). The drawn switches meet the resistance that sizing allowed at tt, ss_hot and ff_cold after extraction (signoff rows tgate_*_ron) and at ss -40 C and ff 85 C (resonator note, section Switches).
    * - 4
      - Slow and cold was not a sizing corner, where the tail went into triode and an NMOS switch to 0.9 V had 63 kOhm.
      - high
      - Five sizing corners, VCMI from a replica of the pair and tail, CMOS switches to VCMI, 50 mV saturation margin on every device.
-     - Step 1: the OTA operating-point bench at ss -40 C gives a tail margin of 549 mV and at least 87 mV on every other device (OTA design note, Operating point). Step 2: gm/ID tables at the five sizing corners (tests/test_tables.py), the model's saturation margins at every sizing corner (tests/test_ota.py::test_model_margins_hold_at_every_sizing_corner) and the static noise bench saturated at every sizing corner (tests/test_ota.py::test_static_case_is_saturated_at_every_sizing_corner). Step 4: shortest resonator bench at ss -40 C (not built yet).
+     - Step 1: the OTA operating-point bench at ss -40 C gives a tail margin of 549 mV and at least 87 mV on every other device (OTA design note, Operating point). Step 2: gm/ID tables at the five sizing corners (tests/test_tables.py), the model's saturation margins at every sizing corner (tests/test_ota.py::test_model_margins_hold_at_every_sizing_corner) and the static noise bench saturated at every sizing corner (tests/test_ota.py::test_static_case_is_saturated_at_every_sizing_corner). Step 4a: the switches are low-threshold devices, because a standard transmission gate of one finger pair has about 40 kOhm near 1 V at ss -40 C; the tgate bench and the clkgen bench ran at ss -40 C on the extracted cells (resonator note, sections Switches and Clock generator). Step 4b: shortest resonator bench at ss -40 C (not built yet).
    * - 5
      - Ring fit without a DC term read a true Q of 20 as 41 with a 3 mV offset.
      - high
@@ -77,3 +77,18 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - high
      - 150 fF per side on OUT1 and OUT2 is the specified load. It is part of the 600 fF OTA load of the OTA design note and is to be connected in every resonator bench.
      - Step 1: the OTA bench carries it. Step 3: the specification holds it and the settling equation counts it in C_L (midtank.size). Step 4: the resonator benches (pending rows resonator:spec:settle1 and resonator:spec:settle2).
+   * - R3-1
+     - The common-mode sense capacitors sit on each OTA output at all times but were left out of the settling equation, which hid a rise of integrator 1's error at ss_hot from 0.015% to about 0.12% with one unit a side.
+     - high
+     - The sense capacitors count in C_L of the settling and noise equations, and the refresh capacitors touch an output only in the phase in which that OTA does not integrate. Both are two sub-units of the array, with the fewest sub-units a unit that keeps the OTA within half the settling share.
+     - Step 4a: tests/test_size.py::test_sense_capacitors_load_the_output, and the split rule in ``midtank.size.choose_split`` (sized design: two sub-units a unit, 183.3 fF each). The refresh switches sit on the phase in which their OTA holds (``midtank.clkgen.LOADS``). Step 4b: settle bench (pending rows resonator:spec:settle1 and resonator:spec:settle2).
+   * - R3-2
+     - The switch order was timed at the phase lines, while a top-plate switch at VCMI opens only on its rising complement, so a small lag of the complement opened the driven plate first.
+     - high
+     - Order, non-overlap and active time are timed at the switches from the conductance of each drawn switch kind against both its gate voltages, complements included.
+     - Step 4a: benches/clkgen.sp sweeps a replica of each drawn switch kind against both gate voltages and ``midtank.timing`` follows every switch's conductance through the transient (tests/test_timing.py, hand-computed edges within 1 ps). The rows clkgen_nonoverlap, clkgen_order and clkgen_active hold at tt, ss_hot and ff_cold after extraction in ``signoff run``, and at ss -40 C and ff 85 C in one run outside CI (resonator note, section Clock generator). The clock_order fault stays pending (midtank:fault:clock_order).
+   * - R3-3
+     - The tables swept VSB only to 0.9 V, while the nfet of a switch to VCMI sits at VSB 1.27 V to 1.53 V.
+     - high
+     - VSB swept at ten points to 1.8 V, and the tables held against the tgate bench at both ends of each switch's range.
+     - Step 4a: ``midtank.tables`` (VSB to 1.8 V), tests/test_tgate.py::test_table_resistance_against_the_bench_at_both_ends (within 20% at tt; the tables read 3% to 10% low, which sizing keeps as a 10% margin), and the tgate bench at ss -40 C and ff 85 C (resonator note, section Switches).

@@ -9,7 +9,7 @@ CASES = cells.Path(__file__).parent / "cases"
 def test_hand_design_loads(hand_design):
     design = cells.load(hand_design)
     assert [cell.name for cell in design.cells()] == ["ota", "bias"]
-    assert design.ota.device("M1").size == cells.Size(5.0, 0.5, 4)
+    assert design.ota.device("M1").size == cells.Size(5.0, 0.25, 8)
     assert design.ota.ports == cells.OTA_PORTS
 
 
@@ -48,14 +48,14 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("w = 5.0, l = 0.5, fingers = 4", 'w = "5.0", l = 0.5, fingers = 4', r"ota\.pair\.w: expected a number"),
-        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.5, fingers = 2.5", r"ota\.pair\.fingers: expected a whole number"),
-        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.5, fingers = 0", r"ota\.pair\.fingers"),
-        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.5, fingers = 3", r"ota\.pair\.fingers: must be even"),
-        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.005, l = 0.5, fingers = 4", r"ota\.pair\.w: .* not a multiple"),
-        ("w = 5.0, l = 0.5, fingers = 4", "w = 0.41, l = 0.5, fingers = 4", r"ota\.pair\.w: .* below"),
-        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.14, fingers = 4", r"ota\.pair\.l: .* below"),
-        ("w = 5.0, l = 0.5, fingers = 4", "w = 5.0, l = 0.5, fingers = 4, nf = 2", r"ota\.pair\.nf: unknown field"),
+        ("w = 5.0, l = 0.25, fingers = 8", 'w = "5.0", l = 0.25, fingers = 8', r"ota\.pair\.w: expected a number"),
+        ("w = 5.0, l = 0.25, fingers = 8", "w = 5.0, l = 0.25, fingers = 2.5", r"ota\.pair\.fingers: expected a whole number"),
+        ("w = 5.0, l = 0.25, fingers = 8", "w = 5.0, l = 0.25, fingers = 0", r"ota\.pair\.fingers"),
+        ("w = 5.0, l = 0.25, fingers = 8", "w = 5.0, l = 0.25, fingers = 3", r"ota\.pair\.fingers: must be even"),
+        ("w = 5.0, l = 0.25, fingers = 8", "w = 5.005, l = 0.25, fingers = 8", r"ota\.pair\.w: .* not a multiple"),
+        ("w = 5.0, l = 0.25, fingers = 8", "w = 0.41, l = 0.25, fingers = 8", r"ota\.pair\.w: .* below"),
+        ("w = 5.0, l = 0.25, fingers = 8", "w = 5.0, l = 0.14, fingers = 8", r"ota\.pair\.l: .* below"),
+        ("w = 5.0, l = 0.25, fingers = 8", "w = 5.0, l = 0.25, fingers = 8, nf = 2", r"ota\.pair\.nf: unknown field"),
         ("[bias]", "[biass]", r"unknown section \[biass\]"),
     ],
 )
@@ -69,7 +69,7 @@ def test_bad_fields_are_named(tmp_path, hand_text, old, new, message):
 
 def test_limits_just_inside_pass(tmp_path, hand_text):
     path = tmp_path / "design.toml"
-    path.write_text(hand_text.replace("w = 5.0, l = 0.5, fingers = 4", "w = 0.42, l = 0.15, fingers = 2", 1))
+    path.write_text(hand_text.replace("w = 5.0, l = 0.25, fingers = 8", "w = 0.42, l = 0.15, fingers = 2", 1))
     assert cells.load(path).ota.device("M1").size == cells.Size(0.42, 0.15, 2)
 
 

@@ -123,6 +123,30 @@ def test_settling_time_against_one_integrator_in_ngspice(tmp_path, switch, resis
     assert predicted == pytest.approx(simulated, rel=0.03)
 
 
+NEXT_STAGE = """Rnext out next {rnext}
+Cnext next 0 {cnext} ic=0
+"""
+
+
+def test_next_capacitor_behind_its_switches_against_ngspice(tmp_path):
+    # 280 fF of the next stage behind 8 kOhm: both the output and the far plate against ngspice
+    text = (ROOT / "tests" / "cases" / "one_integrator.sp").read_text()
+    text = text.replace(".param cout = 450f", ".param cout = 170f\n.param rnext = 8k\n.param cnext = 280f")
+    text = text.replace("Cout out 0 {cout} ic=0\n", "Cout out 0 {cout} ic=0\n" + NEXT_STAGE)
+    text = text.replace("wrdata integrator.txt v(out)", "wrdata integrator.txt v(out) v(next)")
+    spice.run(text, tmp_path)
+    data = np.loadtxt(tmp_path / "integrator.txt")
+    time, output, far = data[:, 0], data[:, 1], data[:, 3]
+    integrator = dataclasses.replace(INTEGRATOR, c_load=170e-15, c_next=280e-15, r_next=8e3, r_switch=20e3)
+    for moment in (20e-9, 40e-9):
+        at = int(np.argmin(np.abs(time - moment)))
+        step = abs(output[-1] - output[0])
+        predicted = design.settling(integrator, LINEAR, 0.4, time[at])
+        assert predicted.error == pytest.approx(abs(output[at] - output[-1]) / step, rel=0.05)
+        assert predicted.error_next == pytest.approx(abs(far[at] - output[-1]) / step, rel=0.05)
+    assert predicted.error_next > predicted.error
+
+
 def test_the_switch_slows_settling_by_its_rc():
     fast = design.settling_time(INTEGRATOR, LINEAR, 0.4, 1e-3)
     slow = design.settling_time(dataclasses.replace(INTEGRATOR, r_switch=20e3), LINEAR, 0.4, 1e-3)

@@ -5,7 +5,7 @@ def test_ota_subckt_lines(hand_design):
     text = netlist.subckt(cells.load(hand_design).ota)
     lines = text.splitlines()
     assert lines[0] == ".subckt ota VDD VSS INP INN OUTP OUTN CMFB VBN VBP VCP VCN"
-    assert "XM1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=4" in lines
+    assert "XM1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=5 L=0.25 m=8" in lines
     assert "XM5 OUTN VCP XN VDD sky130_fd_pr__pfet_01v8 W=5 L=0.3 m=4" in lines
     assert lines[-1] == ".ends"
 

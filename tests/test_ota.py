@@ -114,14 +114,9 @@ def test_model_margins_hold_at_every_sizing_corner(design):
 def test_sizing_from_gm_id_returns_the_hand_widths(design, typical):
     op = ota.operating_point(design, typical)
     p = op.points
-    groups = {
-        "pair": ota.Group(p["M1"].gm_id, 0.5, p["M1"].id),
-        "tail": ota.Group(p["M0"].gm_id, 1.0, p["M0"].id),
-        "source": ota.Group(p["M3"].gm_id, 0.5, p["M3"].id),
-        "pcascode": ota.Group(p["M5"].gm_id, 0.3, p["M5"].id),
-        "ncascode": ota.Group(p["M7"].gm_id, 0.5, p["M7"].id),
-        "sink": ota.Group(p["M9"].gm_id, 1.0, p["M9"].id),
-    }
+    groups = {group: ota.Group(p[name].gm_id, p[name].l, p[name].id)
+              for group, name in (("pair", "M1"), ("tail", "M0"), ("source", "M3"), ("pcascode", "M5"),
+                                  ("ncascode", "M7"), ("sink", "M9"))}
     sized = ota.size(groups, typical, design)
     for name in ("M1", "M0", "M3", "M9"):
         drawn = design.ota.device(name).size

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from midtank import design, ota, size, spec
+from midtank import cells, design, ota, size, spec
 from midtank.errors import MidtankError
 
 SPEC = spec.Spec()
@@ -98,3 +98,103 @@ def test_size_command_writes_the_design_file(tmp_path, capsys):
     assert lines[0].startswith("# written by midtank size")
     assert any(line.startswith("unit_ff = ") for line in lines)
     assert "criterion sqrt(3) f0/BW = 8.66" in capsys.readouterr().out
+
+
+# SWITCHES
+
+def test_the_smaller_switch_is_taken_when_both_meet_the_share():
+    small, large = cells.Switch(1, 1), cells.Switch(2, 3)
+    worst = {small: 899.0, large: 400.0}
+    for options in ([small, large], [large, small]):
+        chosen = size.choose_switch("top", 1000.0, lambda option: worst[option], sorted(options, key=lambda s: s.n + s.p))
+        assert (chosen.n, chosen.p) == (1, 1)
+        assert chosen.ron == 1000.0
+
+
+def test_the_larger_switch_is_taken_when_only_it_meets_the_share():
+    small, large = cells.Switch(1, 1), cells.Switch(2, 3)
+    worst = {small: 901.0, large: 400.0}  # just outside the table margin of the 1 kOhm bound
+    for options in ([small, large], [large, small]):
+        chosen = size.choose_switch("top", 1000.0, lambda option: worst[option], sorted(options, key=lambda s: s.n + s.p))
+        assert (chosen.n, chosen.p) == (2, 3)
+
+
+def test_a_share_no_finger_count_meets_stops_with_a_clear_error():
+    with pytest.raises(MidtankError, match="no vcm switch of up to 16 nfet and 16 pfet fingers meets .* 0.01 kOhm"):
+        size.choose_switch("vcm", 10.0, lambda option: 1e3 / (option.n + option.p))
+
+
+def test_candidates_come_fewest_fingers_first():
+    found = size.candidates(3)
+    totals = [option.n + option.p for option in found]
+    assert totals == sorted(totals) and len(found) == 9
+    assert (found[0].n, found[0].p) == (1, 1)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"a": 1.0, "b": 3.0, "c": 2.0}, ("b", 3.0)),
+    ({"c": 2.0, "b": 3.0, "a": 1.0}, ("b", 3.0)),
+])
+def test_greatest_in_either_order(values, expected):
+    assert size.greatest(values) == expected
+
+
+@pytest.mark.parametrize("bad", [{}, {"a": float("nan")}, {"a": 1.0, "b": None}])
+def test_greatest_refuses_nothing_or_garbage(bad):
+    with pytest.raises(MidtankError):
+        size.greatest(bad)
+
+
+def _fake_corner(name: str) -> size.Corner:
+    return size.Corner(name, 27, _amplifier(), tables=name)
+
+
+@pytest.mark.parametrize("high_at", ["first", "second"])
+def test_worst_resistance_is_the_greatest_over_corners_and_nodes(high_at):
+    corners = [_fake_corner("first"), _fake_corner("second")]
+
+    def resistance(table, switch, node, vdd):
+        base = 1000.0 if table == high_at else 500.0
+        return base + 100.0 * abs(node - 1.0)  # greatest at the far end of 0.7 V to 1.1 V
+
+    where, value = size.worst_resistance(corners, cells.Switch(1, 1), (0.7, 1.1), 1.8, resistance)
+    assert where == (high_at, pytest.approx(0.7))
+    assert value == pytest.approx(1030.0)
+
+
+def test_nodes_take_both_ends_and_refuse_an_upside_down_range():
+    points = size.nodes((0.7, 1.1))
+    assert points[0] == 0.7 and points[-1] == pytest.approx(1.1) and len(points) == size.SWITCH_POINTS
+    with pytest.raises(MidtankError, match="upside down"):
+        size.nodes((1.1, 0.7))
+
+
+def test_sense_capacitors_load_the_output():
+    caps = size._capacitors(design.Ratio(2, 1, 1, 1, 1), 200e-15)
+    bare, sensed = (size._integrators(SPEC, caps, _amplifier(), sense) for sense in (0.0, 100e-15))
+    for plain, loaded in zip(bare, sensed):
+        assert loaded.c_load == pytest.approx(plain.c_load + 100e-15)
+    slow = size._settle_errors(SPEC, caps, _amplifier(), 100e-15)
+    fast = size._settle_errors(SPEC, caps, _amplifier(), 0.0)
+    assert all(loaded.error > plain.error for loaded, plain in zip(slow, fast))
+
+
+def test_switch_bound_settles_just_so():
+    corners = [size.Corner("hot", 85, _amplifier(gm=1.5e-3))]
+    caps = size._capacitors(design.Ratio(2, 1, 1, 1, 1), 180e-15)
+    share = 5e-4
+    bound = size.switch_bound(SPEC, caps, corners, 90e-15, share)
+    at = lambda value: size._worst_settling(SPEC, caps, corners, 90e-15, {kind: value for kind in cells.SWITCH_KINDS})
+    assert at(bound) <= share < at(bound * 1.02)
+
+
+def test_switch_bound_fails_when_the_ota_alone_misses_the_share():
+    corners = [size.Corner("hot", 85, _amplifier(gm=0.2e-3))]
+    caps = size._capacitors(design.Ratio(2, 1, 1, 1, 1), 180e-15)
+    with pytest.raises(MidtankError, match="even with ideal switches"):
+        size.switch_bound(SPEC, caps, corners, 90e-15, 5e-4)
+
+
+def test_refresh_bound_hand_check():
+    # 22 ns through two switches into 100 fF to 0.05%: R = 22 ns / (2 x 100 fF x ln 2000)
+    assert size.refresh_bound(SPEC, 100e-15, 5e-4) == pytest.approx(22e-9 / (2 * 100e-15 * math.log(2000)))

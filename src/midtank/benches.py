@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 from . import spice
+from .cells import SWITCH_KINDS
 from .errors import MidtankError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -64,3 +65,48 @@ def static_case(netlist_folder: Path, corner: spice.Corner, run_folder: Path, de
     check_saturated(found)
     return spice.values(output, ["vin_nv_rthz"])["vin_nv_rthz"] * 1e-9, found
 
+
+
+# SWITCHES
+
+TGATE_PARAMETER = re.compile(r"\b(\w+)_(low|high)\s*=\s*(\S+)")
+
+
+def tgate_ranges(text: str) -> dict[str, tuple[float, float]]:
+    """Node voltage range of each switch kind, from the .param lines of the tgate deck."""
+    found: dict[str, dict[str, float]] = {}
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for kind, end, value in TGATE_PARAMETER.findall(line):
+            try:
+                found.setdefault(kind, {})[end] = float(value)
+            except ValueError:
+                raise MidtankError(f"tgate deck: {kind}_{end} = {value} is not a number") from None
+    ranges = {}
+    for kind in SWITCH_KINDS:
+        ends = found.get(kind, {})
+        if set(ends) != {"low", "high"}:
+            raise MidtankError(f"tgate deck: no {kind}_low and {kind}_high parameters")
+        ranges[kind] = (ends["low"], ends["high"])
+    return ranges
+
+
+def tgate_figures(output: str) -> dict[str, dict[str, float]]:
+    """Worst on-resistance of each kind and its value at both ends of the range, in Ohm."""
+    names = [f"ron_{kind}_kohm" for kind in SWITCH_KINDS]
+    names += [f"{kind}_{end}_kohm" for kind in SWITCH_KINDS for end in ("low", "high")]
+    values = spice.values(output, names)
+    figures = {}
+    for kind in SWITCH_KINDS:
+        found = {"worst": values[f"ron_{kind}_kohm"], "low": values[f"{kind}_low_kohm"], "high": values[f"{kind}_high_kohm"]}
+        if min(found.values()) <= 0 or found["worst"] < max(found["low"], found["high"]) * (1 - 1e-6):
+            raise MidtankError(f"tgate bench: the {kind} figures {found} are not a worst case over positive values")
+        figures[kind] = {key: value * 1e3 for key, value in found.items()}
+    return figures
+
+
+def tgate(netlist_folder: Path, corner: spice.Corner, run_folder: Path) -> dict[str, dict[str, float]]:
+    netlists = [netlist_folder / f"tgate_{kind}.spice" for kind in SWITCH_KINDS]
+    output = spice.run(deck(BENCHES / "tgate.sp", netlists, corner), run_folder, "tgate")
+    return tgate_figures(output)

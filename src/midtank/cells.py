@@ -1,11 +1,14 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import MidtankError
 
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+MODELS = {
+    "nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
+    "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+}
 
 # Drawing limits of the 1.8 V devices and the layout grid, um
 W_MIN = {"nfet": 0.42, "pfet": 0.42}
@@ -30,10 +33,15 @@ class Device:
     g: str
     s: str
     b: str
+    lvt: bool = False  # low-threshold flavour of the same 1.8 V device
+
+    @property
+    def flavour(self) -> str:
+        return f"{self.kind}_lvt" if self.lvt else self.kind
 
     @property
     def model(self) -> str:
-        return MODELS[self.kind]
+        return MODELS[self.flavour]
 
 
 @dataclass(frozen=True)
@@ -69,6 +77,16 @@ BIAS_GROUPS = {
 
 OTA_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMFB", "VBN", "VBP", "VCP", "VCN")
 BIAS_PORTS = ("VDD", "VSS", "IBIAS", "VBP", "VCP", "VCN", "VCMI")
+
+# SWITCHES
+# Every switch is a CMOS transmission gate of low-threshold devices in whole 5 um fingers, the finger of
+# the gm/ID tables, at the least length of each. The standard devices leave a gap near 1 V at ss -40 C,
+# where one finger of each has some 40 kOhm. G drives the nfet and GB, the complement, the pfet.
+SWITCH_KINDS = ("top", "vcm", "input", "output", "cmfb")
+SWITCH_W = 5.0
+SWITCH_L = {"nfet": 0.15, "pfet": 0.35}
+SWITCH_FINGERS_MAX = 16
+TGATE_PORTS = ("VDD", "VSS", "A", "B", "G", "GB")
 
 
 def _on_grid(value: float) -> bool:
@@ -159,13 +177,84 @@ def bias(sizes: dict[str, Size]) -> Cell:
 
 
 @dataclass(frozen=True)
+class Switch:
+    n: int  # nfet fingers
+    p: int  # pfet fingers
+    ron: float = 0.0  # Ohm, the worst on-resistance that sizing assumed
+
+    @property
+    def nfet(self) -> Size:
+        return Size(SWITCH_W, SWITCH_L["nfet"], self.n)
+
+    @property
+    def pfet(self) -> Size:
+        return Size(SWITCH_W, SWITCH_L["pfet"], self.p)
+
+
+def tgate(kind: str, switch: Switch) -> Cell:
+    if kind not in SWITCH_KINDS:
+        raise MidtankError(f"unknown switch kind '{kind}'; the kinds are {', '.join(SWITCH_KINDS)}")
+    devices = (
+        Device("MN", "nfet", switch.nfet, "A", "G", "B", "VSS", lvt=True),
+        Device("MP", "pfet", switch.pfet, "A", "GB", "B", "VDD", lvt=True),
+    )
+    return Cell(f"tgate_{kind}", TGATE_PORTS, devices)
+
+
+def _switches(data: dict) -> dict[str, Switch]:
+    table = data["switches"]
+    if not isinstance(table, dict):
+        raise MidtankError("[switches]: expected a table")
+    for key in table:
+        if key not in SWITCH_KINDS:
+            raise MidtankError(f"switches.{key}: unknown switch kind; the kinds are {', '.join(SWITCH_KINDS)}")
+    found = {}
+    for kind in SWITCH_KINDS:
+        where = f"switches.{kind}"
+        if kind not in table:
+            raise MidtankError(f"{where}: missing")
+        entry = table[kind]
+        if not isinstance(entry, dict):
+            raise MidtankError(f"{where}: expected a table with n, p and ron_kohm")
+        for key in entry:
+            if key not in ("n", "p", "ron_kohm"):
+                raise MidtankError(f"{where}.{key}: unknown field")
+        counts = {}
+        for key in ("n", "p"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= SWITCH_FINGERS_MAX:
+                raise MidtankError(f"{where}.{key}: expected a whole number of fingers from 1 to {SWITCH_FINGERS_MAX}, got {value!r}")
+            counts[key] = value
+        ron = entry.get("ron_kohm")
+        if isinstance(ron, bool) or not isinstance(ron, (int, float)) or not math.isfinite(ron) or ron <= 0:
+            raise MidtankError(f"{where}.ron_kohm: expected a positive number, got {ron!r}")
+        found[kind] = Switch(counts["n"], counts["p"], ron * 1e3)
+    return found
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     ota: Cell
     bias: Cell
+    switches: dict = field(default_factory=dict)  # kind -> Switch, empty in a hand design
+    bank: object = None  # capbank.Bank of a sized design
+
+    def tgates(self) -> tuple[Cell, ...]:
+        return tuple(tgate(kind, self.switches[kind]) for kind in SWITCH_KINDS if kind in self.switches)
 
     def cells(self) -> tuple[Cell, ...]:
-        return (self.ota, self.bias)
+        """Every transistor-level cell; the capacitor array is drawn on its own."""
+        found = [self.ota, self.bias, *self.tgates()]
+        if self.switches:
+            from . import clkgen
+
+            found.append(clkgen.cell(self.switches))
+        return tuple(found)
+
+
+# Sections of a design file; [requirements] and [predicted] are notes of the sizing and are not read
+SECTIONS = ("ota", "bias", "switches", "capbank", "requirements", "predicted")
 
 
 def load(path: str | Path) -> Design:
@@ -179,6 +268,12 @@ def load(path: str | Path) -> Design:
     except tomllib.TOMLDecodeError as error:
         raise MidtankError(f"design file {path} is not valid TOML: {error}") from None
     for key in data:
-        if key not in ("ota", "bias"):
+        if key not in SECTIONS:
             raise MidtankError(f"{path}: unknown section [{key}]")
-    return Design(path, ota(_groups(data, "ota", OTA_GROUPS)), bias(_groups(data, "bias", BIAS_GROUPS)))
+    switches = _switches(data) if "switches" in data else {}
+    bank = None
+    if "capbank" in data:
+        from . import capbank
+
+        bank = capbank.load(data["capbank"], "capbank")
+    return Design(path, ota(_groups(data, "ota", OTA_GROUPS)), bias(_groups(data, "bias", BIAS_GROUPS)), switches, bank)

@@ -13,11 +13,19 @@ def _build(args) -> int:
     for cell in design.cells():
         path = netlist.write(cell, out / "netlist", str(design.path))
         print(f"netlist {path}")
+    if design.bank is not None:
+        from . import capbank
+
+        path = netlist.write_text("capbank", capbank.subckt(design.bank), out / "netlist", str(design.path))
+        print(f"netlist {path}")
     if not args.no_layout:
         from . import layout
 
         for cell in design.cells():
             path = layout.write(cell, out / "layout", kit=args.kit)
+            print(f"layout  {path}")
+        if design.bank is not None:
+            path = capbank.write_layout(design.bank, out / "layout", kit=args.kit)
             print(f"layout  {path}")
     return 0
 
@@ -72,6 +80,11 @@ def _size(args) -> int:
     for part, value in result.noise.items():
         print(f"  {part:6s} {value ** 0.5 * 1e9:6.1f} nV/rtHz")
     print(f"least OTA gain {20 * math.log10(result.gain):.1f} dB, least pair gm {result.gm * 1e6:.0f} uS")
+    print(f"sub-units a unit {result.split}; common-mode sense and refresh capacitors {result.sense * 1e15:.1f} fF each")
+    for kind, switch in result.switches.items():
+        low, high = result.ranges[kind]
+        print(f"  switch {kind:6s} {switch.n:2d} nfet + {switch.p:2d} pfet fingers, at most {switch.ron / 1e3:.3f} kOhm "
+              f"from {low:.2f} V to {high:.2f} V")
     print(f"{'corner':>8s} {'OTA gain dB':>11s} {'OTA gm uS':>9s} {'f0 error %':>10s} {'Q':>6s} {'settle1 %':>9s} {'settle2 %':>9s}")
     for corner in corners:
         f0, q = result.resonance[corner.name]

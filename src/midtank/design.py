@@ -127,9 +127,10 @@ class Integrator:
     c_sampling: float  # every sampling capacitor switched onto the virtual ground
     c_parasitic: float  # OTA input and wiring on the virtual ground
     c_next: float  # the next stage's sampling capacitor on the output
-    c_load: float  # external load on the output
+    c_load: float  # external load and the common-mode sense capacitor on the output
     c_ota: float = 0.0  # the OTA's own output capacitance
     r_switch: float = 0.0  # both switches in series with the sampling capacitors
+    r_next: float = 0.0  # both switches in series with the next stage's sampling capacitor
 
     @property
     def beta(self) -> float:
@@ -150,59 +151,77 @@ class Amplifier:
 
 @dataclass(frozen=True)
 class Settling:
-    error: float  # fraction of the step left at the end
+    error: float  # fraction of the step left at the end, at the output
     tau: float
     slew_time: float
     linear_time: float
+    error_next: float = 0.0  # the same on the next stage's sampling capacitor
 
 
-def _linear_error(integrator: Integrator, amplifier: Amplifier, time: float) -> float:
-    """Error left of a unit step at the given time, from the nodal equations of the integration phase.
+def _linear_error(integrator: Integrator, amplifier: Amplifier, time: float) -> tuple[float, float]:
+    """Error left of a unit step at the given time at the output and on the next sampling capacitor,
+    from the nodal equations of the integration phase.
 
-    The states are the sampling capacitor's top plate, the virtual ground, the output and, with a
-    second pole, the OTA's output current. A zero switch resistance joins the first two nodes.
+    The states are the sampling capacitor's top plate, the virtual ground, the output, the next
+    stage's sampling capacitor and, with a second pole, the OTA's output current. A zero switch
+    resistance joins the sampling capacitor to the virtual ground, and a zero r_next the next
+    capacitor to the output.
     """
     if time <= 0:
-        return 1.0
+        return 1.0, 1.0
     c_s, c_i = integrator.c_sampling, integrator.c_integrate
-    c_out = integrator.c_load + integrator.c_next + integrator.c_ota
-    gm = amplifier.gm
     joined = integrator.r_switch <= 0
-    nodes = 2 if joined else 3
+    behind = integrator.r_next > 0 and integrator.c_next > 0
+    c_out = integrator.c_load + integrator.c_ota + (0.0 if behind else integrator.c_next)
+    gm = amplifier.gm
     second = math.isfinite(amplifier.pole2)
-    size = nodes + (1 if second else 0)
+
+    names = ([] if joined else ["top"]) + ["ground", "out"] + (["next"] if behind else []) + (["current"] if second else [])
+    index = {name: position for position, name in enumerate(names)}
+    size = len(names)
     capacitance = np.zeros((size, size))
     conductance = np.zeros((size, size))
-    ground, out = nodes - 2, nodes - 1  # virtual ground and output rows
+    ground, out = index["ground"], index["out"]
+
+    def resistor(a: int, b: int, value: float):
+        g = 1 / value
+        conductance[a, a] += g
+        conductance[b, b] += g
+        conductance[a, b] -= g
+        conductance[b, a] -= g
 
     capacitance[ground, ground] = integrator.c_parasitic + c_i + (c_s if joined else 0)
     capacitance[ground, out] = capacitance[out, ground] = -c_i
     capacitance[out, out] = c_out + c_i
     if not joined:
-        capacitance[0, 0] = c_s
-        g = 1 / integrator.r_switch
-        conductance[0, 0] = conductance[ground, ground] = g
-        conductance[0, ground] = conductance[ground, 0] = -g
+        capacitance[index["top"], index["top"]] = c_s
+        resistor(index["top"], ground, integrator.r_switch)
+    if behind:
+        capacitance[index["next"], index["next"]] = integrator.c_next
+        resistor(out, index["next"], integrator.r_next)
     if second:
-        current = size - 1
+        current = index["current"]
         capacitance[current, current] = 1 / (2 * math.pi * amplifier.pole2)
         conductance[current, current] = 1.0
         conductance[current, ground] = -gm
         conductance[out, current] = 1.0
     else:
-        conductance[out, ground] = gm
+        conductance[out, ground] += gm
 
+    # a unit charge on the sampling capacitor, spread over the joined nodes at the first instant
     state = np.zeros(size)
-    charge = 1.0  # a unit charge on the sampling capacitor
+    charge = 1.0
     if joined:
         state[ground] = charge / (capacitance[ground, ground] - c_i**2 / capacitance[out, out])
         state[out] = state[ground] * c_i / capacitance[out, out]
     else:
-        state[0] = charge / c_s
+        state[index["top"]] = charge / c_s
     final = -charge / c_i
     start = 0.0  # the output before any charge moves
     evolved = linalg.expm(-np.linalg.solve(capacitance, conductance) * time) @ state
-    return abs(evolved[out] - final) / abs(final - start)
+    error = abs(evolved[out] - final) / abs(final - start)
+    error_next = abs(evolved[index["next"]] - final) / abs(final - start) if behind else error
+    return error, error_next
 
 
 def settling(integrator: Integrator, amplifier: Amplifier, step: float, available: float) -> Settling:
@@ -220,9 +239,18 @@ def settling(integrator: Integrator, amplifier: Amplifier, step: float, availabl
         linear_start = amplifier.v_linear / kick
     linear_time = available - slew_time
     if linear_time <= 0:
-        return Settling(1.0, tau, slew_time, linear_time)
-    error = linear_start * _linear_error(integrator, amplifier, linear_time)
-    return Settling(error, tau, slew_time, linear_time)
+        return Settling(1.0, tau, slew_time, linear_time, 1.0)
+    error, error_next = _linear_error(integrator, amplifier, linear_time)
+    return Settling(linear_start * error, tau, slew_time, linear_time, linear_start * error_next)
+
+
+def sampling_error(resistance: float, capacitance: float, available: float) -> float:
+    """Error left on a capacitor sampled from a stiff source through a resistance."""
+    if resistance < 0 or capacitance <= 0 or available <= 0:
+        raise MidtankError("sampling needs a resistance of at least zero and a positive capacitance and time")
+    if resistance == 0:
+        return 0.0
+    return math.exp(-available / (resistance * capacitance))
 
 
 def settling_time(integrator: Integrator, amplifier: Amplifier, step: float, error: float, longest: float = 1e-6) -> float:

@@ -38,7 +38,6 @@ TRACK_PITCH = 0.50
 TRACK_OVERHANG = 0.10
 CHANNEL_GAP = 0.40
 
-GENERATOR = "sky130_fd_pr__{kind}_01v8"
 RING_LAYERS = {"nfet": ("psubdiff", "psubdiffcont"), "pfet": ("nsubdiff", "nsubdiffcont")}
 FACING = {"nfet": 1, "pfet": -1}  # nfet row below the channel, pfet row above
 
@@ -54,6 +53,15 @@ FLOORPLANS = {
     "bias": {
         "pfet": (("MP1", "MP2", "MP4", "MP0", "MP3"),),
         "nfet": (("MB1", "MB0", "MB2", "MN3", "MN4", "MN5"),),
+    },
+    # phase 1 on the left and phase 2 mirrored on the right, each delay next to its gates; the delay
+    # capacitors (names ending in C) are pfets
+    "clkgen": {
+        kind: (tuple(f"{kind[0].upper()}{gate}" for gate in (
+            "P1B", "B1", "P1", "A1", "F21", "F2C", "F22", "E1A", "E1B", "O11", "O1C", "O12", "AD1A", "AD1B",
+            "BD1", "P1D", "P1DB", "CLKB", "CLKD", "P2DB", "P2D", "BD2", "AD2B", "AD2A", "O22", "O2C", "O21",
+            "E2B", "E2A", "F12", "F1C", "F11", "A2", "P2", "B2", "P2B") if kind == "pfet" or not gate.endswith("C")),)
+        for kind in ("pfet", "nfet")
     },
 }
 
@@ -210,7 +218,7 @@ def _piece(drawing: _Drawing, piece: _Piece, left: int, near: int, mirrored: boo
         contacts = "topc 1 botc 1" if piece.alternating else "topc 0 botc 1"
     params = (f"w {_number(device.size.w)} l {_number(device.size.l)} nf {piece.fingers} "
               f"guard 0 {contacts} viagate 0")
-    drawing.devices.append((GENERATOR.format(kind=kind), piece.name, box, params))
+    drawing.devices.append((device.model, piece.name, box, params))
 
     # source and drain strips, outer ones on the source unless mirrored with odd fingers
     nets = (device.s, device.d)
@@ -440,7 +448,12 @@ def tcl(cell: Cell) -> str:
     for net, index, shape in pins:
         lines += [f"box values {' '.join(map(str, shape))}", f"label {net} c metal2", f"port make {index}"]
 
-    lines += [
+    return "\n".join(lines + finish(cell.name)) + "\n"
+
+
+def finish(name: str) -> list[str]:
+    """Script tail that counts the full DRC errors of the top cell and writes its views; run() reads both lines."""
+    return [
         "",
         "# CHECK",
         "select top cell",
@@ -459,11 +472,10 @@ def tcl(cell: Cell) -> str:
         "# OUTPUT",
         "cellname delete (UNNAMED)",
         "writeall force",
-        f"gds write {cell.name}",
+        f"gds write {name}",
         "puts \"midtank done\"",
         "quit -noprompt",
     ]
-    return "\n".join(lines) + "\n"
 
 
 # MAGIC RUN
@@ -473,14 +485,18 @@ FAULT = re.compile(r"^(error|.*\berror:|invalid command|can't |couldn't )", re.I
 
 
 def write(cell: Cell, folder: Path, kit: str = "sky130") -> Path:
+    return run(tcl(cell), cell.name, folder, kit)
+
+
+def run(script: str, name: str, folder: Path, kit: str = "sky130") -> Path:
+    """Runs a Magic script that draws cell name, counts its DRC errors and writes its GDS; returns the GDS."""
     rcfile = kits.magicrc(kit)
-    script = tcl(cell)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    gds = folder / f"{cell.name}.gds"
-    for stale in (gds, folder / f"{cell.name}.mag"):
+    gds = folder / f"{name}.gds"
+    for stale in (gds, folder / f"{name}.mag"):
         stale.unlink(missing_ok=True)
-    path = folder / f"{cell.name}.tcl"
+    path = folder / f"{name}.tcl"
     path.write_text(script)
 
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), path.name]
@@ -492,7 +508,7 @@ def write(cell: Cell, folder: Path, kit: str = "sky130") -> Path:
     except subprocess.TimeoutExpired:
         raise MidtankError(f"magic did not finish {path} within {MAGIC_SECONDS} s") from None
     log = result.stdout + result.stderr
-    (folder / f"{cell.name}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     tail = "\n".join(log.splitlines()[-25:])
 
     if result.returncode != 0:
@@ -507,7 +523,7 @@ def write(cell: Cell, folder: Path, kit: str = "sky130") -> Path:
         raise MidtankError(f"no DRC count in the magic log of {path}:\n{tail}")
     if int(count.group(1)):
         rules = sorted({line for line in log.splitlines() if line.startswith("midtank drc:")})
-        raise MidtankError(f"{cell.name}: DRC errors in Magic's full rules: {count.group(1)}\n" + "\n".join(rules[:20]))
+        raise MidtankError(f"{name}: DRC errors in Magic's full rules: {count.group(1)}\n" + "\n".join(rules[:20]))
     if not gds.is_file():
         raise MidtankError(f"magic wrote no {gds}:\n{tail}")
     return gds

@@ -20,7 +20,11 @@ def subckt(cell: Cell) -> str:
 
 
 def write(cell: Cell, folder: Path, source: str) -> Path:
+    return write_text(cell.name, subckt(cell), folder, source)
+
+
+def write_text(name: str, text: str, folder: Path, source: str) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell.name}.spice"
-    path.write_text(f"* {cell.name}, written by midtank build from {source}\n" + subckt(cell))
+    path = folder / f"{name}.spice"
+    path.write_text(f"* {name}, written by midtank build from {source}\n" + text)
     return path

@@ -229,6 +229,7 @@ PLAN = {
 }
 FINGER_MAX = 5.0  # um
 REFERENCE = 10e-6
+REPLICA_DENSITY = 0.75  # pair replica against the pair, current a finger
 
 
 def width(table, group: Group, vds: float, vsb: float) -> float:
@@ -263,8 +264,8 @@ def size(groups: dict[str, Group], tables, fixed: Design) -> Design:
         return _fingers(OTA_GROUPS[group], total, sizes[group].l)
 
     # Branch currents keep the fixed design's mirror ratios; each device runs at the density of the
-    # OTA group it copies, but the pair replica is one finger of the pair, so that it stays on the
-    # finger width of the tables at some three quarters of the pair's density.
+    # OTA group it copies, but the pair replica takes whole fingers of the pair, so that it stays on
+    # the finger width of the tables at some three quarters of the pair's density.
     bias_sizes = _bias_sizes(fixed)
     total = lambda key: bias_sizes[key].w * bias_sizes[key].fingers
     i_vbp = REFERENCE * total("vbp_mirror") / total("reference")
@@ -273,7 +274,9 @@ def size(groups: dict[str, Group], tables, fixed: Design) -> Design:
     bias_sizes["vbp_mirror"] = scaled("tail", i_vbp)
     bias_sizes["pdiode"] = scaled("source", i_vbp)
     bias_sizes["pmirror"] = scaled("source", i_mirror)
-    bias_sizes["pair_replica"] = Size(sizes["pair"].w, sizes["pair"].l, 1)
+    per_finger = groups["pair"].current / sizes["pair"].fingers
+    replica = max(1, round(i_mirror / (REPLICA_DENSITY * per_finger)))
+    bias_sizes["pair_replica"] = Size(sizes["pair"].w, sizes["pair"].l, replica)
     return Design(fixed.path, ota_cell(sizes), bias_cell(bias_sizes))
 
 

@@ -16,8 +16,8 @@ from .cells import MODELS
 from .errors import MidtankError
 from .spice import Corner
 
-FORMAT = 2
-DEVICES = ("nfet", "pfet")
+FORMAT = 3
+DEVICES = ("nfet", "pfet", "nfet_lvt", "pfet_lvt")
 
 # SWEEP GRID
 # Values per um hold for 5 um fingers, because the model parameters follow the finger width.
@@ -26,13 +26,20 @@ DIFFUSION = 0.29  # um, contacted source and drain length
 V_MAX = 1.8
 VGS_STEP = 0.02
 VDS_STEP = 0.05
-VSB = (0.0, 0.15, 0.3, 0.45, 0.65, 0.9)
+# VSB reaches 1.8 V because the nfet of a switch to VCMI sits at VSB 1.31 V to 1.54 V
+VSB = (0.0, 0.15, 0.3, 0.45, 0.65, 0.9, 1.1, 1.3, 1.55, 1.8)
 NOISE_VGS_STEP = 0.1
 NOISE_VDS = (0.05, 0.1, 0.3, 0.6, 1.0, 1.8)
 NOISE_VSB = (0.0, 0.45, 0.9)
 
-# Every edge of the model's length bins is a table length, because the slopes in L change at the edges
+# Every edge of the model's length bins is a table length, because the slopes in L change at the edges.
+# The low-threshold devices serve the switches only, near their least lengths.
 LENGTHS = (0.15, 0.165, 0.18, 0.2, 0.22, 0.25, 0.3, 0.35, 0.42, 0.5, 0.55, 0.6, 0.7, 0.85, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
+DEVICE_LENGTHS = {
+    "nfet": LENGTHS, "pfet": LENGTHS,
+    "nfet_lvt": (0.15, 0.18, 0.25, 0.35, 0.5),
+    "pfet_lvt": (0.35, 0.42, 0.5, 0.7, 1.0),
+}
 NOISE_FREQUENCY = 1e3  # Hz, flicker density point
 SLOPE_FREQUENCY = 1e6  # Hz, second point for the flicker slope
 BOLTZMANN = 1.380649e-23
@@ -71,18 +78,22 @@ def axis(start: float, stop: float, step: float) -> np.ndarray:
     return np.round(np.linspace(start, stop, int(round((stop - start) / step)) + 1), 6)
 
 
-def dc_axes() -> dict[str, np.ndarray]:
+def _sign(device: str) -> int:
+    return 1 if device.startswith("nfet") else -1
+
+
+def dc_axes(device: str = "nfet") -> dict[str, np.ndarray]:
     return {
-        "l": np.array(LENGTHS),
+        "l": np.array(DEVICE_LENGTHS[device]),
         "vsb": np.array(VSB),
         "vds": axis(0.0, V_MAX, VDS_STEP),
         "vgs": axis(0.0, V_MAX, VGS_STEP),
     }
 
 
-def noise_axes() -> dict[str, np.ndarray]:
+def noise_axes(device: str = "nfet") -> dict[str, np.ndarray]:
     return {
-        "noise_l": np.array(LENGTHS),
+        "noise_l": np.array(DEVICE_LENGTHS[device]),
         "noise_vsb": np.array(NOISE_VSB),
         "noise_vds": np.array(NOISE_VDS),
         "noise_vgs": axis(0.0, V_MAX, NOISE_VGS_STEP),
@@ -136,12 +147,13 @@ def instance(device: str, index: int) -> str:
 
 def deck(kit: str, corner: Corner, device: str) -> str:
     model = MODELS[device]
-    sign = 1 if device == "nfet" else -1
+    sign = _sign(device)
+    lengths = DEVICE_LENGTHS[device]
 
     def volts(value: float) -> str:
         return f"{sign * value + 0.0:g}"  # adding 0.0 turns -0.0 into 0
 
-    noise = noise_axes()
+    noise = noise_axes(device)
     area = WIDTH * DIFFUSION
     perimeter = 2 * (WIDTH + DIFFUSION)
     lines = [
@@ -153,11 +165,11 @@ def deck(kit: str, corner: Corner, device: str) -> str:
         "VB b 0 0",
         "Hsense sense 0 VD 1",
     ]
-    for index, length in enumerate(LENGTHS, 1):
+    for index, length in enumerate(lengths, 1):
         lines.append(f"X{index} d g 0 b {model} W={WIDTH:g} L={length:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
-    vectors = [f"@{instance(device, index)}[{name}]" for index in range(1, len(LENGTHS) + 1) for name in PARAMETERS]
+    vectors = [f"@{instance(device, index)}[{name}]" for index in range(1, len(lengths) + 1) for name in PARAMETERS]
     for start in range(0, len(vectors), 7):
         lines.append("save " + " ".join(vectors[start:start + 7]))
 
@@ -171,7 +183,7 @@ def deck(kit: str, corner: Corner, device: str) -> str:
     # Saved vectors would filter the noise plots too, so the save list is cleared first.
     lines += ["delete all", "set appendwrite"]
     spectra = []
-    for index in range(1, len(LENGTHS) + 1):
+    for index in range(1, len(lengths) + 1):
         spectra += [f"onoise.{instance(device, index)}", f"onoise.{instance(device, index)}.1overf"]
     lines.append("foreach vsb " + " ".join(volts(-value) for value in noise["noise_vsb"]))
     lines.append("  alter VB dc=$vsb")
@@ -189,10 +201,11 @@ def deck(kit: str, corner: Corner, device: str) -> str:
 
 # TABLE ASSEMBLY
 def assemble(folder: Path, corner: Corner, device: str) -> dict[str, np.ndarray]:
-    dc, noise = dc_axes(), noise_axes()
-    shape = (len(LENGTHS), len(VSB), dc["vds"].size, dc["vgs"].size)
+    dc, noise = dc_axes(device), noise_axes(device)
+    lengths = DEVICE_LENGTHS[device]
+    shape = (len(lengths), len(VSB), dc["vds"].size, dc["vgs"].size)
     raw = {name: np.empty(shape) for name in PARAMETERS}
-    sign = 1 if device == "nfet" else -1
+    sign = _sign(device)
 
     for index in range(len(VSB)):
         plots = read_raw(folder / f"dc{index}.raw")
@@ -204,7 +217,7 @@ def assemble(folder: Path, corner: Corner, device: str) -> dict[str, np.ndarray]
             raise MidtankError(f"{folder / f'dc{index}.raw'} has {0 if sweep is None else sweep.size} points, expected {shape[2] * shape[3]}")
         if np.abs(sign * sweep.reshape(shape[2], shape[3])[0] - dc["vgs"]).max() > 1e-6:
             raise MidtankError(f"{folder / f'dc{index}.raw'} does not step VGS as the table axis does")
-        for position in range(len(LENGTHS)):
+        for position in range(len(lengths)):
             for name in PARAMETERS:
                 key = f"@{instance(device, position + 1)}[{name}]"
                 if key not in plot:
@@ -236,7 +249,7 @@ def assemble(folder: Path, corner: Corner, device: str) -> dict[str, np.ndarray]
     total = np.empty(noise_shape)
     flicker = np.empty(noise_shape)
     flicker_high = np.empty(noise_shape)
-    for position in range(len(LENGTHS)):
+    for position in range(len(lengths)):
         name = f"onoise.{instance(device, position + 1)}"
         try:
             spectra = [(plot[name], plot[f"{name}.1overf"]) for plot in plots]
@@ -298,8 +311,8 @@ def sweep(kit: str, corner: Corner, device: str, out: Path) -> tuple[Path, float
         process=np.array(corner.process),
         temp=np.array(float(corner.temp)),
         width=np.array(WIDTH),
-        **dc_axes(),
-        **noise_axes(),
+        **dc_axes(device),
+        **noise_axes(device),
         **{name: value.astype(np.float32) for name, value in tables.items()},
     )
     os.replace(partial, path)
@@ -607,6 +620,8 @@ class TableSet:
     corner: Corner
     nfet: Device
     pfet: Device
+    nfet_lvt: Device
+    pfet_lvt: Device
 
     def device(self, name: str) -> Device:
         if name not in DEVICES:
@@ -657,4 +672,4 @@ def load(kit: str = "sky130", corner: Corner = Corner("tt", 27), root: Path = Pa
     if not any(path.is_file() for path in paths.values()):
         raise MidtankError(f"no gm/ID tables for {kit} {corner.name} under {folder}; run `make tables`")
     devices = {device: _read(path, kit, corner, device) for device, path in paths.items()}
-    return TableSet(kit, corner, devices["nfet"], devices["pfet"])
+    return TableSet(kit, corner, **devices)

@@ -1,10 +1,10 @@
 # midtank
 
-midtank sizes a fully differential switched-capacitor resonator for the loop filter of a bandpass delta-sigma modulator on SKY130 1.8 V devices, draws it in Magic and signs it off. The first block is the 5 MHz resonator clocked at 20 MHz. Today the project holds the two central cells of that block, the folded-cascode OTA and its bias cell, hand-sized in the OTA design note and drawn by the project's own Magic layout writer, together with the gm/ID tables and OTA model, the design equations of the resonator and a first sizing from them (design equations note).
+midtank sizes a fully differential switched-capacitor resonator for the loop filter of a bandpass delta-sigma modulator on SKY130 1.8 V devices, draws it in Magic and signs it off. The first block is the 5 MHz resonator clocked at 20 MHz. Today the project holds every cell of that block, each drawn by the project's own Magic layout writer and passing DRC, LVS and extraction in `signoff run`: the folded-cascode OTA and its bias cell (OTA design note), the transmission-gate switches, the non-overlapping clock generator and the capacitor array (resonator note). `midtank size` sizes the capacitors, the common-mode capacitors and the switches from the design equations and the gm/ID tables (design equations note). The resonator top cell that joins the cells is not built yet.
 
 ## Set-up
 
-The main job writes the netlists and the layouts of the default design (designs/hand.toml) and the first sizing of the 5 MHz resonator (specs/if5m.toml, written to build/if5m/design.toml) under build/:
+The main job writes the netlists and the layouts of the sized design (views/if5m/design.toml) under build/if5m/ and sizes the 5 MHz resonator again from specs/if5m.toml into build/if5m/design.toml:
 
     make
 
@@ -14,7 +14,7 @@ The test command builds everything from source, runs the unit tests, prints the 
 
 Both run in the project's virtual environment (.venv) when it exists, which .ci/run creates from PyPI before it calls `make check`.
 
-The OTA model reads gm/ID tables of the nfet and pfet at the five sizing corners. `make check` builds them first with ngspice under build/tables/sky130, one run per device and corner, and they are never committed. The tables are per um of width of a 5 um finger, so devices are drawn from 5 um fingers. A single finger of another width falls elsewhere in the width dependence of the SKY130 models. For example, the pfet gds per um of a 6 um finger differs from the table by up to 23%. `midtank model designs/hand.toml` prints the model's OTA figures at the five sizing corners.
+The OTA model and the switch sizing read gm/ID tables of the nfet and pfet, and of their low-threshold flavours that the switches use, at the five sizing corners. `make check` builds them first with ngspice under build/tables/sky130, one run per device and corner, and they are never committed. The tables are per um of width of a 5 um finger, so devices are drawn from 5 um fingers. A single finger of another width falls elsewhere in the width dependence of the SKY130 models. For example, the pfet gds per um of a 6 um finger differs from the table by up to 23%. `midtank model designs/hand.toml` prints the model's OTA figures at the five sizing corners.
 
 ## Tools
 
@@ -34,8 +34,10 @@ A design is signed off only when the last line of `signoff run signoff/resonator
 | Folder | Contents |
 |---|---|
 | src/midtank/ | design files, netlist writer, Magic layout writer, command line |
-| designs/ | design files (device sizes) |
-| benches/ | ngspice decks run by `signoff` |
+| designs/ | hand design files (device sizes of the OTA and bias cell) |
+| views/if5m/ | the sized design and its netlists, each generated and named in its first line; signoff's rebuilt check compares them with the ones just built |
+| specs/ | specification files |
+| benches/ | ngspice decks run by `signoff`, and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest cases |

@@ -29,9 +29,11 @@ Integrator i with DC gain A has the pole p_i = (1 + 1/A)/(1 + (1 + S_i)/A) and t
 
 ## Settling
 
-An integrator in its integration phase is solved from its nodal equations: the sampling capacitors behind the series resistance of their two switches, the virtual ground with its parasitic and C1, and the output with the next stage's sampling capacitor, the 150 fF load and the OTA's own capacitance. The OTA is its pair gm with the folding-node pole as a second pole. The closed-loop time constant of the single-pole case is C_Leff/(beta gm) with C_Leff = C_L + Cs_next + C_i (1 - beta). The OTA slews while the differential input exceeds I_tail/gm, at the differential source current over C_Leff, and settles linearly after. The error follows the midtank architecture, section Settling error definition: |v(t_end) - v_final| / |v_final - v_start|, where v_start is the output before any charge moves. With a 400 mV step, 22 ns are available (half a period less 1 ns of non-overlap and 2 ns of edges).
+An integrator in its integration phase is solved from its nodal equations: the sampling capacitors behind the series resistance of their two switches, the virtual ground with its parasitic and C1, the output with the 150 fF load, the common-mode sense capacitor and the OTA's own capacitance, and the next stage's sampling capacitor behind its own two switches. The OTA is its pair gm with the folding-node pole as a second pole. The closed-loop time constant of the single-pole case is C_Leff/(beta gm) with C_Leff = C_L + Cs_next + C_i (1 - beta). The OTA slews while the differential input exceeds I_tail/gm, at the differential source current over C_Leff, and settles linearly after. The error follows the midtank architecture, section Settling error definition: |v(t_end) - v_final| / |v_final - v_start|, where v_start is the output before any charge moves. With a 400 mV step, 22 ns are available (half a period less 1 ns of non-overlap and 2 ns of edges).
 
-The equation was held against an ideal transconductor in ngspice (tests/cases/one_integrator.sp, 0.9 mS, 480 fF sampled, 200 fF integrating): 0.1% settling takes 17.39 ns by the equation and 17.33 ns in ngspice without a switch resistance, and 80.0 ns in both with 20 kOhm in series. That 80 ns is 3.6 times the 22 ns an integrator has, which is why the switch sizes have a floor set by settling (design review, row 3).
+The equation was held against an ideal transconductor in ngspice (tests/cases/one_integrator.sp, 0.9 mS, 480 fF sampled, 200 fF integrating): 0.1% settling takes 17.39 ns by the equation and 17.33 ns in ngspice without a switch resistance, and 80.0 ns in both with 20 kOhm in series. That 80 ns is 3.6 times the 22 ns an integrator has, which is why the switch sizes have a floor set by settling (design review, row 3). With 280 fF of the next stage behind 8 kOhm the equation gives the output and the far plate of that capacitor within 5% of ngspice at 20 ns and 40 ns (tests/test_design.py). The far plate lags the output, so sizing holds both to the settling share, while the prediction of the settle bench is the output's.
+
+At 7.6 time constants in 22 ns the error is steep in every added delay: with the OTA of the OTA design note at ss 85 C, 1 kOhm in each switch path takes integrator 1 from 0.035% to 0.14%. The switches therefore take a real part of the budget.
 
 ## Noise
 
@@ -39,22 +41,29 @@ Each sampling capacitor adds 2kT/C a side each period, so Cin gives 8kT/(Cin fs)
 
 ## kT/C budget and the first sizing
 
-The unit capacitor is the smallest whose noise stays within 255 nV/rtHz at the hottest sizing corners, with every capacitor at the low corner of cap_mim_m3_1 (0.89 of nominal). Among the ratios within sqrt(2) of swing balance, `midtank size` takes the least total capacitance that the given OTA settles at every sizing corner, then the least OTA gain for the Q target and the f0 share, and the least pair gm for the settling share. It writes build/if5m/design.toml, which the minimiser of a later step replaces.
+The unit capacitor is the smallest whose noise stays within 255 nV/rtHz at the hottest sizing corners, with every capacitor at the low corner of cap_mim_m3_1 (0.89 of nominal). Among the ratios within sqrt(2) of swing balance, `midtank size` takes the least total capacitance that the given OTA settles at every sizing corner, then the least OTA gain for the Q target and the f0 share, and the least pair gm for the settling share.
 
-The run `midtank size specs/if5m.toml` with the OTA of designs/hand.toml gives:
+The common-mode sense and refresh capacitors are two sub-units each a side, the least count that has a point partner in the array. The number of sub-units a unit is the smallest of 2, 4 and 8 at which the OTA with its sense capacitors, and ideal switches, stays within half the settling share (0.025%) at every corner. The other half is left to the switches.
+
+The switches are sized last. One on-resistance bound serves the four signal kinds: the largest resistance that, in every switch of both integrators' paths, keeps both the output and the next stage's sampling capacitor within the settling share at all five corners. Cin and Cb share one top-plate switch, so on the path that samples Cb its resistance is scaled by (Cin + Cb)/Cb. The refresh switches need only charge the refresh capacitor through two of them within the share in 22 ns. For each kind the smallest whole-finger pair is taken whose worst on-resistance from the low-threshold tables, at VDS = 0 over the node voltages of that kind at every sizing corner, stays within 90% of its bound, because the tables read 3% to 10% low against the tgate bench. The node voltages are VCMI from the OTA model (1.27 V to 1.53 V) for the top-plate switches, VCM for the driven-plate switches to VCM, where every driven plate ends, VCM plus and minus half the 400 mV step for the input and output switches, and VBN up to VCM + 200 mV for the refresh switches.
+
+The run `midtank size specs/if5m.toml` with the OTA of designs/hand.toml writes build/if5m/design.toml, committed as views/if5m/design.toml:
 
 | Result | Value |
 |---|---|
 | coefficients | a1 = 2, a2 = 1, b = 1 (units C1 1, Cin 1, Cb 1, C2 1, Ca 2), swing 1.41 |
-| unit capacitor | 204.5 fF nominal |
-| noise at ff 85 C, low capacitor corner | 255 nV/rtHz: Cin, Cb and Ca 104 nV/rtHz each, OTA1 139, OTA2 114 |
-| least OTA gain | 54.8 dB (the OTA has 65.0 dB to 67.3 dB) |
-| least pair gm | 809 uS (the OTA has 890 uS to 1190 uS) |
-| predicted f0 error with the OTA's gain | -0.12% to -0.16% |
-| predicted Q | 597 to 777 |
-| predicted settling error | 0.019% (integrator 1, ss 85 C) and 0.0004% (integrator 2) at worst |
+| unit capacitor | 183.3 fF nominal, two sub-units a unit |
+| common-mode capacitors | sense and refresh 183.3 fF each, a side |
+| noise at ss 85 C, low capacitor corner | 242 nV/rtHz: Cin, Cb and Ca 110 nV/rtHz each, OTA1 117, OTA2 93 |
+| least OTA gain | 55.0 dB (the OTA has 63.6 dB to 67.5 dB) |
+| least pair gm, ideal switches | 968 uS (the OTA has 1235 uS to 1635 uS) |
+| switch bound | 0.761 kOhm for the signal kinds, 7.9 kOhm for the refresh switches |
+| switches (nfet + pfet fingers) | top 1 + 3, vcm 2 + 1, input 1 + 4, output 1 + 4, cmfb 1 + 1 |
+| predicted f0 error with the OTA's gain | -0.12% to -0.18% |
+| predicted Q | 495 to 769 |
+| predicted settling error with the drawn switches | 0.019% (integrator 1, ss 85 C) and 0.0015% (integrator 2) at worst |
 
-The two OTAs carry half the noise power, so the budget is set by the OTA's load as much as by the sampling capacitors.
+The two OTAs carry about half the noise power, so the budget is set by the OTA's load as much as by the sampling capacitors. The faster pair of the OTA design note lowered the OTA noise, so the unit fell from 204.5 fF to 183.3 fF.
 
 ## Ring fit
 
