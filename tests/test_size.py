@@ -198,3 +198,18 @@ def test_switch_bound_fails_when_the_ota_alone_misses_the_share():
 def test_refresh_bound_hand_check():
     # 22 ns through two switches into 100 fF to 0.05%: R = 22 ns / (2 x 100 fF x ln 2000)
     assert size.refresh_bound(SPEC, 100e-15, 5e-4) == pytest.approx(22e-9 / (2 * 100e-15 * math.log(2000)))
+
+
+def test_size_command_stops_when_no_finger_count_meets_a_switch_share(tmp_path, capsys, monkeypatch):
+    from pathlib import Path
+
+    from midtank import cli
+
+    # a share of 2% of each bound is past what sixteen fingers of each device can reach
+    monkeypatch.setattr(size, "TABLE_MARGIN", 0.02)
+    root = Path(__file__).resolve().parents[1]
+    code = cli.main(["size", str(root / "specs" / "if5m.toml"), "--design", str(root / "designs" / "hand.toml"),
+                     "--tables", str(root / "build" / "tables"), "--out", str(tmp_path / "design.toml")])
+    assert code == 2
+    assert "no top switch of up to 16 nfet and 16 pfet fingers meets its on-resistance share" in capsys.readouterr().err
+    assert not (tmp_path / "design.toml").exists()
