@@ -213,3 +213,12 @@ def test_size_command_stops_when_no_finger_count_meets_a_switch_share(tmp_path, 
     assert code == 2
     assert "no top switch of up to 16 nfet and 16 pfet fingers meets its on-resistance share" in capsys.readouterr().err
     assert not (tmp_path / "design.toml").exists()
+
+
+def test_a_plan_without_switch_sizes_is_not_written(tmp_path):
+    corners = [size.Corner("hot", 85, _amplifier(gm=3e-3))]
+    result = size.plan(SPEC, corners, design.ratios(6))
+    assert result.switches == {}
+    with pytest.raises(MidtankError, match="no size for every switch kind"):
+        size.write(result, corners, "specs/if5m.toml", "designs/hand.toml", tmp_path / "design.toml")
+    assert not (tmp_path / "design.toml").exists()

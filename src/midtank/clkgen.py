@@ -15,7 +15,8 @@ LOADS = {
 
 # Gate capacitance of an on device per um of width, overlap plus area times L: cgg of the tt 27 C gm/ID
 # tables at VGS 1.8 V, VDS 0 and VSB 0, fitted over L from 0.15 um to 1 um (1.52 fF/um and 1.36 fF/um at
-# 0.15 um). The switches' low-threshold devices have the same oxide, so the figures serve them too.
+# 0.15 um). The switches' low-threshold devices have the same oxide; their tables give cgg within 2% of
+# these figures at 0.15 um and 0.35 um.
 GATE_OVERLAP = {"nfet": 0.35e-15, "pfet": 0.24e-15}  # F/um
 GATE_AREA = {"nfet": 7.8e-15, "pfet": 7.47e-15}  # F/um2
 ROUTING = 30e-15  # F, estimated routing of each phase line to its switches

@@ -349,6 +349,8 @@ def _size_line(name: str, size: cells.Size) -> str:
 def design_text(plan_: Plan, corners: list[Corner], spec_path: str, design_file: str) -> str:
     from . import capbank
 
+    if set(plan_.switches) != set(SWITCH_KINDS):
+        raise MidtankError("the plan holds no size for every switch kind; size from the gm/ID tables")
     hand = cells.load(design_file)
     ratio = plan_.ratio
     members = {"pair": "M1", "tail": "M0", "source": "M3", "pcascode": "M5", "ncascode": "M7", "sink": "M9"}

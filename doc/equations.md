@@ -33,7 +33,7 @@ An integrator in its integration phase is solved from its nodal equations: the s
 
 The equation was held against an ideal transconductor in ngspice (tests/cases/one_integrator.sp, 0.9 mS, 480 fF sampled, 200 fF integrating): 0.1% settling takes 17.39 ns by the equation and 17.33 ns in ngspice without a switch resistance, and 80.0 ns in both with 20 kOhm in series. That 80 ns is 3.6 times the 22 ns an integrator has, which is why the switch sizes have a floor set by settling (design review, row 3). With 280 fF of the next stage behind 8 kOhm the equation gives the output and the far plate of that capacitor within 5% of ngspice at 20 ns and 40 ns (tests/test_design.py). The far plate lags the output, so sizing holds both to the settling share, while the prediction of the settle bench is the output's.
 
-At 7.6 time constants in 22 ns the error is steep in every added delay: with the OTA of the OTA design note at ss 85 C, 1 kOhm in each switch path takes integrator 1 from 0.035% to 0.14%. The switches therefore take a real part of the budget.
+At 7.6 time constants in 22 ns the error is steep in every added delay. With the earlier pair of 20 um at 0.5 um and a 51 fF sense capacitor, 1 kOhm in each switch path took integrator 1 at ss 85 C from 0.035% to 0.14% (a one-off run of `design.settling` on the model's figures). The switches therefore take a real part of the budget, and the pair was made faster (OTA design note, section Hand sizing).
 
 ## Noise
 

@@ -22,7 +22,7 @@ The settle step moves the output of each integrator by at least 400 mV different
 
 ## Switches
 
-Every switch is a transmission gate of low-threshold devices, nfet_01v8_lvt at 0.15 um and pfet_01v8_lvt at 0.35 um (its least length), in whole 5 um fingers, with the body ties inside the cell. The nfet gate G takes the phase and the pfet gate GB its complement. A standard-threshold gate was tried first: near 1 V at ss -40 C one finger of each device has some 40 kOhm, and sixteen fingers of each still miss the bound, while the low-threshold pair of one finger each has about 2 kOhm there.
+Every switch is a transmission gate of low-threshold devices, nfet_01v8_lvt at 0.15 um and pfet_01v8_lvt at 0.35 um (its least length), in whole 5 um fingers, with the body ties inside the cell. The nfet gate G takes the phase and the pfet gate GB its complement. A standard-threshold gate was tried first: near 1 V at ss -40 C one finger of each device has some 40 kOhm in the gm/ID tables, and sixteen fingers of each still miss the bound, while the low-threshold pair of one finger each has about 2 kOhm there (a one-off ngspice DC run of one finger of each device from 0.6 V to 1.2 V).
 
 | Kind | Cell | Use | Node voltages | nfet + pfet fingers | Allowed (kOhm) |
 |---|---|---|---|---|---|
