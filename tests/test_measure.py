@@ -144,3 +144,13 @@ def test_a_column_past_the_last_fails(tmp_path):
     path.write_text(" 0.0e+00  1.5e-01\n")
     with pytest.raises(MidtankError, match="ring.data has 2 columns"):
         read_samples(path, 2)
+
+
+def test_a_growing_ring_gives_its_f0_and_a_negative_q_when_asked():
+    # r = 1.0036 a sample at 1.93% above fs/4, as the clock_order copy rang: Q = theta / (2 ln(1/r)) < 0.
+    theta = math.pi / 2 * 1.0193
+    n = np.arange(30)
+    fit = ring_fit(0.003 + 0.3 * 1.0036 ** n * np.cos(theta * n + 0.3), growing=True)
+    assert fit.f0_error_pct == pytest.approx(1.93, abs=1e-3)
+    assert fit.q == pytest.approx(theta / (2 * math.log(1 / 1.0036)), rel=0.01)
+    assert fit.q < 0

@@ -80,7 +80,7 @@ def test_model_against_the_ota_bench_at_typical(design, netlists, typical, tmp_p
 
 def test_model_margins_against_the_static_case(design, netlists, typical, tmp_path):
     op = ota.operating_point(design, typical)
-    devices = len(design.ota.devices) + len(design.bias.devices)
+    devices = sum(not device.capacitor for device in (*design.ota.devices, *design.bias.devices))
     _, found = benches.static_case(netlists, TT, tmp_path, devices)
     for name, prefix in (("M0", "xdut"), ("M1", "xdut"), ("M3", "xdut"), ("M5", "xdut"), ("M7", "xdut"),
                          ("M9", "xdut"), ("MB2", "xbias"), ("MP0", "xbias"), ("MP3", "xbias")):
@@ -90,14 +90,14 @@ def test_model_margins_against_the_static_case(design, netlists, typical, tmp_pa
 
 def test_model_noise_against_the_static_case(design, netlists, typical, tmp_path):
     model = ota.figures(ota.operating_point(design, typical), ota.Load(), temp=27)
-    devices = len(design.ota.devices) + len(design.bias.devices)
+    devices = sum(not device.capacitor for device in (*design.ota.devices, *design.bias.devices))
     simulated, _ = benches.static_case(netlists, TT, tmp_path, devices)
     assert model.static_noise_v_rthz == pytest.approx(simulated, rel=0.2)
 
 
 @pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
 def test_static_case_is_saturated_at_every_sizing_corner(design, netlists, corner, tmp_path):
-    devices = len(design.ota.devices) + len(design.bias.devices)
+    devices = sum(not device.capacitor for device in (*design.ota.devices, *design.bias.devices))
     density, found = benches.static_case(netlists, corner, tmp_path, devices)
     assert density > 0 and len(found) == devices
 

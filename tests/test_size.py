@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from midtank import cells, design, ota, size, spec
+from midtank import cells, design, ota, spec
+from midtank import sizing as size
 from midtank.errors import MidtankError
 
 SPEC = spec.Spec()
@@ -65,7 +66,7 @@ def test_least_gm_settles_just_so():
 
     def worst(value):
         return max(design.settling(integrator, size._amplifier(amplifier, value), SPEC.settle_step, SPEC.settle_time).error
-                   for integrator in size._integrators(SPEC, caps, amplifier))
+                   for integrator in size._integrators(SPEC, caps, amplifier, mim=design.MIM_HIGH))
 
     assert worst(gm) <= bound < worst(gm * 0.98)
 
@@ -222,3 +223,32 @@ def test_a_plan_without_switch_sizes_is_not_written(tmp_path):
     with pytest.raises(MidtankError, match="no size for every switch kind"):
         size.write(result, corners, "specs/if5m.toml", "designs/hand.toml", tmp_path / "design.toml")
     assert not (tmp_path / "design.toml").exists()
+
+
+# MODEL MENDS OF STEP 4B
+
+def test_settling_takes_the_high_mim_corner():
+    # The kit's high corner is 2.23 against 2.0 fF/um2: every array capacitor and the sense capacitor scale.
+    caps = size._capacitors(design.Ratio(2, 1, 1, 1, 1), 200e-15)
+    plain, high = (size._integrators(SPEC, caps, _amplifier(), 100e-15, mim=mim)[0] for mim in (1.0, design.MIM_HIGH))
+    assert high.c_integrate == pytest.approx(1.115 * plain.c_integrate)
+    assert high.c_sampling == pytest.approx(1.115 * plain.c_sampling)
+    assert high.c_load - SPEC.output_load == pytest.approx(1.115 * (plain.c_load - SPEC.output_load))
+    assert high.c_parasitic == pytest.approx(plain.c_parasitic)  # the pair's gate and the wiring do not scale
+
+
+@pytest.mark.parametrize("corner, factor", [("ss_85C", 1.115), ("ss_-40C", 1.115), ("ff_-40C", 0.89), ("tt_27C", 1.0)])
+def test_mim_corner_follows_the_process(corner, factor):
+    assert size.mim_for(corner) == pytest.approx(factor)
+
+
+def test_switch_gate_capacitance_loads_the_virtual_ground_and_the_output():
+    # One nfet finger (5 um x 0.15 um) and three pfet fingers (5 um x 0.35 um), by hand from the fitted
+    # gate capacitance: 5 x 0.35 + 5 x 0.15 x 7.8 = 7.60 fF and 3 x (5 x 0.24 + 5 x 0.35 x 7.47) = 42.8 fF.
+    gate = size.channel_capacitance({"top": cells.Switch(1, 3), "output": cells.Switch(1, 3)})
+    assert gate["top"] == pytest.approx(50.4e-15, rel=2e-3)
+    caps = size._capacitors(design.Ratio(2, 1, 1, 1, 1), 200e-15)
+    bare, loaded = (size._integrators(SPEC, caps, _amplifier(), channel=channel)[0] for channel in (None, gate))
+    assert loaded.c_parasitic - bare.c_parasitic == pytest.approx(gate["top"])
+    assert loaded.c_load - bare.c_load == pytest.approx(gate["output"] / 2)
+    assert loaded.beta < bare.beta

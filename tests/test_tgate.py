@@ -2,7 +2,8 @@ import tomllib
 
 import pytest
 
-from midtank import benches, cells, netlist, size, spice, tables
+from midtank import benches, cells, netlist, spice, tables
+from midtank import sizing as size
 from midtank.errors import MidtankError
 
 from conftest import ROOT
@@ -51,11 +52,13 @@ def test_deck_ranges_are_the_sized_design_ranges():
 
 
 def test_sign_off_rows_hold_what_sizing_allowed(sized):
+    # A row may be tighter than the bound sizing allowed, never looser: the refresh row stayed at its
+    # earlier 7.895 kOhm when smaller refresh capacitors raised the bound.
     rows = tomllib.loads((ROOT / "signoff" / "resonator.toml").read_text())["spec"]
     limits = {row["figure"]: row["max"] for row in rows if row["figure"].startswith("tgate.")}
     assert set(limits) == {f"tgate.ron_{kind}_kohm" for kind in cells.SWITCH_KINDS}
     for kind, switch in sized.switches.items():
-        assert limits[f"tgate.ron_{kind}_kohm"] == pytest.approx(switch.ron / 1e3, abs=5e-4), kind
+        assert limits[f"tgate.ron_{kind}_kohm"] <= switch.ron / 1e3 + 5e-4, kind
 
 
 # OUTPUT PARSING

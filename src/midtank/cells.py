@@ -43,6 +43,11 @@ class Device:
     def model(self) -> str:
         return MODELS[self.flavour]
 
+    @property
+    def capacitor(self) -> bool:
+        """A MOS capacitor: drain and source on one net, so it carries no current to bias."""
+        return self.d == self.s
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -72,7 +77,7 @@ OTA_GROUPS = {
 BIAS_GROUPS = {
     "reference": "nfet", "mirror": "nfet", "vbp_mirror": "nfet", "pdiode": "pfet", "pdiode_cascode": "pfet", "pmirror": "pfet",
     "pcascode_diode": "pfet", "ncascode_diode": "nfet",
-    "pair_replica": "nfet", "tail_replica": "nfet",
+    "pair_replica": "nfet", "tail_replica": "nfet", "vcmi_decap": "nfet",
 }
 
 OTA_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMFB", "VBN", "VBP", "VCP", "VCN")
@@ -172,6 +177,9 @@ def bias(sizes: dict[str, Size]) -> Cell:
         Device("MN3", n, sizes["ncascode_diode"], "VCN", "VCN", "VSS", "VSS"),
         Device("MN4", n, sizes["pair_replica"], "VCMI", "VCMI", "REP", "VSS"),
         Device("MN5", n, sizes["tail_replica"], "REP", "REP", "VSS", "VSS"),
+        # MOS capacitor on VCMI: each phase switches the top plates of the sampling capacitors onto VCMI,
+        # and without it the node fell 70 mV at every edge (resonator note, Charge injection)
+        Device("MC", n, sizes["vcmi_decap"], "VSS", "VCMI", "VSS", "VSS"),
     )
     return Cell("bias", BIAS_PORTS, devices)
 
@@ -263,6 +271,12 @@ def load(path: str | Path) -> Design:
         text = path.read_text()
     except FileNotFoundError:
         raise MidtankError(f"design file {path} does not exist") from None
+    return parse(text, path)
+
+
+def parse(text: str, path: str | Path) -> Design:
+    """A design from the text of a design file; the path names it in messages."""
+    path = Path(path)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

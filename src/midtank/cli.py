@@ -18,6 +18,11 @@ def _build(args) -> int:
 
         path = netlist.write_text("capbank", capbank.subckt(design.bank), out / "netlist", str(design.path))
         print(f"netlist {path}")
+        if design.switches:
+            from . import resonator
+
+            path = netlist.write_text("resonator", resonator.subckt(design), out / "netlist", str(design.path))
+            print(f"netlist {path}")
     if not args.no_layout:
         from . import layout
 
@@ -61,7 +66,7 @@ def _model(args) -> int:
 
 
 def _size(args) -> int:
-    from . import design, size, spec
+    from . import design, sizing as size, spec
 
     requirements = spec.load(args.spec)
     corners = size.corners_from_tables(Path(args.design), Path(args.tables), args.kit)

@@ -9,6 +9,7 @@ from .errors import MidtankError
 
 BOLTZMANN = 1.380649e-23
 MIM_LOW = 0.89  # cap_mim_m3_1 at the low corner, 1.78 against 2.0 fF/um2
+MIM_HIGH = 1.115  # cap_mim_m3_1 at the high corner, 2.23 against 2.0 fF/um2 (sw_cap_mim_ca of the kit's corners)
 
 
 def kelvin(celsius: float) -> float:

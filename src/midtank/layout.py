@@ -52,7 +52,7 @@ FLOORPLANS = {
     },
     "bias": {
         "pfet": (("MP1", "MP2", "MP4", "MP0", "MP3"),),
-        "nfet": (("MB1", "MB0", "MB2", "MN3", "MN4", "MN5"),),
+        "nfet": (("MB1", "MB0", "MB2", "MN3", "MN4", "MN5", "MC"),),
     },
     # phase 1 on the left and phase 2 mirrored on the right, each delay next to its gates; the delay
     # capacitors (names ending in C) are pfets

@@ -88,8 +88,11 @@ def _log_r_error(jacobian: np.ndarray, residual: float) -> float:
     return math.sqrt(max(float(covariance[3, 3]), 0.0))
 
 
-def ring_fit(samples, fs: float = 20e6) -> RingFit:
-    """Fits c + A r^n cos(theta n + phi) to a ring sampled once a period."""
+def ring_fit(samples, fs: float = 20e6, growing: bool = False) -> RingFit:
+    """Fits c + A r^n cos(theta n + phi) to a ring sampled once a period.
+
+    A ring that grows (r > 1) is refused unless growing is set; then its Q comes out negative, the
+    figure of a resonator that oscillates."""
     x = np.asarray(samples, dtype=float)
     if x.ndim != 1 or not np.all(np.isfinite(x)):
         raise MidtankError("ring samples must be one finite sequence")
@@ -125,12 +128,12 @@ def ring_fit(samples, fs: float = 20e6) -> RingFit:
     if theta < 0:
         theta, sine_part = -theta, -sine_part
     r = math.exp(log_r)
-    if log_r >= 0:
+    if log_r >= 0 and not growing:
         raise MidtankError(f"the ringing does not decay (r = {r:.6f}), so it has no Q")
 
     # A decay within the noise would give any Q at all, so it is refused rather than reported.
     spread = _log_r_error(jacobian, residual)
-    if -log_r < 3 * spread:
+    if abs(log_r) < 3 * spread:
         raise MidtankError(
             f"the decay of the ringing is not resolved (ln r = {log_r:.3g} +- {spread:.2g}), so it has no Q")
     if not 0 < theta < math.pi:

@@ -287,6 +287,7 @@ def _bias_sizes(design: Design) -> dict[str, Size]:
         "pdiode": bias.device("MP0").size, "pdiode_cascode": bias.device("MP4").size, "pmirror": bias.device("MP2").size,
         "pcascode_diode": bias.device("MP1").size, "ncascode_diode": bias.device("MN3").size,
         "pair_replica": bias.device("MN4").size, "tail_replica": bias.device("MN5").size,
+        "vcmi_decap": bias.device("MC").size,
     }
 
 

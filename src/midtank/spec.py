@@ -77,7 +77,7 @@ class Spec:
     q_margin: float = 2.31
     f0_margin: float = 0.5
     noise_margin: float = 0.85
-    settle_margin: float = 0.5
+    settle_margin: float = 0.7
 
     def __post_init__(self):
         for item in fields(self):

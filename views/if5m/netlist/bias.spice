@@ -11,4 +11,5 @@ XMP3 VCMI VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 m=1
 XMN3 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 m=1
 XMN4 VCMI VCMI REP VSS sky130_fd_pr__nfet_01v8 W=5 L=0.25 m=2
 XMN5 REP REP VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 m=8
+XMC VSS VCMI VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 m=12
 .ends

@@ -19,6 +19,7 @@ OTA_SHARE = 0.5  # of the settling share, left to the OTA and its loads with ide
 
 # SWITCHES
 SWITCH_POINTS = 9  # node voltages across each kind's range, both ends included
+SWITCH_ROUNDS = 30  # rounds of the bound with the gate capacitance of the sizes it gave
 R_LARGEST = 1e6
 # The tables read a switch's on-resistance 3% to 10% low against the tgate bench (gds of one finger at
 # VDS = 0 against the drawn gate with 10 mV across), so a size is taken only when its table figure stays
@@ -58,31 +59,61 @@ def _capacitors(ratio: design.Ratio, unit: float) -> dict[str, float]:
 
 
 def _integrators(spec: Spec, caps: dict, amplifier: ota.Figures, sense: float = 0.0,
-                 resistance: dict | None = None) -> tuple[design.Integrator, design.Integrator]:
+                 resistance: dict | None = None, channel: dict | None = None,
+                 mim: float = 1.0) -> tuple[design.Integrator, design.Integrator]:
     """Both integrators in their integration phases, with the switch resistance of each kind.
 
     Cin and Cb share one top-plate switch, so when Cb is sampled the top switch also carries Cin's
-    charge; its resistance is scaled by (Cin + Cb)/Cb on that path to stay on the safe side."""
+    charge; its resistance is scaled by (Cin + Cb)/Cb on that path to stay on the safe side.
+    channel gives the gate capacitance of each switch kind when on: the top-plate switch that joins
+    the sampling capacitors to the virtual ground adds all of its own there, and the output switch to
+    the next stage half of its own on the output. mim scales every capacitor of the array (and the
+    sense capacitor) to a corner of the kit's MIM capacitance."""
     parasitic = amplifier.c_in + WIRING
-    load = spec.output_load + sense
+    c = {name: value * mim for name, value in caps.items()}
+    gate = {kind: 0.0 for kind in SWITCH_KINDS} | (channel or {})
+    parasitic += gate["top"]
+    load = spec.output_load + sense * mim + gate["output"] / 2
     r = {kind: 0.0 for kind in SWITCH_KINDS} | (resistance or {})
-    shared = (caps["cin"] + caps["cb"]) / caps["cb"]
-    first = design.Integrator(caps["c1"], caps["cin"] + caps["cb"], parasitic, caps["ca"], load, amplifier.c_out,
+    shared = (c["cin"] + c["cb"]) / c["cb"]
+    first = design.Integrator(c["c1"], c["cin"] + c["cb"], parasitic, c["ca"], load, amplifier.c_out,
                               r_switch=r["vcm"] + r["top"], r_next=r["output"] + r["top"])
-    second = design.Integrator(caps["c2"], caps["ca"], parasitic, caps["cb"], load, amplifier.c_out,
+    second = design.Integrator(c["c2"], c["ca"], parasitic, c["cb"], load, amplifier.c_out,
                                r_switch=r["vcm"] + r["top"], r_next=r["output"] + r["top"] * shared)
     return first, second
 
 
+def mim_for(corner: str) -> float:
+    """The MIM corner that signoff's corners pair with a process: high with ss, low with ff."""
+    process = corner.split("_")[0]
+    return {"ss": design.MIM_HIGH, "ff": design.MIM_LOW}.get(process, 1.0)
+
+
+def _plain(switch: Switch) -> Switch:
+    return Switch(switch.n, switch.p)
+
+
+def channel_capacitance(switches: dict) -> dict[str, float]:
+    """Gate capacitance of each switch kind when on, both devices, F."""
+    from .clkgen import gate_capacitance
+
+    return {kind: gate_capacitance("nfet", switch.nfet) + gate_capacitance("pfet", switch.pfet)
+            for kind, switch in switches.items()}
+
+
 def _settle_errors(spec: Spec, caps: dict, amplifier: ota.Figures, sense: float = 0.0,
-                   resistance: dict | None = None) -> list[design.Settling]:
-    return [design.settling(integrator, _amplifier(amplifier), spec.settle_step, spec.settle_time)
-            for integrator in _integrators(spec, caps, amplifier, sense, resistance)]
+                   resistance: dict | None = None, channel: dict | None = None,
+                   mim: float = design.MIM_HIGH, step: tuple[float, float] | None = None) -> list[design.Settling]:
+    """Settling of both integrators, by default at the kit's high MIM corner, where it is slowest."""
+    steps = step or (spec.settle_step, spec.settle_step)
+    return [design.settling(integrator, _amplifier(amplifier), size, spec.settle_time)
+            for integrator, size in zip(_integrators(spec, caps, amplifier, sense, resistance, channel, mim), steps)]
 
 
-def _worst_settling(spec: Spec, caps: dict, corners: list[Corner], sense: float, resistance: dict) -> float:
+def _worst_settling(spec: Spec, caps: dict, corners: list[Corner], sense: float, resistance: dict,
+                    channel: dict | None = None) -> float:
     return max(max(result.error, result.error_next)
-               for corner in corners for result in _settle_errors(spec, caps, corner.amplifier, sense, resistance))
+               for corner in corners for result in _settle_errors(spec, caps, corner.amplifier, sense, resistance, channel))
 
 
 def _amplifier(figures: ota.Figures, gm: float | None = None) -> design.Amplifier:
@@ -148,7 +179,7 @@ def least_gm(spec: Spec, caps: dict, amplifier: ota.Figures, sense: float = 0.0)
 
     def meets(gm: float) -> bool:
         return all(design.settling(integrator, _amplifier(amplifier, gm), spec.settle_step, spec.settle_time).error <= bound
-                   for integrator in _integrators(spec, caps, amplifier, sense))
+                   for integrator in _integrators(spec, caps, amplifier, sense, mim=design.MIM_HIGH))
 
     low, high = 1e-6, 1.0
     if not meets(high):
@@ -228,12 +259,14 @@ def switch_ranges(spec: Spec, corners: list[Corner]) -> dict[str, tuple[float, f
             "cmfb": (down(min(vbn)), signal[1])}
 
 
-def switch_bound(spec: Spec, caps: dict, corners: list[Corner], sense: float, share: float) -> float:
+def switch_bound(spec: Spec, caps: dict, corners: list[Corner], sense: float, share: float,
+                 channel: dict | None = None) -> float:
     """Largest on-resistance, the same for every signal switch kind, that keeps both integrators and the
-    next stage's sampling capacitor within the settling share at every corner."""
+    next stage's sampling capacitor within the settling share at every corner, with the switches' gate
+    capacitance of the given sizes."""
     def meets(value: float) -> bool:
         resistance = {kind: value for kind in SWITCH_KINDS}
-        return _worst_settling(spec, caps, corners, sense, resistance) <= share
+        return _worst_settling(spec, caps, corners, sense, resistance, channel) <= share
 
     if not meets(0.0):
         raise MidtankError("the OTA does not settle the integrators within the share even with ideal switches")
@@ -253,24 +286,52 @@ def refresh_bound(spec: Spec, refresh: float, share: float) -> float:
 
 def size_switches(spec: Spec, caps: dict, corners: list[Corner], sense: float, refresh: float,
                   share: float, ranges: dict) -> dict[str, Switch]:
-    signal = switch_bound(spec, caps, corners, sense, share)
-    bounds = {kind: signal for kind in SWITCH_KINDS} | {"cmfb": refresh_bound(spec, refresh, share)}
-    chosen = {}
-    for kind in SWITCH_KINDS:
-        def worst(option, kind=kind):
-            return worst_resistance(corners, option, ranges[kind], spec.vdd)[1]
-        chosen[kind] = choose_switch(kind, bounds[kind], worst)
-    return chosen
+    """Smallest switches within the bound. A larger switch has more gate capacitance on the nodes it
+    joins, which tightens the bound, so the bound is found again with the gate capacitance of the
+    chosen sizes until the sizes hold. A size only ever grows from one round to the next, so the
+    rounds cannot cycle between two sets of sizes."""
+    order = {option: rank for rank, option in enumerate(candidates())}
+    chosen: dict[str, Switch] = {}
+    for _ in range(SWITCH_ROUNDS):
+        channel = channel_capacitance(chosen) if chosen else None
+        signal = switch_bound(spec, caps, corners, sense, share, channel)
+        bounds = {kind: signal for kind in SWITCH_KINDS} | {"cmfb": refresh_bound(spec, refresh, share)}
+        found = {}
+        for kind in SWITCH_KINDS:
+            def worst(option, kind=kind):
+                return worst_resistance(corners, option, ranges[kind], spec.vdd)[1]
+            found[kind] = choose_switch(kind, bounds[kind], worst)
+            if kind in chosen and order[_plain(chosen[kind])] > order[_plain(found[kind])]:
+                found[kind] = chosen[kind]
+        if found == chosen:
+            return chosen
+        chosen = found
+    raise MidtankError(f"the switch sizes still changed after {SWITCH_ROUNDS} rounds of the bound")
 
 
-def choose_split(spec: Spec, caps: dict, unit: float, corners: list[Corner], share: float) -> int:
-    """Fewest sub-units a unit at which the common-mode sense capacitors leave the OTA within its part of
-    the settling share with ideal switches, so that the rest is left to the switches."""
-    for split in SPLITS:
+def splits(spec: Spec, caps: dict, unit: float, corners: list[Corner], share: float) -> list[int]:
+    """Sub-units a unit, fewest first, at which the common-mode sense capacitors leave the OTA within its
+    part of the settling share with ideal switches, so that the rest is left to the switches."""
+    found = [split for split in SPLITS
+             if _worst_settling(spec, caps, corners, CMFB_SUBUNITS * unit / split, {}) <= OTA_SHARE * share]
+    if not found:
+        raise MidtankError(f"the common-mode sense capacitors load the OTA past its share at every split {SPLITS}")
+    return found
+
+
+def choose_split(spec: Spec, caps: dict, unit: float, corners: list[Corner], share: float, ranges: dict) -> tuple[int, dict]:
+    """Fewest sub-units a unit at which both the OTA and some switch sizes meet the settling share, and
+    those switch sizes (none without tables)."""
+    reasons = []
+    for split in splits(spec, caps, unit, corners, share):
         sense = CMFB_SUBUNITS * unit / split
-        if _worst_settling(spec, caps, corners, sense, {}) <= OTA_SHARE * share:
-            return split
-    raise MidtankError(f"the common-mode sense capacitors load the OTA past its share at every split {SPLITS}")
+        if not ranges:
+            return split, {}
+        try:
+            return split, size_switches(spec, caps, corners, sense, sense, share, ranges)
+        except MidtankError as error:
+            reasons.append(f"{split} sub-units: {error}")
+    raise MidtankError("no split of the unit capacitor leaves room for the switches; " + "; ".join(reasons))
 
 
 def plan(spec: Spec, corners: list[Corner], candidates: list[design.Ratio]) -> Plan:
@@ -303,10 +364,9 @@ def plan(spec: Spec, corners: list[Corner], candidates: list[design.Ratio]) -> P
     _, ratio, unit = chosen
     caps = _capacitors(ratio, unit)
     share = spec.settle_margin * spec.settle_error_pct / 100
-    split = choose_split(spec, caps, unit, corners, share)
-    sense = refresh = CMFB_SUBUNITS * unit / split
     ranges = switch_ranges(spec, corners) if all(corner.tables is not None for corner in corners) else {}
-    switches = size_switches(spec, caps, corners, sense, refresh, share, ranges) if ranges else {}
+    split, switches = choose_split(spec, caps, unit, corners, share, ranges)
+    sense = refresh = CMFB_SUBUNITS * unit / split
     noise_corner, noise = worst_noise(spec, ratio, unit, corners, sense)
 
     gains, gms, settles, resonances, resistances = {}, {}, {}, {}, {}
@@ -318,7 +378,8 @@ def plan(spec: Spec, corners: list[Corner], candidates: list[design.Ratio]) -> P
         resistances[corner.name] = resistance
         gains[corner.name] = least_gain(spec, ratio, caps, parasitic)
         gms[corner.name] = least_gm(spec, caps, amplifier, sense)
-        settles[corner.name] = [result.error * 100 for result in _settle_errors(spec, caps, amplifier, sense, resistance)]
+        settles[corner.name] = [result.error * 100 for result in _settle_errors(
+            spec, caps, amplifier, sense, resistance, channel_capacitance(switches), mim_for(corner.name))]
         own = design.resonance(float(ratio.a1), float(ratio.a2), 10 ** (amplifier.gain_db / 20),
                                (caps["cin"] + caps["cb"] + parasitic) / caps["c1"], (caps["ca"] + parasitic) / caps["c2"])
         resonances[corner.name] = (own.f0_error_pct, own.q)
@@ -394,6 +455,7 @@ def design_text(plan_: Plan, corners: list[Corner], spec_path: str, design_file:
         "",
         "[predicted]",
         f'noise_nv_rthz = {plan_.worst["noise"][1] * 1e9:.1f}  # {plan_.worst["noise"][0]}, low capacitor corner',
+        "# settling at the 400 mV step, with the capacitors at the MIM corner that signoff pairs with each process",
     ]
     for corner in corners:
         f0, q = plan_.resonance[corner.name]

@@ -1,0 +1,125 @@
+"""The predictions of midtank size against the figures of the last `signoff run` (spec/values.csv).
+
+Run by `make report` after signoff. Each comparison the model misses stays in as a listed miss
+(MISSES), with what was found; none is dropped or given a wider band.
+"""
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from midtank import predict
+from midtank.spec import Spec
+
+ROOT = Path(__file__).resolve().parents[2]
+REPORT = ROOT / "build" / "signoff" / "resonator"
+DESIGN = ROOT / "views" / "if5m" / "design.toml"
+TABLES = ROOT / "build" / "tables"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+# Numerical floor of benches/settle.sp, %: with the ideal-element cell of tests/cases every value agreed to
+# the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer (resonator note, Settle bench).
+FLOOR_PCT = 1e-5
+
+MISSES = {
+    "f0": "charge injection of the switches raises f0 by 0.35 to 1.2 points over the model, which has none",
+    "q": "the bench's Q is 0.4 to 0.55 of the model's; the model counts only the OTA's finite gain",
+    "settle1-tt": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
+    "settle1-ff_cold": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
+    "settle2-tt": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
+    "settle2-ss_hot": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
+    "settle2-ff_cold": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
+    "tail_halved-ff_cold": "0.066% against the model's 0.105%, just outside the factor of 1.5",
+}
+
+
+def _case(name: str, *values):
+    reason = MISSES.get(name) or MISSES.get(name.split("-")[0])
+    marks = [pytest.mark.xfail(reason=f"listed miss: {reason}", strict=False)] if reason else []
+    return pytest.param(*values, id=name, marks=marks)
+
+
+@pytest.fixture(scope="module")
+def values():
+    return predict.read_values(REPORT / "spec" / "values.csv")
+
+
+@pytest.fixture(scope="module")
+def predictions(values):
+    spec = Spec()
+    found = {}
+    for corner in CORNERS:
+        steps = tuple(predict.figure(values, f"settle{stage}_transfer", corner) / 1e3 for stage in (1, 2))
+        found[corner] = predict.predict(DESIGN, TABLES, corner, steps, spec)
+    return found
+
+
+@pytest.mark.parametrize("corner", [_case(f"f0-{corner}", corner) for corner in CORNERS])
+def test_f0_within_its_band(values, predictions, corner):
+    measured = predict.figure(values, "f0_corners", corner)
+    assert predict.f0_within(measured, predictions[corner].f0_error_pct), (measured, predictions[corner].f0_error_pct)
+
+
+@pytest.mark.parametrize("corner", [_case(f"q-{corner}", corner) for corner in CORNERS])
+def test_q_within_its_band(values, predictions, corner):
+    measured = predict.figure(values, "q_corners", corner)
+    assert predict.ratio_within(measured, predictions[corner].q, predict.Q_RATIO), (measured, predictions[corner].q)
+
+
+@pytest.mark.parametrize("corner", [_case(f"idd-{corner}", corner) for corner in CORNERS])
+def test_supply_current_within_its_band(values, predictions, corner):
+    measured = predict.figure(values, "idd", corner)
+    assert predict.ratio_within(measured, predictions[corner].idd_ua, predict.IDD_RATIO), (measured, predictions[corner].idd_ua)
+
+
+@pytest.mark.parametrize("corner, stage", [_case(f"settle{stage}-{corner}", corner, stage)
+                                           for corner in CORNERS for stage in (1, 2)])
+def test_settling_within_its_band(values, predictions, corner, stage):
+    measured = predict.figure(values, f"settle{stage}", corner)
+    predicted = predictions[corner].settle_pct[stage - 1]
+    assert predict.settle_within(measured, predicted, FLOOR_PCT), (measured, predicted)
+
+
+def test_f0_is_the_same_at_two_kick_amplitudes(values):
+    # design review row 1: a driven plate opening first gives an injection that grows with the signal
+    first = predict.figure(values, "f0_corners", "tt")
+    second = predict.figure(values, "f0_kick2", "tt kick=0.2")
+    assert abs(first - second) <= 0.1, (first, second)
+
+
+def _printed(path: Path, names: tuple[str, ...]) -> dict[str, float]:
+    """Figures that a post script printed as 'name = number' in signoff's run folder."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise AssertionError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for line in lines:
+        name, _, value = line.partition(" = ")
+        if name in names:
+            found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    assert not missing, f"{path} prints no {', '.join(missing)}"
+    return found
+
+
+@pytest.fixture(scope="module")
+def halved_design(tmp_path_factory):
+    root = tmp_path_factory.mktemp("tail_halved")
+    design = root / "views" / "if5m" / "design.toml"
+    design.parent.mkdir(parents=True)
+    design.write_text(DESIGN.read_text())
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "tail_halved.patch")], cwd=root,
+                   check=True, capture_output=True)
+    return design
+
+
+@pytest.mark.parametrize("corner", [_case(f"tail_halved-{corner}", corner) for corner in CORNERS])
+def test_tail_halved_settling_within_its_band(halved_design, corner):
+    # The second settling point, well above the floor: integrator 1 of the tail_halved copy, from the
+    # settle runs that signoff's fault check made in the copy.
+    printed = _printed(REPORT / "faults" / "tail_halved" / "run" / "spec" / "settle" / corner / "post.log",
+                       ("int1_error_pct", "int1_transfer_mv", "int2_transfer_mv"))
+    steps = (printed["int1_transfer_mv"] / 1e3, printed["int2_transfer_mv"] / 1e3)
+    predicted = predict.predict(halved_design, TABLES, corner, steps, Spec()).settle_pct[0]
+    assert predicted >= predict.FLOOR_TIMES * FLOOR_PCT
+    assert predict.settle_within(printed["int1_error_pct"], predicted, FLOOR_PCT), (printed["int1_error_pct"], predicted)
