@@ -36,7 +36,7 @@ Cl2n out2n 0 {cout}
 .option interp
 * A tolerance of 1e-4 is needed for the charge that the switches inject: at the default 1e-3 the f0 error
 * of the same run moved by 0.6 percentage point with the largest time step, and at 1e-4 it stays within
-* 0.02 point from a largest step of 0.05 ns to none (resonator note, Ring bench).
+* 0.02 point from a largest step of 0.05 ns to none (resonator note, Benches).
 .option reltol=1e-4
 
 .control

@@ -1,7 +1,7 @@
 Design review of the resonator plan
 ===================================
 
-Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, and rows R3-1 to R3-3 from the review of steps 4a, 4b and 5. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
+Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, and rows R3-1 to R3-5 from the review of steps 4a, 4b and 5. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - Driven-plate switch opened before the top-plate switch, so its charge injection was signal dependent and moved f0 by about +1.3%.
      - high
      - Top-plate switches open first on p1 and p2, driven-plate switches later on p1d and p2d.
-     - Step 4: ring bench at two kick amplitudes, f0 equal within 0.1 point (not built yet).
+     - Step 4b: the ring bench at 100 mV (row f0_corners at tt) and 200 mV (row f0_kick2) differential kick on the schematic; tests/report/test_predictions.py::test_f0_is_the_same_at_two_kick_amplitudes holds the two f0 errors within 0.1 point (resonator note, Results on the schematic).
    * - 2
      - Noise averaged near the peak and divided by one tone's gain read 0.4 to 0.54 of the true density.
      - high
@@ -31,7 +31,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - Slow and cold was not a sizing corner, where the tail went into triode and an NMOS switch to 0.9 V had 63 kOhm.
      - high
      - Five sizing corners, VCMI from a replica of the pair and tail, CMOS switches to VCMI, 50 mV saturation margin on every device.
-     - Step 1: the OTA operating-point bench at ss -40 C gives a tail margin of 549 mV and at least 87 mV on every other device (OTA design note, Operating point). Step 2: gm/ID tables at the five sizing corners (tests/test_tables.py), the model's saturation margins at every sizing corner (tests/test_ota.py::test_model_margins_hold_at_every_sizing_corner) and the static noise bench saturated at every sizing corner (tests/test_ota.py::test_static_case_is_saturated_at_every_sizing_corner). Step 4a: the switches are low-threshold devices, because a standard transmission gate of one finger pair has about 40 kOhm near 1 V at ss -40 C; the tgate bench and the clkgen bench ran at ss -40 C on the extracted cells (resonator note, sections Switches and Clock generator). Step 4b: shortest resonator bench at ss -40 C (not built yet).
+     - Step 1: the OTA operating-point bench at ss -40 C gives a tail margin of 549 mV and at least 87 mV on every other device (OTA design note, Operating point). Step 2: gm/ID tables at the five sizing corners (tests/test_tables.py), the model's saturation margins at every sizing corner (tests/test_ota.py::test_model_margins_hold_at_every_sizing_corner) and the static noise bench saturated at every sizing corner (tests/test_ota.py::test_static_case_is_saturated_at_every_sizing_corner). Step 4a: the switches are low-threshold devices, because a standard transmission gate of one finger pair has about 40 kOhm near 1 V at ss -40 C; the tgate bench and the clkgen bench ran at ss -40 C on the extracted cells (resonator note, sections Switches and Clock generator). Step 4b: the supply and margin benches of the resonator ran once on the schematic at ss -40 C: 509.8 uA and at least 96.8 mV of saturation margin on every OTA and bias device (resonator note, Slow and cold).
    * - 5
      - Ring fit without a DC term read a true Q of 20 as 41 with a 3 mV offset.
      - high
@@ -55,13 +55,13 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
    * - 9
      - The feedback_cap fault could not be drawn, because 10% of two units snaps back to two and a patched design had no rebuild path.
      - medium
-     - One extra unit in Cb of integrator 1, rebuilt with ``midtank build DESIGN``.
-     - Step 4: fault entry fails spec:f0 (not built yet). ``midtank build`` exists for the OTA and bias cell.
+     - Cb of integrator 1 written 3% large by a patch to the copy's netlist writer (review R3-5), rebuilt with ``make views``.
+     - Step 4b: the [[fault]] entry feedback_cap (tests/faults/feedback_cap.patch) in signoff's faults check, expected to fail spec:f0 (resonator note, Planted faults).
    * - 10
      - Integrator 2's transfer is near zero every other period, so a stretched phase on a small transfer divides feedthrough by a tiny step.
      - medium
      - Stretch the first integration phase after the step, and fail when the transfer is below 20% of the step.
-     - Step 4: settle post-script test with a near-zero transfer (not built yet).
+     - Step 4b: benches/settle.sp holds the first integration phase of each integrator ten times longer in its own run; tests/test_post.py::test_near_zero_transfer_fails and the cases just past 400 mV.
    * - 11
      - The static .noise case had no operating point with capacitors alone on the virtual grounds.
      - medium
@@ -71,24 +71,34 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The settle step had no size, so both settling rows could pass on a 10 mV step that never slews the pair, and fail at the 400 mV swing the modulator uses.
      - high
      - The settle step moves each integrator output by at least 400 mV differential at every corner, and the settling equation uses the same step.
-     - Step 3: the specification holds the 400 mV step and the settling equation uses it (specs/if5m.toml, tests/test_design.py::test_slewing_adds_its_time). Step 4: the settle bench (pending rows resonator:spec:settle1 and resonator:spec:settle2).
+     - Step 3: the specification holds the 400 mV step and the settling equation uses it (specs/if5m.toml, tests/test_design.py::test_slewing_adds_its_time). Step 4b: the settle bench moves each integrator by 450 mV to 500 mV at tt, ss_hot and ff_cold (rows settle1_transfer and settle2_transfer, at least 400 mV) on the schematic.
    * - R2-2
      - No output load was given, so settling could be signed off with open outputs and miss by ten times with a 17-level quantizer on OUT1 and OUT2.
      - high
      - 150 fF per side on OUT1 and OUT2 is the specified load. It is part of the 600 fF OTA load of the OTA design note and is to be connected in every resonator bench.
-     - Step 1: the OTA bench carries it. Step 3: the specification holds it and the settling equation counts it in C_L (midtank.size). Step 4: the resonator benches (pending rows resonator:spec:settle1 and resonator:spec:settle2).
+     - Step 1: the OTA bench carries it. Step 3: the specification holds it and the settling equation counts it in C_L (midtank.sizing). Step 4b: every resonator bench loads each side of OUT1 and OUT2 with 150 fF (benches/ring.sp, settle.sp, supply.sp, margins.sp).
    * - R3-1
      - The common-mode sense capacitors sit on each OTA output at all times but were left out of the settling equation, which hid a rise of integrator 1's error at ss_hot from 0.015% to about 0.12% with one unit a side.
      - high
      - The sense capacitors count in C_L of the settling and noise equations, and the refresh capacitors touch an output only in the phase in which that OTA does not integrate. Both are two sub-units of the array, with the fewest sub-units a unit that keeps the OTA within half the settling share.
-     - Step 4a: tests/test_size.py::test_sense_capacitors_load_the_output, and the split rule in ``midtank.size.choose_split`` (sized design: two sub-units a unit, 183.3 fF each). The refresh switches sit on the phase in which their OTA holds (``midtank.clkgen.LOADS``). Step 4b: settle bench (pending rows resonator:spec:settle1 and resonator:spec:settle2).
+     - Step 4a: tests/test_size.py::test_sense_capacitors_load_the_output, and the split rule in ``midtank.sizing.choose_split`` (step 4a sized design: two sub-units a unit, 183.3 fF each). The refresh switches sit on the phase in which their OTA holds (``midtank.clkgen.LOADS``). Step 4b: the settle bench on the schematic read integrator 1 at 0.14% at ss_hot with two sub-units a unit; the equation now takes the high MIM corner and the switches' gate capacitance, and the sized design has four sub-units a unit and 91.6 fF sense capacitors (design equations note, Settling; resonator note, Results on the schematic).
    * - R3-2
      - The switch order was timed at the phase lines, while a top-plate switch at VCMI opens only on its rising complement, so a small lag of the complement opened the driven plate first.
      - high
      - Order, non-overlap and active time are timed at the switches from the conductance of each drawn switch kind against both its gate voltages, complements included.
-     - Step 4a: benches/clkgen.sp sweeps a replica of each drawn switch kind against both gate voltages and ``midtank.timing`` follows every switch's conductance through the transient (tests/test_timing.py, hand-computed edges within 1 ps). The rows clkgen_nonoverlap, clkgen_order and clkgen_active hold at tt, ss_hot and ff_cold after extraction in ``signoff run``, and at ss -40 C and ff 85 C in one run outside CI (resonator note, section Clock generator). The clock_order fault stays pending (midtank:fault:clock_order).
+     - Step 4a: benches/clkgen.sp sweeps a replica of each drawn switch kind against both gate voltages and ``midtank.timing`` follows every switch's conductance through the transient (tests/test_timing.py, hand-computed edges within 1 ps). The rows clkgen_nonoverlap, clkgen_order and clkgen_active hold at tt, ss_hot and ff_cold after extraction in ``signoff run``, and at ss -40 C and ff 85 C in one run outside CI (resonator note, section Clock generator). Step 4b: the [[fault]] entry clock_order (tests/faults/clock_order.patch) drives P1D and P2D from their enables without the order delay, expected to fail spec:f0 (resonator note, Planted faults).
    * - R3-3
      - The tables swept VSB only to 0.9 V, while the nfet of a switch to VCMI sits at VSB 1.27 V to 1.53 V.
      - high
      - VSB swept at ten points to 1.8 V, and the tables held against the tgate bench at both ends of each switch's range.
      - Step 4a: ``midtank.tables`` (VSB to 1.8 V), tests/test_tgate.py::test_table_resistance_against_the_bench_at_both_ends (within 20% at tt; the tables read 3% to 10% low, which sizing keeps as a 10% margin), and the tgate bench at ss -40 C and ff 85 C (resonator note, section Switches).
+   * - R3-4
+     - Integrator 2's settling figure lay below the bench's numerical floor, and a 400 mV step at OUT1 from rest would move OUT2 past the PMOS cascodes' saturation at ss 85 C.
+     - high
+     - Each integrator's transfer between 400 mV and the OTA's swing at every corner, with OUT1 starting from an offset; each predicted at its transfer; the band only at ten times the floor; a second point from the tail_halved copy.
+     - Step 4b: benches/settle.sp starts both outputs at -225 mV, and the post script fails a transfer under 400 mV or past 770 mV (tests/test_post.py). The floor, from the ideal-element cell tests/cases/ideal_resonator_cell.spice, is under 1e-5 % (resonator note, Benches). tests/report/test_predictions.py compares each integrator at its transfer, and the tail_halved copy's integrator 1 at tt and ss_hot is within the band (0.42% and 1.31% against 0.44% and 1.26%).
+   * - R3-5
+     - One extra unit on a one-unit Cb moved f0 by +94%, which shows nothing about a 1% row, and a second kick in every ring run cost about 13 CPU minutes.
+     - medium
+     - Cb of integrator 1 3% large by a patch to the copy's writers; the second kick once at tt outside the sampled row.
+     - Step 4b: tests/faults/feedback_cap.patch writes Cb's sub-units 1.5% wider and longer (about 3% by the kit's model); the row f0_kick2 runs the 200 mV kick once at tt.

@@ -302,7 +302,7 @@ def size_switches(spec: Spec, caps: dict, corners: list[Corner], sense: float, r
                 return worst_resistance(corners, option, ranges[kind], spec.vdd)[1]
             found[kind] = choose_switch(kind, bounds[kind], worst)
             if kind in chosen and order[_plain(chosen[kind])] > order[_plain(found[kind])]:
-                found[kind] = chosen[kind]
+                found[kind] = Switch(chosen[kind].n, chosen[kind].p, bounds[kind])
         if found == chosen:
             return chosen
         chosen = found

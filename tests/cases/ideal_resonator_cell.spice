@@ -1,5 +1,5 @@
 * Ideal-element stand-in for the resonator top cell, with its ports and phase nets, written for the
-* numerical floor of benches/settle.sp (resonator note, Settle bench). Never signed off.
+* numerical floor of benches/settle.sp (resonator note, Benches). Never signed off.
 * Gain-of-1e4 OTAs, 10 Ohm switches and exact capacitors settle fully within picoseconds, so any
 * settling error the deck reads from this cell is its own numerical floor.
 .subckt resonator VDD VSS CLK IBIAS VCM INP INN OUT1P OUT1N OUT2P OUT2N

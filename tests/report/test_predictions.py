@@ -17,7 +17,7 @@ DESIGN = ROOT / "views" / "if5m" / "design.toml"
 TABLES = ROOT / "build" / "tables"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 # Numerical floor of benches/settle.sp, %: with the ideal-element cell of tests/cases every value agreed to
-# the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer (resonator note, Settle bench).
+# the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer (resonator note, Benches).
 FLOOR_PCT = 1e-5
 
 MISSES = {

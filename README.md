@@ -1,6 +1,6 @@
 # midtank
 
-midtank sizes a fully differential switched-capacitor resonator for the loop filter of a bandpass delta-sigma modulator on SKY130 1.8 V devices, draws it in Magic and signs it off. The first block is the 5 MHz resonator clocked at 20 MHz. Today the project holds every cell of that block, each drawn by the project's own Magic layout writer and passing DRC, LVS and extraction in `signoff run`: the folded-cascode OTA and its bias cell (OTA design note), the transmission-gate switches, the non-overlapping clock generator and the capacitor array (resonator note). `midtank size` sizes the capacitors, the common-mode capacitors and the switches from the design equations and the gm/ID tables (design equations note). The resonator top cell that joins the cells is not built yet.
+midtank sizes a fully differential switched-capacitor resonator for the loop filter of a bandpass delta-sigma modulator on SKY130 1.8 V devices, draws it in Magic and signs it off. The first block is the 5 MHz resonator clocked at 20 MHz. Today the project holds every cell of that block, each drawn by the project's own Magic layout writer and passing DRC, LVS and extraction in `signoff run`: the folded-cascode OTA and its bias cell (OTA design note), the transmission-gate switches, the non-overlapping clock generator and the capacitor array (resonator note). `midtank size` sizes the capacitors, the common-mode capacitors and the switches from the design equations and the gm/ID tables (design equations note). The resonator top cell that joins the cells exists as a schematic netlist, measured by the ring, settle and supply benches on the schematic at tt, ss_hot and ff_cold (resonator note); it is not laid out yet. From Python, `midtank.size(midtank.Spec(fs=20e6, f0=5e6, q_min=20)).netlist()` returns the same top-cell netlist that `midtank build` writes.
 
 ## Set-up
 
@@ -8,7 +8,7 @@ The main job writes the netlists and the layouts of the sized design (views/if5m
 
     make
 
-The test command builds everything from source, runs the unit tests, prints the pending list and runs the sign-off:
+The test command builds everything from source, runs the unit tests, prints the pending list, runs the sign-off, and then runs the tests in tests/report, which hold the predictions of `midtank size` against the figures of that sign-off run:
 
     make check
 
@@ -40,4 +40,4 @@ A design is signed off only when the last line of `signoff run signoff/resonator
 | benches/ | ngspice decks run by `signoff`, and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
-| tests/ | pytest cases |
+| tests/ | pytest cases; tests/report reads the last sign-off run; tests/faults holds the planted faults that signoff applies to a copy; tests/cases holds inputs written here |

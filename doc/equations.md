@@ -11,7 +11,7 @@ specs/if5m.toml gives every value with its unit ("20 MHz", "150 fF"), and `midta
 | q_criterion | 2.31 | Q target = 2.31 x sqrt(3) f0/BW = 20.0 |
 | f0_error | 0.5 | sizing keeps the finite-gain f0 shift within 0.5% |
 | noise | 0.85 | sizing keeps the noise within 255 nV/rtHz |
-| settle_error | 0.5 | sizing keeps each integrator's settling error within 0.05% |
+| settle_error | 0.7 | sizing keeps each integrator's settling error within 0.07% |
 
 It also holds the 150 fF load on each output and the 400 mV differential settle step of the resonator note.
 
@@ -35,39 +35,38 @@ The equation was held against an ideal transconductor in ngspice (tests/cases/on
 
 At 7.6 time constants in 22 ns the error is steep in every added delay. With the earlier pair of 20 um at 0.5 um and a 51 fF sense capacitor, 1 kOhm in each switch path took integrator 1 at ss 85 C from 0.035% to 0.14% (a one-off run of `design.settling` on the model's figures). The switches therefore take a real part of the budget, and the pair was made faster (OTA design note, section Hand sizing).
 
-## Noise
+### Mended after the first resonator runs
 
-Each sampling capacitor adds 2kT/C a side each period, so Cin gives 8kT/(Cin fs) differentially at the input. Cb is referred through Cb/Cin, and Ca and the second OTA through |1 - z^-1|/b = sqrt(2)/b at fs/4, whatever a1 is. The OTA's white noise, 8kT/gm1 (gamma1 + gamma3 gm3/gm1 + gamma9 gm9/gm1) from the OTA model, is sampled with the closed-loop noise bandwidth 1/(4 tau) and folds into the first Nyquist band, while its flicker noise at f0 is taken as it is. Each OTA's output error of vn/beta is referred to the input as the signal is, which counts it at its full noise gain. The noise bench of a later step will show how far this is conservative. A hand check holds each term (tests/test_design.py). For example 300 nV/rtHz from Cin alone at 85 C needs Cin = 22 fF.
+The first settle bench on the resonator schematic (step 4b, with the design of step 4a: two sub-units a unit, 183.3 fF sense capacitors) read integrator 1 at 0.14% at ss_hot, seven times the 0.019% the equation predicted, and over the 0.1% row. We took the difference apart with one-off ngspice runs:
 
-## kT/C budget and the first sizing
+- The equation itself holds: a static integrator of the same OTA with ideal capacitors of the resonator's values, switch resistances and next-stage capacitor settled a 1 mV step with a time constant of 2.57 ns against 2.50 ns from the equation at ss 85 C.
+- In the resonator the tail settled with 3.56 ns, the same for a 10 mV and a 450 mV transfer, so the difference is linear, and the pair's gm in the running resonator (1.246 mS) equals the static bench's.
+- Two causes were found and are now in the equation. First, signoff's ss_hot corner pairs the slow devices with the high MIM corner, 2.23 against 2.0 fF/um2, so every array capacitor is 11.5% larger there, which the equation had at nominal. Settling is now taken at that corner (`design.MIM_HIGH`) at every sizing corner, and each prediction at the MIM corner that signoff pairs with its process (high with ss, low with ff). Second, a switch that is on adds its gate capacitance to the nodes it joins: the top-plate switch adds all of its own to the virtual ground (50 fF for one nfet and three pfet fingers) and the output switch half of its own to the output. Replacing the top-plate switches alone by ideal ones halved the bench's error.
+- With both, the equation predicts 0.083% for that design at ss_hot against 0.14% measured, and, for the tail_halved copy of the present design, 0.44% and 1.26% at tt and ss_hot against 0.42% and 1.31% measured (tests/report).
 
-The unit capacitor is the smallest whose noise stays within 255 nV/rtHz at the hottest sizing corners, with every capacitor at the low corner of cap_mim_m3_1 (0.89 of nominal). Among the ratios within sqrt(2) of swing balance, `midtank size` takes the least total capacitance that the given OTA settles at every sizing corner, then the least OTA gain for the Q target and the f0 share, and the least pair gm for the settling share.
-
-The common-mode sense and refresh capacitors are two sub-units each a side, the least count that has a point partner in the array. The number of sub-units a unit is the smallest of 2, 4 and 8 at which the OTA with its sense capacitors, and ideal switches, stays within half the settling share (0.025%) at every corner. The other half is left to the switches.
-
-The switches are sized last. One on-resistance bound serves the four signal kinds: the largest resistance that, in every switch of both integrators' paths, keeps both the output and the next stage's sampling capacitor within the settling share at all five corners. Cin and Cb share one top-plate switch, so on the path that samples Cb its resistance is scaled by (Cin + Cb)/Cb. The refresh switches need only charge the refresh capacitor through two of them within the share in 22 ns. For each kind the smallest whole-finger pair is taken whose worst on-resistance from the low-threshold tables, at VDS = 0 over the node voltages of that kind at every sizing corner, stays within 90% of its bound, because the tables read 3% to 10% low against the tgate bench. The node voltages are VCMI from the OTA model (1.27 V to 1.53 V) for the top-plate switches, VCM for the driven-plate switches to VCM, where every driven plate ends, VCM plus and minus half the 400 mV step for the input and output switches, and VBN up to VCM + 200 mV for the refresh switches.
+The switch bound now depends on the switch sizes through their gate capacitance, so sizing finds the bound again with the gate capacitance of the sizes it last chose, letting a size only grow, until the sizes hold. The split of the unit capacitor is the fewest sub-units at which the OTA with its sense capacitors stays within half the settling share and some switch sizes meet the share. At the former share of half the row, 0.05%, no split left room for the switches: at two and four sub-units the switches grew until their own gate capacitance alone missed the share. At 0.7 of the row (0.07%) four sub-units a unit and 91.6 fF sense capacitors pass, and the settle bench reads integrator 1 at 0.03% to 0.05% on the schematic (resonator note, Results).
 
 The run `midtank size specs/if5m.toml` with the OTA of designs/hand.toml writes build/if5m/design.toml, committed as views/if5m/design.toml:
 
 | Result | Value |
 |---|---|
 | coefficients | a1 = 2, a2 = 1, b = 1 (units C1 1, Cin 1, Cb 1, C2 1, Ca 2), swing 1.41 |
-| unit capacitor | 183.3 fF nominal, two sub-units a unit |
-| common-mode capacitors | sense and refresh 183.3 fF each, a side |
-| noise at ss 85 C, low capacitor corner | 242 nV/rtHz: Cin, Cb and Ca 110 nV/rtHz each, OTA1 117, OTA2 93 |
+| unit capacitor | 183.3 fF nominal, four sub-units a unit |
+| common-mode capacitors | sense and refresh 91.6 fF each, a side |
+| noise at ss 85 C, low capacitor corner | 248 nV/rtHz: Cin, Cb and Ca 110 nV/rtHz each, OTA1 124, OTA2 99 |
 | least OTA gain | 55.0 dB (the OTA has 63.6 dB to 67.5 dB) |
-| least pair gm, ideal switches | 968 uS (the OTA has 1235 uS to 1635 uS) |
-| switch bound | 0.761 kOhm for the signal kinds, 7.9 kOhm for the refresh switches |
-| switches (nfet + pfet fingers) | top 1 + 3, vcm 2 + 1, input 1 + 4, output 1 + 4, cmfb 1 + 1 |
+| least pair gm, ideal switches, high MIM corner | 887 uS (the OTA has 1235 uS to 1635 uS) |
+| switch bound | 0.622 kOhm for the signal kinds, 16.5 kOhm for the refresh switches |
+| switches (nfet + pfet fingers) | top 1 + 3, vcm 2 + 1, input 3 + 4, output 3 + 4, cmfb 1 + 1 |
 | predicted f0 error with the OTA's gain | -0.12% to -0.18% |
 | predicted Q | 495 to 769 |
-| predicted settling error with the drawn switches | 0.019% (integrator 1, ss 85 C) and 0.0015% (integrator 2) at worst |
+| predicted settling error, drawn switches, high MIM corner at ss, low at ff | 0.039% (integrator 1, ss 85 C) and 0.0032% (integrator 2) at worst |
 
-The two OTAs carry about half the noise power, so the budget is set by the OTA's load as much as by the sampling capacitors. The faster pair of the OTA design note lowered the OTA noise, so the unit fell from 204.5 fF to 183.3 fF.
+The two OTAs carry about half the noise power, so the budget is set by the OTA's load as much as by the sampling capacitors. The faster pair of the OTA design note lowered the OTA noise, so the unit fell from 204.5 fF to 183.3 fF. These figures come from the run `midtank size specs/if5m.toml` on the commit of step 4b.
 
 ## Ring fit
 
-`midtank.measure.ring_fit` fits x(n) = c + A r^n cos(theta n + phi) to the output sampled once a period, with the constant c for the offset. It starts from a linear prediction on the first differences, which removes the offset, refines by nonlinear least squares, and drops the samples whose envelope is not above 20 times the rms residual until the kept set stops changing. It fails with fewer than 12 samples, with r >= 1, with a decay smaller than three standard errors of ln r, or when it does not converge, never with a made-up Q. Synthetic rings with Q = 20, 123 and 1000 come back within 1%, also with a 3 mV offset, where a fit without the constant read a true Q of 20 as 41 (design review row 5).
+`midtank.measure.ring_fit` fits x(n) = c + A r^n cos(theta n + phi) to the output sampled once a period, with the constant c for the offset. It starts from a linear prediction on the first differences, which removes the offset, refines by nonlinear least squares, and drops the samples whose envelope is not above 20 times the rms residual until the kept set stops changing. It fails with fewer than 12 samples, with r >= 1, with a decay smaller than three standard errors of ln r, or when it does not converge, never with a made-up Q. Asked for a growing ring (`growing=True`), it takes r > 1 when ln r is resolved and gives a negative Q; the ring bench's post script asks for it only after the decaying fit refused the ring, so an oscillating resonator still reports its f0 and fails the Q row (tests/test_measure.py, a ring growing 0.36% a sample). Synthetic rings with Q = 20, 123 and 1000 come back within 1%, also with a 3 mV offset, where a fit without the constant read a true Q of 20 as 41 (design review row 5).
 
 ## Second simulation
 

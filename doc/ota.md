@@ -2,7 +2,7 @@
 
 The OTA is a fully differential folded cascode with an NMOS input pair (M1, M2) on a tail (M0), PMOS current sources (M3, M4), wide-swing PMOS and NMOS cascodes (M5 to M8) and NMOS sinks (M9, M10). The sinks' gates form the CMFB input, which the switched-capacitor common-mode feedback of the resonator drives. The output common mode follows VCM (0.9 V) through that loop. One bias cell serves both OTAs of the resonator.
 
-The bias cell takes the 10 uA reference into a diode (MB0) whose gate line VBN biases the tails. The sinks run at the same current density and length as the tail, so VBN is also the reference level of the CMFB. A mirror of VBN (MB1) feeds the PMOS reference MP0 through the cascode MP4, whose gate is VCP, so MP0 sees the drain-source voltage of the sources M3 and M4 and the source current follows the finger ratio. Another mirror (MB2) feeds a long PMOS diode for the PMOS cascode gate VCP, and a PMOS mirror (MP2) feeds a long NMOS diode for the NMOS cascode gate VCN. VCMI is the gate of a diode-connected replica of one pair device (MN4, two fingers of the pair at about three quarters of its current density, so that it stays on 5 um fingers) stacked on a diode-connected replica of the tail (MN5), so VCMI = VGS(pair) + VGS(MN5) follows process and temperature. MN5 runs in weak inversion to keep VCMI low, because the PMOS mirror MP3 that feeds the stack loses its headroom first at slow and cold.
+The bias cell takes the 10 uA reference into a diode (MB0) whose gate line VBN biases the tails. The sinks run at the same current density and length as the tail, so VBN is also the reference level of the CMFB. A mirror of VBN (MB1) feeds the PMOS reference MP0 through the cascode MP4, whose gate is VCP, so MP0 sees the drain-source voltage of the sources M3 and M4 and the source current follows the finger ratio. Another mirror (MB2) feeds a long PMOS diode for the PMOS cascode gate VCP, and a PMOS mirror (MP2) feeds a long NMOS diode for the NMOS cascode gate VCN. VCMI is the gate of a diode-connected replica of one pair device (MN4, two fingers of the pair at about three quarters of its current density, so that it stays on 5 um fingers) stacked on a diode-connected replica of the tail (MN5), so VCMI = VGS(pair) + VGS(MN5) follows process and temperature. MN5 runs in weak inversion to keep VCMI low, because the PMOS mirror MP3 that feeds the stack loses its headroom first at slow and cold. Since step 4b a MOS capacitor MC (12 fingers of 5 um by 4 um, about 2 pF) holds VCMI, which the top plates of the sampling capacitors load at every phase edge in the resonator (resonator note, Charge injection); it carries no current, and the OTA benches and the model leave it out.
 
 Every mirror is ratioed by equal 5 um fingers of equal length. The SKY130 models change with finger width, so a narrower reference finger would not carry the current density of the mirrored device, and the gm/ID tables are taken on 5 um fingers for the same reason.
 
