@@ -56,7 +56,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The feedback_cap fault could not be drawn, because 10% of two units snaps back to two and a patched design had no rebuild path.
      - medium
      - Cb of integrator 1 written 3% large by a patch to the copy's netlist writer (review R3-5), rebuilt with ``make views``.
-     - Step 4b: the [[fault]] entry feedback_cap (tests/faults/feedback_cap.patch) in signoff's faults check, expected to fail spec:f0 (resonator note, Planted faults).
+     - Step 4b: the [[fault]] entry feedback_cap (tests/faults/feedback_cap.patch) fails spec:f0 in signoff's faults check in CI, 2.20% to 2.55% against 0.31% to 0.65% clean (resonator note, Planted faults).
    * - 10
      - Integrator 2's transfer is near zero every other period, so a stretched phase on a small transfer divides feedthrough by a tiny step.
      - medium
@@ -86,7 +86,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The switch order was timed at the phase lines, while a top-plate switch at VCMI opens only on its rising complement, so a small lag of the complement opened the driven plate first.
      - high
      - Order, non-overlap and active time are timed at the switches from the conductance of each drawn switch kind against both its gate voltages, complements included.
-     - Step 4a: benches/clkgen.sp sweeps a replica of each drawn switch kind against both gate voltages and ``midtank.timing`` follows every switch's conductance through the transient (tests/test_timing.py, hand-computed edges within 1 ps). The rows clkgen_nonoverlap, clkgen_order and clkgen_active hold at tt, ss_hot and ff_cold after extraction in ``signoff run``, and at ss -40 C and ff 85 C in one run outside CI (resonator note, section Clock generator). Step 4b: the [[fault]] entry clock_order (tests/faults/clock_order.patch) drives P1D and P2D from their enables without the order delay, expected to fail spec:f0 (resonator note, Planted faults).
+     - Step 4a: benches/clkgen.sp sweeps a replica of each drawn switch kind against both gate voltages and ``midtank.timing`` follows every switch's conductance through the transient (tests/test_timing.py, hand-computed edges within 1 ps). The rows clkgen_nonoverlap, clkgen_order and clkgen_active hold at tt, ss_hot and ff_cold after extraction in ``signoff run``, and at ss -40 C and ff 85 C in one run outside CI (resonator note, section Clock generator). Step 4b: the [[fault]] entry clock_order (tests/faults/clock_order.patch) drives P1D and P2D from their enables without the order delay and fails spec:f0 in signoff's faults check in CI, 1.21% to 2.33%, with a growing ring (resonator note, Planted faults).
    * - R3-3
      - The tables swept VSB only to 0.9 V, while the nfet of a switch to VCMI sits at VSB 1.27 V to 1.53 V.
      - high

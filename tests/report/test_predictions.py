@@ -21,13 +21,13 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 FLOOR_PCT = 1e-5
 
 MISSES = {
-    "f0": "charge injection of the switches raises f0 by 0.35 to 1.2 points over the model, which has none",
-    "q": "the bench's Q is 0.4 to 0.55 of the model's; the model counts only the OTA's finite gain",
-    "settle1-tt": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
-    "settle1-ff_cold": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
-    "settle2-tt": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
-    "settle2-ss_hot": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
-    "settle2-ff_cold": "a slow tail of 10 to 40 uV, seen in the held phase, is not in the single-pole model",
+    "f0": "charge injection of the switches raises f0 by 0.36 to 1.17 points over the model, which has none",
+    "q": "the bench's Q is 0.42 to 0.56 of the model's; the model counts only the OTA's finite gain",
+    "settle1-tt": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
+    "settle1-ff_cold": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
+    "settle2-tt": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
+    "settle2-ss_hot": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
+    "settle2-ff_cold": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
     "tail_halved-ff_cold": "0.066% against the model's 0.105%, just outside the factor of 1.5",
 }
 

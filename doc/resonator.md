@@ -140,13 +140,13 @@ The settle deck runs at reltol = 1e-5, vntol = 10 nV and abstol = 10 fA, and wri
 
 The first ring runs read f0 0.6% high at tt, against -0.15% predicted, and showed what moves it (one-off runs of the ring bench at tt with parts replaced by ideal ones):
 
-- VCMI, a 10 kOhm node in the replica, fell by 70 mV at every phase edge, when the top plates of the sampling capacitors switched onto it. The split of a top-plate switch's channel charge between VCMI and the top plate depends on the resistance of the driven-plate path, so it follows the signal. With ideal top-plate switches to VCMI the f0 error fell by about 1 point. A 2 pF capacitor on VCMI lowered it by 0.2 point, and the bias cell now holds one.
-- The remaining shift is 0.35 to 1.2 points above the model at the three corners; the model has no charge injection. It is largest at ff_cold, where the f0_corners row reads 1.008% against the 1% limit (listed as unmet).
+- VCMI, a 10 kOhm node in the replica, fell by 70 mV at every phase edge, when the top plates of the sampling capacitors switched onto it. With ideal switches from the top plates to VCMI (and an ideal clock) the f0 error fell by about 1 point. We take the cause to be the split of each such switch's channel charge between VCMI and the top plate, which depends on the resistance of the driven-plate path and so follows the signal. A 2 pF capacitor on VCMI lowered the f0 error by 0.2 point (0.60% to 0.39%, the real clock generator, reltol 1e-4), and the bias cell now holds one.
+- The remaining shift is 0.36 to 1.17 points above the model at the three corners; the model has no charge injection. It is largest at ff_cold, where the f0_corners row reads 1.010% against the 1% limit (unmet, on signoff/pending).
 - The f0 at the two kick amplitudes differs by under 0.1 point at tt, so the driven plates open after the top plates (design review row 1).
 
 ## Results on the schematic
 
-Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit ad518f4, on the schematic netlist, beside the predictions of `midtank.predict` (the model of `midtank size` at the same corner, each integrator at the transfer the bench gave it, MIM capacitors at signoff's pairing). The f0 and q rows' 20 mismatch samples run at tt; the rows f0_corners and q_corners give the three corners without mismatch. tests/report/test_predictions.py holds each pair to the architecture's bands and lists every miss.
+Figures of `signoff run signoff/resonator.toml` in `.ci/run` on clean clones of commits ad518f4 and f03101f, which gave the same figures, on the schematic netlist, beside the predictions of `midtank.predict` (the model of `midtank size` at the same corner, each integrator at the transfer the bench gave it, MIM capacitors at signoff's pairing). The f0 and q rows' 20 mismatch samples run at tt; the rows f0_corners and q_corners give the three corners without mismatch. tests/report/test_predictions.py holds each pair to the architecture's bands and lists every miss.
 
 | Figure | Corner | Bench | Predicted | Band | Within |
 |---|---|---|---|---|---|
@@ -166,18 +166,26 @@ Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of
 | settle2 (%) at 452 mV | ss_hot | 0.0135 | 0.0033 | x1.5 | no (listed miss) |
 | settle2 (%) at 473 mV | ff_cold | 0.0210 | 8.6e-06 | x1.5 | no (listed miss) |
 
-- The f0 row's 20 mismatch samples at tt read 0.311% to 0.649% and the q row's 245 to 313; the 200 mV kick reads 0.402% against 0.496% at 100 mV, 0.094 point apart.
+- The f0 row's 20 mismatch samples at tt read 0.311% to 0.649% and the q row's 245 to 313; the 200 mV kick reads 0.402% against 0.496% at 100 mV, 0.095 point apart.
 - The supply model sums two OTAs and the bias cell from the gm/ID tables and the clock generator charging every gate of its own and of the switches once a period (`midtank.predict.supply_current`); it reads 4% high.
-- Settling: where the error is set by the OTA's settling, integrator 1 at ss_hot, the model holds (0.041% against 0.039%), as it does for the tail_halved copy (0.44% and 1.26% predicted at tt and ss_hot against 0.42% and 1.31% in the fault check's settle runs). Elsewhere the bench reads 0.013% to 0.044%, up to 2,400 times the model, and a held phase shows why: after the fast settling a tail of 10 uV to 40 uV remains with a time constant of about 6 ns (integrator 2 at tt in one-off runs), which the single-pole model has not got. Its cause is not found; the virtual grounds' and VCMI's common-mode recovery after the phase edges is the first suspect.
-- Q: the bench reads 0.4 to 0.55 of the model's Q, which counts the OTA's finite gain only.
+- Settling: where the error is set by the OTA's settling, integrator 1 at ss_hot, the model holds (0.041% against 0.039%), as it does for the tail_halved copy (0.44% and 1.26% predicted at tt and ss_hot against 0.42% and 1.31% in the fault check's settle runs, section Planted faults). Elsewhere the bench reads 0.013% to 0.044%, up to 2,400 times the model: each output ends 50 uV to 200 uV further from its final value than the single-pole model says. In one-off held runs of an earlier sizing (eight sub-units a unit, integrator 2 at tt) a slow tail with a time constant of about 4 ns remained after the fast settling, which the model has not got. Its cause is not found; the common-mode recovery of the virtual grounds and of VCMI after the phase edges is the first suspect.
+- Q: the bench reads 0.42 to 0.56 of the model's Q, which counts the OTA's finite gain only.
 - Every settling figure meets the 0.1% row with at least 2.2 times margin, and the supply current is at most 528 uA against 800.
 
 ## Slow and cold
 
-The supply and margin benches ran once on the schematic at ss -40 C (`signoff sim signoff/resonator.toml supply --corner ss_hot --at temp=-40 --schematic`, and the same for margins): the supply current is 509.8 uA, and the least saturation margin of any OTA or bias device is 96.8 mV (MP3, the PMOS mirror that feeds the VCMI replica), over the 50 mV of design review row 4.
+The supply and margin benches ran once on the schematic at ss -40 C, on the design of commit ad518f4 (`signoff sim signoff/resonator.toml supply --corner ss_hot --at temp=-40 --schematic`, and the same for margins): the supply current is 509.8 uA, and the least saturation margin of any OTA or bias device is 96.8 mV (MP3, the PMOS mirror that feeds the VCMI replica), over the 50 mV of design review row 4.
 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilt with `make views` (the feedback_cap copy rebuilds its netlists only, because a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it). signoff then runs the row the fault must fail, and the same row on a clean copy.
 
-FAULTS_TABLE
+| Fault | Patch | Row | Figure in the copy | Clean figure | Caught |
+|---|---|---|---|---|---|
+| feedback_cap | Cb of integrator 1 written 1.5% wider and longer, about 3% larger | f0 | 2.20% to 2.55% (20 mismatch samples at tt) | 0.31% to 0.65% | yes |
+| clock_order | P1D and P2D switch with P1 and P2 | f0 | 1.21% to 2.33%; the ring grows, Q negative | 0.31% to 0.65% | yes |
+| tail_halved | OTA tail at 7 of 14 fingers | settle1 | 0.42% (tt), 1.31% (ss_hot), 0.066% (ff_cold) | 0.034% to 0.044% | yes |
+
+Figures of signoff's faults check in `.ci/run` on commits ad518f4 and f03101f, the same in both (3 of 3 caught). The feedback_cap copy moves f0 by about +1.9 points, as planned. In the clock_order copy the driven plates open while the top plates still conduct, and the resonator rings up; the ring bench's post script then fits the growing ring and prints its f0 and a negative Q (design equations note, Ring fit). The tail_halved copy's settling is the second point of the settling model: 0.44% and 1.26% predicted at tt and ss_hot, inside the factor of 1.5; at ff_cold the model's 0.105% against 0.066% lies just outside it (a listed miss). The planned 0.03% to 0.13% came before the model took the high MIM corner and the switches' gate capacitance.
+
+In `.ci/run` on commit f03101f, on 2 cores (`taskset`), the faults check took 983 s of the 2,072 s of signoff, and the whole run 3,071 s, 51 minutes, over the architecture's 50 (section CI): virtual environment 37 s, views 28 s, tables 298 s, size 113 s, unit tests 479 s, signoff 2,072 s, report tests 44 s. The ring bench's sample count was cut from 120 to 20 already; the counts are set again from timed runs on the extracted netlist in step 5.
