@@ -11,12 +11,15 @@ define stage
 @start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views tables size test pending signoff report check clean
+.PHONY: all views layout tables size test guard pending signoff report check clean
 
 all: views size
 
 views:
 	$(call stage,views,$(MIDTANK) build $(DESIGN) --out $(BUILT) $(BUILD_FLAGS))
+
+layout:
+	$(call stage,layout,$(MIDTANK) layout $(DESIGN) --out $(BUILT))
 
 tables:
 	$(call stage,tables,$(MIDTANK) tables --pdk sky130)
@@ -31,6 +34,13 @@ test:
 report:
 	$(call stage,report tests,$(PYTHON) -m pytest -q tests/report)
 
+# Guard rings of every drawn cell with transistors. The capacitor array has none, and the resonator
+# carries no labels on its OTAs' inputs, so its OTAs are checked as the ota cell.
+GUARDED ?= ota bias clkgen tgate_top tgate_vcm tgate_input tgate_output tgate_cmfb
+
+guard:
+	$(call stage,guard,$(PYTHON) -m midtank.checks.guard $(GUARDED:%=$(BUILT)/layout/%.gds))
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "(empty)"
@@ -38,7 +48,7 @@ pending:
 signoff: views
 	$(call stage,signoff,signoff run signoff/resonator.toml)
 
-check: views tables size test pending
+check: views guard tables size test pending
 	$(call stage,signoff,signoff run signoff/resonator.toml)
 	$(MAKE) --no-print-directory report
 

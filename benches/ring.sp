@@ -38,6 +38,9 @@ Cl2n out2n 0 {cout}
 * of the same run moved by 0.6 percentage point with the largest time step, and at 1e-4 it stays within
 * 0.02 point from a largest step of 0.05 ns to none (resonator note, Benches).
 .option reltol=1e-4
+* KLU solves the extracted netlist, some 10,000 resistors, in 7.7 CPU minutes at tt, where the default
+* solver had not finished after 14; on the schematic both give the same f0 error within 0.001 point.
+.option klu
 
 .control
 set num_threads=1

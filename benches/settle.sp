@@ -36,6 +36,8 @@ Cl2n out2n 0 {cout}
 * The tolerances hold the numerical floor of the deck well under the errors it compares (resonator note,
 * Settle bench).
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
+* KLU for the extracted netlist, as in the ring bench.
+.option klu
 
 .nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1d)=0 v(xdut.p1db)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.p2d)={vdd} v(xdut.p2db)=0
 .nodeset v(out1p)=0.9 v(out1n)=0.9 v(out2p)=0.9 v(out2n)=0.9

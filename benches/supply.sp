@@ -21,6 +21,9 @@ Cl2n out2n 0 {cout}
 .nodeset v(out1p)=0.9 v(out1n)=0.9 v(out2p)=0.9 v(out2n)=0.9
 .nodeset v(xdut.vcmi)=1.39 v(xdut.vg1p)=1.39 v(xdut.vg1n)=1.39 v(xdut.vg2p)=1.39 v(xdut.vg2n)=1.39 v(xdut.cm1)=0.69 v(xdut.cm2)=0.69
 
+* KLU for the extracted netlist, as in the ring bench.
+.option klu
+
 .control
 set num_threads=1
 tran 0.05n 2400n 0 0.2n

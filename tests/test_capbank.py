@@ -378,3 +378,79 @@ def test_extraction_of_dummies_alone_fails():
     text = ".subckt capbank VSS\nX0 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=4.86 w=4.86\n.ends\n"
     with pytest.raises(MidtankError, match="shorted dummy"):
         capbank.across(capbank.read_extraction(text))
+
+
+# EXTRACTION WITH WIRE RESISTANCE
+
+def pieces(c1p_pct: float, c2n_pct: float = 0.0) -> str:
+    """An extracted netlist in which every net is split into pieces, as Magic writes it with resistance."""
+    unit = capbank.model_ff(4.86)
+    lines = [".subckt resonator VSS OUT1P OUT1N OUT2P OUT2N"]
+    for index, (top, bottom) in enumerate((("vg1p", "OUT1P"), ("vg1n", "OUT1N"), ("vg2p", "OUT2P"),
+                                            ("vg2n", "OUT2N"))):
+        for part in range(2):
+            lines.append(f"X{index}{part} {top}__a_1_{part}t{part} {bottom}__label5xt{part} "
+                         "sky130_fd_pr__cap_mim_m3_1 l=4.86 w=4.86 m=2")
+            lines.append(f"Cw{index}{part} {bottom}__label5xn{part} {top}__a_1_{part}n{part} 5e-15")
+        lines.append(f"Rw{index} {top}__a_1_0t0 {top}__a_1_1t1 12.5")
+    value = 4 * unit + 4 * 2.5
+    for top, bottom, pct in (("vg1p", "OUT1P", c1p_pct), ("vg2n", "OUT2N", c2n_pct)):
+        if pct:
+            # split over two pieces of each net, so only their sum reaches the limit
+            lines.append(f"Cx1{top} {top}__a_9_9n1 {bottom}__label5xn7 {pct / 200 * value}f")
+            lines.append(f"Cx2{top} {bottom}__label5xt8 {top}__a_9_9t2 {pct / 200 * value}f")
+    lines.append("Cself vg1p__a_1_0t0 vg1p__a_1_1t1 40f")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def test_pieces_of_a_net_are_summed():
+    extraction = capbank.read_extraction(pieces(0.1))
+    assert extraction.devices[("VG1P", "OUT1P")][1] == 4
+    assert capbank.across(extraction)["c1+"][1] == pytest.approx(0.001 * (4 * capbank.model_ff(4.86) + 10), rel=1e-6)
+    assert extraction.coupling("VG1P", "VG1P") == 0.0
+
+
+@pytest.mark.parametrize("pct, fails", [(0.19, False), (0.21, True)])
+def test_coupling_either_side_of_the_limit(pct, fails):
+    extraction = capbank.read_extraction(pieces(pct))
+    if fails:
+        with pytest.raises(MidtankError, match=r"c1\+: the parasitic across it is 0\.21"):
+            capbank.check_across(extraction)
+    else:
+        capbank.check_across(extraction)
+
+
+@pytest.mark.parametrize("c1p, c2n, worst", [(0.15, 0.12, "c1+"), (0.12, 0.15, "c2-")])
+def test_greatest_coupling_in_both_orders(c1p, c2n, worst):
+    name, fraction = capbank.worst_across(capbank.read_extraction(pieces(c1p, c2n)))
+    assert name == worst and fraction == pytest.approx(0.0015 / 1.0015, rel=1e-6)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MidtankError, match="does not exist"):
+        capbank.read_extraction_file(tmp_path / "resonator.spice")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("\x00\xff\xfe", "not text"),
+    (pieces(0.1).replace("5e-15", "5e-15x"), "no capacitance"),
+    (pieces(0.1).replace(".subckt", "*"), "no .subckt"),
+])
+def test_garbled_netlist_fails(tmp_path, text, reason):
+    path = tmp_path / "resonator.spice"
+    path.write_bytes(text.encode("latin-1"))
+    with pytest.raises(MidtankError, match=reason):
+        capbank.across(capbank.read_extraction_file(path))
+
+
+def test_parasitics_command_prints_each_capacitor_and_fails_past_the_limit(tmp_path, capsys):
+    from midtank import parasitics
+
+    path = tmp_path / "resonator.spice"
+    path.write_text(pieces(0.19))
+    assert parasitics.main([str(path)]) == 0
+    assert "c1+" in capsys.readouterr().out
+    path.write_text(pieces(0.21))
+    assert parasitics.main([str(path)]) == 1
+    assert parasitics.main([str(tmp_path / "none.spice")]) == 2

@@ -740,8 +740,13 @@ def _femtofarads(text: str, line: str) -> float:
     return float(found.group(1)) * SUFFIXES[found.group(2)]
 
 
+def net_of(node: str) -> str:
+    """The net of a node; extraction with wire resistance splits a net into pieces named NET__*."""
+    return node.split("__", 1)[0].upper()
+
+
 def read_extraction(text: str, kit: str = "sky130") -> Extraction:
-    """MIM devices and wiring capacitance of an extracted capbank netlist."""
+    """MIM devices and wiring capacitance of an extracted capbank or resonator netlist, pieces summed by net."""
     lines = []
     for raw in text.splitlines():
         raw = raw.strip()
@@ -759,7 +764,7 @@ def read_extraction(text: str, kit: str = "sky130") -> Extraction:
         fields = line.split()
         head = fields[0][0].upper()
         if head == "X" and MODEL in fields:
-            nodes = fields[1:fields.index(MODEL)]
+            nodes = [net_of(node) for node in fields[1:fields.index(MODEL)]]
             options = dict(field.lower().split("=", 1) for field in fields[fields.index(MODEL) + 1:] if "=" in field)
             if len(nodes) != 2 or "w" not in options or "l" not in options:
                 raise MidtankError(f"extracted netlist: a {MODEL} needs two nodes, w and l in '{line}'")
@@ -774,12 +779,24 @@ def read_extraction(text: str, kit: str = "sky130") -> Extraction:
         elif head == "C":
             if len(fields) < 4:
                 raise MidtankError(f"extracted netlist: a capacitor needs two nodes and a value in '{line}'")
-            if fields[1] != fields[2]:
-                key = frozenset(fields[1:3])
+            first, second = net_of(fields[1]), net_of(fields[2])
+            if first != second:
+                key = frozenset((first, second))
                 wiring[key] = wiring.get(key, 0.0) + _femtofarads(fields[3], line)
     if not devices:
         raise MidtankError(f"extracted netlist: no {MODEL} devices")
     return Extraction(devices, wiring)
+
+
+def read_extraction_file(path: str | Path, kit: str = "sky130") -> Extraction:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MidtankError(f"extracted netlist {path} does not exist") from None
+    except UnicodeDecodeError:
+        raise MidtankError(f"extracted netlist {path} is not text") from None
+    return read_extraction(text, kit)
 
 
 def across(extraction: Extraction) -> dict[str, tuple[float, float]]:

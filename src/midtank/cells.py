@@ -283,7 +283,7 @@ def parse(text: str, path: str | Path) -> Design:
         raise MidtankError(f"design file {path} is not valid TOML: {error}") from None
     for key in data:
         if key not in SECTIONS:
-            raise MidtankError(f"{path}: unknown section [{key}]")
+            raise MidtankError(f"{path}: unknown section [{key}]; a design file holds only {', '.join(SECTIONS)}")
     switches = _switches(data) if "switches" in data else {}
     bank = None
     if "capbank" in data:

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -24,15 +25,35 @@ def _build(args) -> int:
             path = netlist.write_text("resonator", resonator.subckt(design), out / "netlist", str(design.path))
             print(f"netlist {path}")
     if not args.no_layout:
-        from . import layout
-
-        for cell in design.cells():
-            path = layout.write(cell, out / "layout", kit=args.kit)
-            print(f"layout  {path}")
-        if design.bank is not None:
-            path = capbank.write_layout(design.bank, out / "layout", kit=args.kit)
-            print(f"layout  {path}")
+        _draw(design, out / "layout", args.kit)
     return 0
+
+
+def _draw(design, folder: Path, kit: str):
+    from . import capbank, layout, top
+
+    for cell in design.cells():
+        print(f"layout  {layout.write(cell, folder, kit=kit)}")
+    if design.bank is not None:
+        print(f"layout  {capbank.write_layout(design.bank, folder, kit=kit)}")
+        if design.switches:
+            print(f"layout  {top.write(design, folder, kit=kit)}")
+
+
+def _layout(args) -> int:
+    design = cells.load(args.design)
+    out = Path(args.out) if args.out else Path("build") / design.path.stem
+    _draw(design, out / "layout", args.kit)
+    return 0
+
+
+def _signoff(args) -> int:
+    command = ["signoff", "run", args.config, *args.rest]
+    try:
+        os.execvp(command[0], command)
+    except OSError as error:
+        raise MidtankError(f"cannot start signoff: {error.strerror}") from None
+    return 2
 
 
 def _tables(args) -> int:
@@ -115,6 +136,19 @@ def main(argv: list[str] | None = None) -> int:
     build.add_argument("--kit", default="sky130", help="process kit (default sky130)")
     build.add_argument("--no-layout", action="store_true", help="write the netlists only")
     build.set_defaults(run=_build)
+
+    drawing = commands.add_parser("layout", help="draw every cell and the resonator top cell with Magic")
+    drawing.add_argument("design", nargs="?", default="views/if5m/design.toml",
+                         help="design file (default views/if5m/design.toml)")
+    drawing.add_argument("--out", help="output folder (default build/<design name>)")
+    drawing.add_argument("--kit", default="sky130", help="process kit (default sky130)")
+    drawing.set_defaults(run=_layout)
+
+    judge = commands.add_parser("signoff", help="hand over to signoff run; its last line is the verdict")
+    judge.add_argument("config", nargs="?", default="signoff/resonator.toml",
+                       help="signoff configuration (default signoff/resonator.toml)")
+    judge.add_argument("rest", nargs=argparse.REMAINDER, help="further arguments for signoff run, such as --only drc")
+    judge.set_defaults(run=_signoff)
 
     sweep = commands.add_parser("tables", help="sweep the devices with ngspice and write the gm/ID tables")
     sweep.add_argument("--pdk", required=True, help="process kit, such as sky130")

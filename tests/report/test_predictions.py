@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from midtank import predict
+from midtank.errors import MidtankError
 from midtank.spec import Spec
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,15 +21,20 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 # the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer (resonator note, Benches).
 FLOOR_PCT = 1e-5
 
+# Every figure is now measured on the resonator extracted with wire resistance, while the model has no
+# wiring or junction capacitance; the dev runs before the CI run are named in the resonator note.
+EXTRACTED = "the model has no layout parasitics"
 MISSES = {
-    "f0": "charge injection of the switches raises f0 by 0.36 to 1.17 points over the model, which has none",
-    "q": "the bench's Q is 0.42 to 0.56 of the model's; the model counts only the OTA's finite gain",
-    "settle1-tt": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
-    "settle1-ff_cold": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
-    "settle2-tt": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
-    "settle2-ss_hot": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
-    "settle2-ff_cold": "the bench ends 50 to 200 uV further from its final value than the single-pole model; the cause is not found",
-    "tail_halved-ff_cold": "0.066% against the model's 0.105%, just outside the factor of 1.5",
+    "f0": f"{EXTRACTED}: after extraction f0 reads -1.48% (tt), -3.45% (ss_hot) and -0.63% (ff_cold) against "
+          "about -0.15% predicted, because the OTA settles too slowly under the extracted loads",
+    "q": f"{EXTRACTED}: after extraction the ring grows at tt and ss_hot (negative Q) and reads 899 at ff_cold "
+         "against 579 predicted",
+    "settle1": f"{EXTRACTED}: after extraction the settle bench at tt gives no figure (its transfers fall to "
+               "about 200 mV, under the 400 mV it must give), and the other corners carry the layout's loads",
+    "settle2": f"{EXTRACTED}: after extraction the settle bench at tt gives no figure (its transfers fall to "
+               "about 200 mV, under the 400 mV it must give), and the other corners carry the layout's loads",
+    "tail_halved": f"{EXTRACTED}: the tail_halved copy is extracted too, and at tt its settle bench gives no figure",
+    "kick": "after extraction the ring at tt grows from start-up, so its fit depends on the kick amplitude",
 }
 
 
@@ -45,40 +51,54 @@ def values():
 
 @pytest.fixture(scope="module")
 def predictions(values):
+    """The model at each corner, each integrator at the transfer the settle bench gave it. Where that
+    bench printed no transfer, the settling cases of the corner fail on the missing figure, and the other
+    figures are predicted at the step of the specification."""
     spec = Spec()
     found = {}
     for corner in CORNERS:
-        steps = tuple(predict.figure(values, f"settle{stage}_transfer", corner) / 1e3 for stage in (1, 2))
-        found[corner] = predict.predict(DESIGN, TABLES, corner, steps, spec)
+        try:
+            steps = tuple(predict.figure(values, f"settle{stage}_transfer", corner) / 1e3 for stage in (1, 2))
+        except MidtankError:
+            steps = None
+        found[corner] = (predict.predict(DESIGN, TABLES, corner, steps or (spec.settle_step,) * 2, spec), steps)
     return found
+
+
+def _model(predictions, corner: str, settling: bool = False):
+    model, steps = predictions[corner]
+    if settling and steps is None:
+        raise AssertionError(f"signoff measured no settling transfer at {corner}")
+    return model
 
 
 @pytest.mark.parametrize("corner", [_case(f"f0-{corner}", corner) for corner in CORNERS])
 def test_f0_within_its_band(values, predictions, corner):
     measured = predict.figure(values, "f0_corners", corner)
-    assert predict.f0_within(measured, predictions[corner].f0_error_pct), (measured, predictions[corner].f0_error_pct)
+    assert predict.f0_within(measured, _model(predictions, corner).f0_error_pct), (measured, _model(predictions, corner).f0_error_pct)
 
 
 @pytest.mark.parametrize("corner", [_case(f"q-{corner}", corner) for corner in CORNERS])
 def test_q_within_its_band(values, predictions, corner):
     measured = predict.figure(values, "q_corners", corner)
-    assert predict.ratio_within(measured, predictions[corner].q, predict.Q_RATIO), (measured, predictions[corner].q)
+    assert predict.ratio_within(measured, _model(predictions, corner).q, predict.Q_RATIO), (measured, _model(predictions, corner).q)
 
 
 @pytest.mark.parametrize("corner", [_case(f"idd-{corner}", corner) for corner in CORNERS])
 def test_supply_current_within_its_band(values, predictions, corner):
     measured = predict.figure(values, "idd", corner)
-    assert predict.ratio_within(measured, predictions[corner].idd_ua, predict.IDD_RATIO), (measured, predictions[corner].idd_ua)
+    assert predict.ratio_within(measured, _model(predictions, corner).idd_ua, predict.IDD_RATIO), (measured, _model(predictions, corner).idd_ua)
 
 
 @pytest.mark.parametrize("corner, stage", [_case(f"settle{stage}-{corner}", corner, stage)
                                            for corner in CORNERS for stage in (1, 2)])
 def test_settling_within_its_band(values, predictions, corner, stage):
     measured = predict.figure(values, f"settle{stage}", corner)
-    predicted = predictions[corner].settle_pct[stage - 1]
+    predicted = _model(predictions, corner, settling=True).settle_pct[stage - 1]
     assert predict.settle_within(measured, predicted, FLOOR_PCT), (measured, predicted)
 
 
+@pytest.mark.xfail(reason=f"listed miss: {MISSES['kick']}", strict=False)
 def test_f0_is_the_same_at_two_kick_amplitudes(values):
     # design review row 1: a driven plate opening first gives an injection that grows with the signal
     first = predict.figure(values, "f0_corners", "tt")

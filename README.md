@@ -1,6 +1,6 @@
 # midtank
 
-midtank sizes a fully differential switched-capacitor resonator for the loop filter of a bandpass delta-sigma modulator on SKY130 1.8 V devices, draws it in Magic and signs it off. The first block is the 5 MHz resonator clocked at 20 MHz. Today the project holds every cell of that block, each drawn by the project's own Magic layout writer and passing DRC, LVS and extraction in `signoff run`: the folded-cascode OTA and its bias cell (OTA design note), the transmission-gate switches, the non-overlapping clock generator and the capacitor array (resonator note). `midtank size` sizes the capacitors, the common-mode capacitors and the switches from the design equations and the gm/ID tables (design equations note). The resonator top cell that joins the cells exists as a schematic netlist, measured by the ring, settle and supply benches on the schematic at tt, ss_hot and ff_cold (resonator note); it is not laid out yet. From Python, `midtank.size(midtank.Spec(fs=20e6, f0=5e6, q_min=20)).netlist()` returns the same top-cell netlist that `midtank build` writes.
+midtank sizes a fully differential switched-capacitor resonator for the loop filter of a bandpass delta-sigma modulator on SKY130 1.8 V devices, draws it in Magic and signs it off. The first block is the 5 MHz resonator clocked at 20 MHz. The project holds every cell of that block and the resonator top cell that joins them, each drawn by the project's own Magic layout writer and passing DRC and LVS in `signoff run`: the folded-cascode OTA and its bias cell (OTA design note), the transmission-gate switches, the non-overlapping clock generator, the capacitor array and the top cell (resonator note). `midtank size` sizes the capacitors, the common-mode capacitors and the switches from the design equations and the gm/ID tables (design equations note). signoff extracts the top cell with wire resistance and runs the ring, settle and supply benches on it at tt, ss_hot and ff_cold; after extraction the resonator does not yet meet its f0, Q, settling and area rows (resonator note, Results after extraction, and signoff/pending). From Python, `midtank.size(midtank.Spec(fs=20e6, f0=5e6, q_min=20)).netlist()` returns the same top-cell netlist that `midtank build` writes.
 
 ## Set-up
 
@@ -12,7 +12,11 @@ The test command builds everything from source, runs the unit tests, prints the 
 
     make check
 
-Both run in the project's virtual environment (.venv) when it exists, which .ci/run creates from PyPI before it calls `make check`.
+Both run in the project's virtual environment (.venv) when it exists, which .ci/run creates from PyPI before it calls `make check`. After `make`, the layouts alone are drawn again with `midtank layout`, and `midtank signoff` hands over to `signoff run signoff/resonator.toml`, whose last line is the verdict:
+
+    .venv/bin/midtank layout && .venv/bin/midtank signoff
+
+`make check` also runs the guard-ring check (`python -m midtank.checks.guard`) on every drawn cell with transistors.
 
 The OTA model and the switch sizing read gm/ID tables of the nfet and pfet, and of their low-threshold flavours that the switches use, at the five sizing corners. `make check` builds them first with ngspice under build/tables/sky130, one run per device and corner, and they are never committed. The tables are per um of width of a 5 um finger, so devices are drawn from 5 um fingers. A single finger of another width falls elsewhere in the width dependence of the SKY130 models. For example, the pfet gds per um of a 6 um finger differs from the table by up to 23%. `midtank model designs/hand.toml` prints the model's OTA figures at the five sizing corners.
 
@@ -23,7 +27,7 @@ The OTA model and the switch sizing read gm/ID tables of the nfet and pfet, and 
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners |
 | Magic | layout, through its sky130 device generators |
 | netgen | LVS, run by `signoff` |
-| KLayout | the kit's DRC deck, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff`; the guard-ring check and the layout picture through its Python module (the klayout package) |
 | ngspice | every bench |
 | sky130A under `PDK_ROOT` | models, Magic technology and device generators |
 
