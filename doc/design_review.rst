@@ -41,7 +41,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The planned benches did not fit the CI time once model loading and transient cost were counted.
      - high
      - Ring 120 periods, noise 1000 periods, hd3 at tt only, prediction tests read the sign-off report, stage times printed.
-     - Every landing: .ci/run and make check print the time of each stage. Step 5: counts set from a timed run at ss_hot (not done yet).
+     - Every landing: .ci/run and make check print the time of each stage. Step 5: each resonator bench timed once on the extracted netlist at ss_hot, with KLU, in `.ci/run` on commit 1015084: ring 11.4 minutes for 29 periods, settle 32.9 for its three transients, supply 19.1 for 48 periods (wall time in the CI run, close to CPU time); the counts stay (ring 20 sampled periods, supply 40, settle 12 periods a run) and each bench has a time limit from these runs (signoff/resonator.toml). .ci/run on a clean clone of commit 1015084 on eight cores spent 4,561 s in the spec check alone, and its faults check ran for more than an hour; the 2-core run was not made, and CI is far over its 50 minutes (resonator note, Bench times). Row 6 stays open.
    * - 7
      - OTA noise counted only the input pair and counted gamma twice, and Ca was referred through its coefficient.
      - medium
@@ -56,7 +56,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The feedback_cap fault could not be drawn, because 10% of two units snaps back to two and a patched design had no rebuild path.
      - medium
      - Cb of integrator 1 written 3% large by a patch to the copy's netlist writer (review R3-5), rebuilt with ``make views``.
-     - Step 4b: the [[fault]] entry feedback_cap (tests/faults/feedback_cap.patch) fails spec:f0 in signoff's faults check in CI, 2.20% to 2.55% against 0.31% to 0.65% clean (resonator note, Planted faults).
+     - Step 4b: the [[fault]] entry feedback_cap (tests/faults/feedback_cap.patch) fails spec:f0 in signoff's faults check in CI, 2.20% to 2.55% against 0.31% to 0.65% clean (resonator note, Planted faults) in step 4b. Step 5: the rows run on the extracted resonator, and the copy keeps the drawn array with the sized Cb, so the fault does not reach what f0_corners simulates; it is not caught, and needs a layout of its own (resonator note, Planted faults).
    * - 10
      - Integrator 2's transfer is near zero every other period, so a stretched phase on a small transfer divides feedthrough by a tiny step.
      - medium
@@ -102,3 +102,13 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - medium
      - Cb of integrator 1 3% large by a patch to the copy's writers; the second kick once at tt outside the sampled row.
      - Step 4b: tests/faults/feedback_cap.patch writes Cb's sub-units 1.5% wider and longer (about 3% by the kit's model); the row f0_kick2 runs the 200 mV kick once at tt.
+   * - R5-1
+     - An input pair whose P+ ring has a gap, or sits on the wrong net, passes DRC and LVS, so nothing held the architecture's guard rings.
+     - medium
+     - ``midtank.checks.guard`` reads each GDS with KLayout, traces nets from the labels, and fails when an input-pair gate (poly on INP or INN) is not inside a closed P+ tap ring on VSS or a PMOS is not inside a closed N+ ring on VDD in its own n-well; ``make check`` runs it on every drawn cell with transistors.
+     - Step 5: tests/test_guard.py (a closed ring passes; a ring with one 0.17 um gap, a ring labelled VDD, an open N+ ring, a missing, garbled or deviceless GDS fail; the drawn OTA passes with its 16 pair fingers). The guard_ring fault (tests/faults/guard_ring.patch) leaves the tap out of the quad's ring in a copy, and signoff's faults check expects ``make guard`` to fail there: in `.ci/run` on commit 1015084 the copy's ``make guard`` failed on the OTA's 16 input-pair gates.
+   * - R5-2
+     - The resonator met f0 and Q on the schematic but, extracted with wire resistance, misses f0 at tt (-1.48%) and ss_hot (-3.45%) and rings up there: the layout's capacitance on the virtual grounds, top plates, outputs and driven plates slows the OTA's settling, and the wiring resistance takes the last of the damping.
+     - high
+     - Open. More gm and bandwidth in the OTA, within its supply row, with the extracted capacitance of each node counted in the settling equation; a shorter route for integrator 2's virtual grounds.
+     - Step 5: the rows f0, q, f0_corners, q_corners, settle1 and settle2 after extraction (on signoff/pending with their figures), and the one-off ring runs of the resonator note (section Results after extraction), among them -0.40% and Q 503 at tt with IBIAS at 15 uA.

@@ -113,3 +113,26 @@ def test_signoff_command_reports_a_missing_tool(monkeypatch, capsys):
     monkeypatch.setenv("PATH", "")
     assert cli.main(["signoff"]) == 2
     assert "cannot start signoff" in capsys.readouterr().err
+
+
+def test_layout_command_draws_where_signoff_reads():
+    assert cli._default_out(DESIGN.relative_to(ROOT)) == Path("build") / "if5m"
+    assert cli._default_out(Path("designs") / "hand.toml") == Path("build") / "hand"
+
+
+@pytest.mark.parametrize("argv, command", [
+    ([], ["signoff", "run", "signoff/resonator.toml"]),
+    (["--only", "drc,lvs"], ["signoff", "run", "signoff/resonator.toml", "--only", "drc,lvs"]),
+    (["signoff/other.toml", "-v"], ["signoff", "run", "signoff/other.toml", "-v"]),
+])
+def test_signoff_command_hands_every_argument_over(monkeypatch, argv, command):
+    handed = []
+
+    def execvp(file, args):
+        handed.append((file, args))
+        raise SystemExit(0)
+
+    monkeypatch.setattr(cli.os, "execvp", execvp)
+    with pytest.raises(SystemExit):
+        cli.main(["signoff", *argv])
+    assert handed == [("signoff", command)]

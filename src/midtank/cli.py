@@ -8,9 +8,14 @@ from . import cells, kits, netlist
 from .errors import MidtankError
 
 
+def _default_out(path: Path) -> Path:
+    """build/<name>: a sized design views/NAME/design.toml builds under build/NAME, where signoff reads it."""
+    return Path("build") / (path.parent.name if path.stem == "design" else path.stem)
+
+
 def _build(args) -> int:
     design = cells.load(args.design)
-    out = Path(args.out) if args.out else Path("build") / design.path.stem
+    out = Path(args.out) if args.out else _default_out(design.path)
     for cell in design.cells():
         path = netlist.write(cell, out / "netlist", str(design.path))
         print(f"netlist {path}")
@@ -42,13 +47,18 @@ def _draw(design, folder: Path, kit: str):
 
 def _layout(args) -> int:
     design = cells.load(args.design)
-    out = Path(args.out) if args.out else Path("build") / design.path.stem
+    out = Path(args.out) if args.out else _default_out(design.path)
     _draw(design, out / "layout", args.kit)
     return 0
 
 
-def _signoff(args) -> int:
-    command = ["signoff", "run", args.config, *args.rest]
+SIGNOFF_CONFIG = "signoff/resonator.toml"
+
+
+def _signoff(rest: list[str]) -> int:
+    """Hands over to signoff run; a first argument that is no option names the configuration."""
+    config, rest = (rest[0], rest[1:]) if rest and not rest[0].startswith("-") else (SIGNOFF_CONFIG, rest)
+    command = ["signoff", "run", config, *rest]
     try:
         os.execvp(command[0], command)
     except OSError as error:
@@ -132,7 +142,7 @@ def main(argv: list[str] | None = None) -> int:
 
     build = commands.add_parser("build", help="write netlists and layouts from a design file")
     build.add_argument("design", help="design file, such as designs/hand.toml")
-    build.add_argument("--out", help="output folder (default build/<design name>)")
+    build.add_argument("--out", help="output folder (default build/<design name>, build/if5m for views/if5m/design.toml)")
     build.add_argument("--kit", default="sky130", help="process kit (default sky130)")
     build.add_argument("--no-layout", action="store_true", help="write the netlists only")
     build.set_defaults(run=_build)
@@ -140,15 +150,12 @@ def main(argv: list[str] | None = None) -> int:
     drawing = commands.add_parser("layout", help="draw every cell and the resonator top cell with Magic")
     drawing.add_argument("design", nargs="?", default="views/if5m/design.toml",
                          help="design file (default views/if5m/design.toml)")
-    drawing.add_argument("--out", help="output folder (default build/<design name>)")
+    drawing.add_argument("--out", help="output folder (default build/<design name>, build/if5m for views/if5m/design.toml)")
     drawing.add_argument("--kit", default="sky130", help="process kit (default sky130)")
     drawing.set_defaults(run=_layout)
 
-    judge = commands.add_parser("signoff", help="hand over to signoff run; its last line is the verdict")
-    judge.add_argument("config", nargs="?", default="signoff/resonator.toml",
-                       help="signoff configuration (default signoff/resonator.toml)")
-    judge.add_argument("rest", nargs=argparse.REMAINDER, help="further arguments for signoff run, such as --only drc")
-    judge.set_defaults(run=_signoff)
+    # listed for the help text; main() hands every argument after "signoff" to signoff run unread
+    commands.add_parser("signoff", help="hand over to signoff run [CONFIG] [ARGUMENTS]; its last line is the verdict")
 
     sweep = commands.add_parser("tables", help="sweep the devices with ngspice and write the gm/ID tables")
     sweep.add_argument("--pdk", required=True, help="process kit, such as sky130")
@@ -171,6 +178,13 @@ def main(argv: list[str] | None = None) -> int:
     model.add_argument("--load", type=float, default=600, help="load on each output in fF (default 600)")
     model.set_defaults(run=_model)
 
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["signoff"]:
+        try:
+            return _signoff(argv[1:])
+        except MidtankError as error:
+            print(f"midtank: {error}", file=sys.stderr)
+            return 2
     args = parser.parse_args(argv)
     try:
         return args.run(args)

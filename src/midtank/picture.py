@@ -24,8 +24,7 @@ WIDTH = 900  # pixels; the height follows the cell
 
 def _comment(png: bytes, text: str) -> bytes:
     """The PNG with a tEXt chunk after its header, so the file names its generator."""
-    signature, rest = png[:8], png[8:]
-    length = struct.unpack(">I", rest[:4])[0]
+    length = struct.unpack(">I", png[8:12])[0]
     header_end = 8 + 12 + length
     body = b"Comment\x00" + text.encode("latin-1")
     chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
@@ -34,7 +33,6 @@ def _comment(png: bytes, text: str) -> bytes:
 
 def draw(gds: Path, png: Path, width: int = WIDTH) -> Path:
     try:
-        import klayout.db as db
         import klayout.lay as lay
     except ImportError:
         raise MidtankError("the klayout Python module is not installed") from None

@@ -27,7 +27,7 @@ EXTRACTED = "the model has no layout parasitics"
 MISSES = {
     "f0": f"{EXTRACTED}: after extraction f0 reads -1.48% (tt), -3.45% (ss_hot) and -0.63% (ff_cold) against "
           "about -0.15% predicted, because the OTA settles too slowly under the extracted loads",
-    "q": f"{EXTRACTED}: after extraction the ring grows at tt and ss_hot (negative Q) and reads 899 at ff_cold "
+    "q": f"{EXTRACTED}: after extraction the ring grows at tt and ss_hot (negative Q) and reads 901 at ff_cold "
          "against 579 predicted",
     "settle1": f"{EXTRACTED}: after extraction the settle bench at tt gives no figure (its transfers fall to "
                "about 200 mV, under the 400 mV it must give), and the other corners carry the layout's loads",

@@ -1,6 +1,6 @@
 # Resonator
 
-The resonator is the two-integrator LDI loop of the midtank architecture (section The resonator), built from two of the OTAs of the OTA design note, one bias cell, the switches, the clock generator and the capacitor array. Every one of these cells is drawn and passes DRC, LVS and extraction in `signoff run`. The resonator top cell that joins them is a schematic netlist, measured on the schematic at tt, ss_hot and ff_cold; it is not drawn yet. The sizes come from the sized design views/if5m/design.toml, which `midtank size specs/if5m.toml` writes (design equations note, section kT/C budget and the first sizing) and `midtank build` turns into netlists and layouts.
+The resonator is the two-integrator LDI loop of the midtank architecture (section The resonator), built from two of the OTAs of the OTA design note, one bias cell, the switches, the clock generator and the capacitor array. `midtank layout` draws every cell and the top cell `resonator` that joins them, and `signoff run` checks each with DRC and LVS and extracts the top cell with wire resistance. The sizes come from the sized design views/if5m/design.toml, which `midtank size specs/if5m.toml` writes (design equations note, section kT/C budget and the first sizing) and `midtank build` turns into netlists and layouts.
 
 ## Ports
 
@@ -38,6 +38,35 @@ The 150 fF is the input of a 17-level quantizer (sixteen comparators of about 10
 | R2V, R2M | cmfb | p1 | OTA 2's refresh capacitor to VBN and VCM |
 
 The common-mode reference of each refresh capacitor is VBN, the gate line of the tails (the IBIAS node), at which the sinks carry their share; tests/test_resonator.py holds every phase line's switches equal to the loads the clock generator was sized for (`clkgen.LOADS`). The bias cell holds a 2 pF MOS capacitor on VCMI (12 fingers of 5 um by 4 um, section Charge injection).
+
+## Layout
+
+`midtank layout` draws the top cell with `midtank.top`, which places the cells and routes them, and Magic, which reads the cells' own views as subcells, counts the DRC errors of the whole cell in its full rules and writes the GDS (build/if5m/layout/resonator.tcl is the script).
+
+![Resonator layout](resonator_layout.png)
+
+The picture is written by KLayout from the GDS with `python -m midtank.picture build/if5m/layout/resonator.gds doc/resonator_layout.png`.
+
+- **Floorplan.** From the bottom: the capacitor array, with OTA 1 on its left and OTA 2 on its right as mirror images; the signal channel; one row of the 36 switches, integrator 1's on the left and integrator 2's on the right, each group with its top-plate switches at the outer end; the clock channel; the clock generator and the bias cell on the top edge. Each OTA is flipped so that its input tracks lie above its output tracks, and the bias cell sits over the gap between the two switch groups, where its lines drop to the signal channel.
+- **Routing.** Every net runs on one met4 track a channel half, and every pin reaches its track on a met3 column (a via2 onto the pin's met2 track, a via3 onto the track). Pins below a channel use the tracks of its lower half and pins above it those of its upper half, so columns from below and from above never meet, and a net with tracks in both halves is joined by a column in a gap between two switches. Nets that keep clear of each other share a track. The array's met4 trunks rise 1.4 um before they turn to met3, clear of the MIM plates. A switch's short pin tracks are drawn on across the cell, and the switches' supply ties join on two met2 rails.
+- **Shields.** In the signal channel the virtual grounds, the top-plate nets and the other lines are separate groups with a VSS track between each. The clock channel's eight lines lie between two VSS tracks, above the switch row, and no virtual-ground wire reaches it.
+- **Outputs and virtual grounds.** No wire of an OTA output runs beside or over a virtual ground of its own integrator: their columns keep 4 um apart, integrator 2's virtual grounds run above the output lines in the lower half, where the array's output trunks end, and the junctions are placed for the fewest crossings of the two nets, one or two columns across a track for each pair (tests/test_top.py).
+- **Supplies.** VDD and VSS straps of 1.6 um, on met5 up both sides and met4 along the top and bottom, VSS inside; every supply and shield track ends on its strap through a via4. Every port is labelled in the top cell, the signals on their met4 tracks and the supplies on met5.
+
+### Area and parasitics
+
+The cell is 215.6 um by 244.3 um, 52,679 um2 (signoff's resonator.area_um2), against the area row's 30,000 um2, which it misses. Its cells take 21,502 um2 of it. The rest is the signal channel (about 7,600 um2), the clock channel (3,200 um2), the space beside the OTAs down the sides of the array (9,500 um2), the space beside and over the clock generator and bias cell, and the supply straps. A denser floorplan would put switches beside the array under the OTAs and the bias cell beside the clock generator's narrow part; the channel router of `midtank.top` serves one row a channel side and does not do that yet.
+
+The parasitic capacitance across each integrating capacitor is read from the netlist that signoff extracts with wire resistance, with the pieces of each net summed (`python -m midtank.parasitics build/signoff/resonator/netlists/resonator.spice`; tests/report/test_parasitics.py holds the worst under 0.2%). It counts the coupling between the capacitor's two nets beyond the top plate's met4 over the bottom plate that every sub-unit carries alike (2.32 fF a sub-unit), and the coupling of the virtual ground to the other side's output. Figures from the netlist that `signoff run` extracted in `.ci/run` on a clean clone of commit 1015084:
+
+| Capacitor | Value (fF) | Across it (fF) | Share (%) | Limit (%) |
+|---|---|---|---|---|
+| C1, P side | 190.6 | 0.099 | 0.052 | 0.2 |
+| C1, N side | 190.6 | 0.260 | 0.137 | 0.2 |
+| C2, P side | 190.6 | 0.171 | 0.090 | 0.2 |
+| C2, N side | 190.7 | 0.224 | 0.117 | 0.2 |
+
+The array alone, extracted as its own cell, gives under 0.003% for each. Most of what the top cell adds is one or two crossings of a column of one net with a track of the other, about 0.05 fF to 0.2 fF each. Earlier versions of the router, which ran the virtual-ground group below the outputs in both halves and placed the junctions without counting crossings, gave 0.22% to 0.32%.
 
 ## Switches
 
@@ -109,7 +138,7 @@ Figures of the sized design of step 4b (larger input and output switches than in
 
 The active time row is the 22 ns that the settling equation takes. At ss_hot the non-overlap, the order, the switch edges and the lag of the driven plate took 2.33 ns of the 25 ns half period in step 4a. The worst non-overlap at ss_hot is an output switch at 1.1 V on P1D opening against a refresh switch at VBN on P2 closing.
 
-The delays rely on the junction and wiring capacitance of the drawn cell: on the schematic netlist, which has no diffusion areas, the same bench gives a non-overlap of 0.72 ns to 0.92 ns and an order of 0.21 ns to 0.27 ns at the three row corners, under both rows. The rows are judged after extraction. The routing from the clock generator to the switches is an estimate until the resonator layout exists.
+The delays rely on the junction and wiring capacitance of the drawn cell: on the schematic netlist, which has no diffusion areas, the same bench gives a non-overlap of 0.72 ns to 0.92 ns and an order of 0.21 ns to 0.27 ns at the three row corners, under both rows. The rows are judged after extraction. The drawn top cell puts 70 fF to 122 fF of wiring on each line, against the 30 fF that the sizing and this bench take; with 120 fF a line the bench still meets every clock row at the three corners (section Results after extraction).
 
 ## Supply budget
 
@@ -129,12 +158,26 @@ The rows on the parts leave the total within 638 uA even where each part sits at
 
 Each bench is a plain ngspice deck in benches/ that instantiates `resonator`, feeds it from {vdd} with a 10 uA IBIAS from the same supply, a 0.9 V VCM and a 20 MHz CLK, and loads each side of OUT1 and OUT2 with 150 fF. signoff runs each in its own folder with one thread. CLK is high, and p1 active, from 12.5 ns to 37.5 ns of each period, so every whole period falls in p2, where integrator 2 holds its output. Counts are periods, never seconds.
 
-- **ring** (benches/ring.sp, benches/ring_post.py): eight periods of start-up, one period of differential kick (100 mV, or 200 mV in the row f0_kick2), then the output of integrator 2 sampled once a period at whole periods for 20 periods and fitted with `midtank.measure.ring_fit`. It prints ring.f0_error_pct and ring.q. The deck runs at reltol = 1e-4: in one-off runs of the same deck the f0 error at the default 1e-3 moved by 0.6 percentage point between a largest time step of 0.2 ns and 0.05 ns, while at 1e-4 it stayed within 0.02 point from 0.05 ns to no limit. The architecture's count of 120 sampled periods was cut to 20, because every ring run costs about 1 CPU s a period at that tolerance and CI runs it 84 times (20 mismatch samples, the corners and the kick, and the fault copies); 20 samples leave 20 of 20 above the fit's envelope bound.
+- **ring** (benches/ring.sp, benches/ring_post.py): eight periods of start-up, one period of differential kick (100 mV, or 200 mV in the row f0_kick2), then the output of integrator 2 sampled once a period at whole periods for 20 periods and fitted with `midtank.measure.ring_fit`. It prints ring.f0_error_pct and ring.q. The deck runs at reltol = 1e-4: in one-off runs of the same deck the f0 error at the default 1e-3 moved by 0.6 percentage point between a largest time step of 0.2 ns and 0.05 ns, while at 1e-4 it stayed within 0.02 point from 0.05 ns to no limit. The architecture's count of 120 sampled periods was cut to 20 in step 4b, when every ring run cost about 1 CPU s a period on the schematic; 20 samples leave 20 of 20 above the fit's envelope bound. On the extracted netlist a run costs 20 to 30 times that (section Bench times).
 - **settle** (benches/settle.sp, benches/settle_post.py): inputs of +112.5 mV and -112.5 mV differential in periods 8 and 9 bring both outputs to -225 mV; the step of period 10 (+225 mV) moves integrator 1 by about +450 mV, and integrator 2 moves by a1 times that in the next p1. No output leaves +-225 mV, inside the 770 mV differential swing at which the PMOS cascodes leave saturation at ss 85 C. Three runs of the same stimulus: clocked, with integrator 1's first integration phase held 250 ns, and with integrator 2's held 250 ns. The end of a phase is where the first of its top-plate lines leaves its rail by 5% of VDD; the start is the CLK edge that begins it. The post script prints int1_error_pct and int2_error_pct with each transfer, and fails when a transfer is under 20% of the step, under 400 mV, or leaves the swing (tests/test_post.py). The rows settle1_transfer and settle2_transfer print the transfers at every corner.
 - **supply** (benches/supply.sp): zero input, the average supply current, IBIAS included, over periods 8 to 48.
 - **margins** (benches/margins.sp, written by benches/margins_deck.py): zero input, |VDS| - |VDSAT| of every OTA and bias device at the end of each integration phase. It reads devices by their schematic names, so it runs with `--schematic` only, and no row uses it.
 
 The settle deck runs at reltol = 1e-5, vntol = 10 nV and abstol = 10 fA, and writes its values with twelve digits. Its numerical floor is shown once with the ideal-element stand-in tests/cases/ideal_resonator_cell.spice (gain-of-1e4 OTAs, 10 Ohm switches, phases from CLK): run as `ngspice -b run.sp` in a copy of signoff's tt run folder of the settle bench, with that file as cells.spice, every clocked value equalled its held value to the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer, so the floor is below 1e-5 %. The least prediction that the report tests compare, 6e-6 % (integrator 2 at ff_cold), lies under ten times that floor, so there the test asks only that the figure be under the floor.
+
+### Bench times
+
+Each resonator bench ran once on the extracted netlist at ss_hot (review row 6), with KLU (`.option klu`, which took the ring bench at tt from more than 14 CPU minutes unfinished to 7.7, and on the schematic gives the same f0 error within 0.001 point):
+
+| Bench | Periods a run | Wall time at ss_hot (min) |
+|---|---|---|
+| ring | 29 | 11.4 |
+| settle | three transients of 12 periods, two of them with a held phase | 32.9 |
+| supply | 48 | 19.1 |
+
+The times are those of the run folders in `.ci/run` on commit 1015084 (from the deck's file time to the output's), with seven or eight runs sharing eight cores, so each is close to its CPU time.
+
+The counts stay as they are: the ring needs its 20 samples for the fit, and the settle bench's start-up of eight periods is what the step needs. Each bench carries a time limit in signoff/resonator.toml above its slowest run, because signoff's default of 30 minutes cut the settle and supply runs short. CI takes far longer than the architecture's 50 minutes (section CI). `.ci/run` on a clean clone of commit 1015084, unpinned on eight cores, reached signoff after 13 minutes (virtual environment 29 s, views 28 s, guard 1 s, tables 56 s, size 69 s, unit tests 341 s); the spec check took 4,561 s, and the faults check had run for more than an hour when these notes were written, because each fault copy ran its extracted benches two at a time. The ring runs alone, 24 in the spec check at about 12 CPU minutes each, hold some five CPU hours, so a run on two cores (`taskset -c 0,1`) would take several hours; it was not made. Cutting the f0 row's 20 mismatch samples is not ours to do, so the cost has to come out of the extracted netlist (9,089 of its resistors are on the supplies) or the benches' tolerances.
 
 ## Charge injection
 
@@ -172,20 +215,69 @@ Figures of `signoff run signoff/resonator.toml` in `.ci/run` on clean clones of 
 - Q: the bench reads 0.42 to 0.56 of the model's Q, which counts the OTA's finite gain only.
 - Every settling figure meets the 0.1% row with at least 2.2 times margin, and the supply current is at most 528 uA against 800.
 
+## Results after extraction
+
+signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 539 devices, 4,387 capacitors and 10,081 resistors, 9,089 of them on VDD and VSS. Every resonator bench now runs on that netlist. Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit 1015084, beside the schematic figures of step 4b (section Results on the schematic) and the predictions of `midtank.predict`:
+
+| Figure | Corner | Schematic, step 4b | Extracted | Predicted | Row |
+|---|---|---|---|---|---|
+| f0 error (%) | tt | 0.496 | -1.478 | -0.145 | +-1 |
+| f0 error (%) | ss_hot | 0.216 | -3.452 | -0.140 | +-1 |
+| f0 error (%) | ff_cold | 1.010 | -0.629 | -0.157 | +-1 |
+| f0 error (%), 20 mismatch samples | tt | 0.311 to 0.649 | -1.639 to -1.280 | | +-1 |
+| f0 error (%), 200 mV kick | tt | 0.402 | -1.789 | | +-1 |
+| Q | tt | 318 | -419 (grows) | 630 | >= 20 |
+| Q | ss_hot | 366 | -102 (grows) | 655 | >= 20 |
+| Q | ff_cold | 243 | 901 | 579 | >= 20 |
+| Q, 20 mismatch samples | tt | 245 to 313 | -608 to -283 (all grow) | | >= 20 |
+| supply (uA) | tt | 524.3 | 572.6 | 544.5 | <= 800 |
+| supply (uA) | ss_hot | 527.7 | 575.7 | 547.3 | <= 800 |
+| supply (uA) | ff_cold | 519.0 | 564.9 | 539.7 | <= 800 |
+| settle1 (%) | tt | 0.0343 at 456 mV | no figure: 212 mV transfer, 1.22% short of final | 0.006 | <= 0.1 |
+| settle1 (%) | ss_hot | 0.0386 at 451 mV | no figure: 380 mV transfer, 1.7% short of final | 0.041 | <= 0.1 |
+| settle1 (%) | ff_cold | 0.0439 at 463 mV | no figure: 197 mV transfer, 0.56% short of final | 0.00046 | <= 0.1 |
+| settle2 (%) | tt | 0.0230 at 460 mV | no figure: 197 mV transfer, 0.73% short of final | 0.00025 | <= 0.1 |
+| settle2 (%) | ss_hot | 0.0135 at 452 mV | no figure: 55 mV transfer | 0.0033 | <= 0.1 |
+| settle2 (%) | ff_cold | 0.0210 at 473 mV | no figure: 178 mV transfer, 0.18% short of final | 8.6e-06 | <= 0.1 |
+| area (um2) | | | 52,679 | | <= 30,000 |
+
+- The supply current rose by 46 uA to 48 uA and meets its row with 224 uA to spare; the model reads 5% low. Part of the rise is the clock generator charging the wiring of its lines: its bench draws 26 uA more at tt with 120 fF a line than with 30 fF.
+- f0 and Q meet their rows only at ff_cold, where the OTA is fastest.
+
+The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so Q is negative; at ff_cold it meets both rows. One-off runs of the ring bench at tt (`ngspice -b run.sp` in copies of signoff's run folder, with the extracted netlist of this layout edited; in the four runs with part of the capacitance the resistors are shorted) show where it comes from:
+
+| Run | f0 error (%) | Q |
+|---|---|---|
+| schematic | 0.496 | 318 |
+| extracted devices only, no wiring capacitance or resistance | 0.268 | 313 |
+| devices and the wiring capacitance of the virtual-ground, top-plate and common-mode nets, all of it to ground | -0.398 | 448 |
+| devices and that of the outputs and driven plates, the same way | -0.292 | 514 |
+| devices and that of the clock lines, the same way | 0.427 | 238 |
+| devices and that of every other net, the same way | 0.274 | 286 |
+| every capacitance, resistors shorted | -1.335 | -8,488 |
+| every capacitance, resistors of VDD and VSS shorted | -1.595 | -707 |
+| every coupling capacitance moved to ground | -1.064 | -815 |
+| the whole extracted netlist | -1.480 | -420 |
+| the whole extracted netlist, IBIAS 15 uA instead of 10 uA | -0.398 | 503 |
+
+- The shift comes from the capacitance on the virtual grounds and top plates (100 fF to 136 fF on each virtual ground, 60 fF of it in the array's own trunks) and on the outputs and driven plates. In a stray-insensitive integrator these change only the feedback factor and the load, so they act through the OTA's settling, and the slow corner is the worst (f0 -3.45% at ss_hot). With every resistor shorted the ring is left with almost no damping (Q -8,488); with only the supplies' resistors shorted it still grows (Q -707), so the resistance of the signal paths adds to the growth that the capacitance starts.
+- With 50% more current in every branch of the OTAs and the bias cell (IBIAS 15 uA, outside the specification) the same netlist reads -0.40% and Q 503 at tt. The OTA needs more gm and bandwidth for the drawn loads. Its own supply row (200 uA) leaves about 6% of headroom, so that is a redesign of the OTA and its budget, with the parasitics above counted in the settling equation, and not a change of bias alone.
+- The clock lines carry 70 fF to 122 fF of wiring, against the 30 fF the clock generator was sized for. The clkgen bench with 120 fF a line still meets every clock row at the three corners (order 0.364 ns, non-overlap 1.15 ns at ff_cold, `signoff sim signoff/resonator.toml clkgen --at cwire=120f`), so the phase order holds.
+- The resonator rings from its start-up at every corner (it grows at tt and ss_hot and decays slowly at ff_cold), so the settle bench's first transfers miss their 400 mV floor and the bench gives no figure. Its values still show the cause: at the end of its phase integrator 1 is 1.22% (tt), 1.7% (ss_hot) and 0.56% (ff_cold) of its transfer short of the value it reaches when the phase is held, against 0.034% to 0.044% on the schematic (settle.values of the CI run). The settling predictions at the transfers of step 4b stand in the table for comparison.
+
 ## Slow and cold
 
 The supply and margin benches ran once on the schematic at ss -40 C, on the design of commit ad518f4 (`signoff sim signoff/resonator.toml supply --corner ss_hot --at temp=-40 --schematic`, and the same for margins): the supply current is 509.8 uA, and the least saturation margin of any OTA or bias device is 96.8 mV (MP3, the PMOS mirror that feeds the VCMI replica), over the 50 mV of design review row 4.
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilt with `make views` (the feedback_cap copy rebuilds its netlists only, because a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it). signoff then runs the row the fault must fail, and the same row on a clean copy.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilt as its entry in signoff/resonator.toml says. signoff then runs the check or row the fault must fail, and the same on a clean copy.
 
-| Fault | Patch | Row | Figure in the copy | Clean figure | Caught |
+| Fault | Patch | Must fail | Figure in the copy | Clean figure | Caught |
 |---|---|---|---|---|---|
-| feedback_cap | Cb of integrator 1 written 1.5% wider and longer, about 3% larger | f0 | 2.20% to 2.55% (20 mismatch samples at tt) | 0.31% to 0.65% | yes |
-| clock_order | P1D and P2D switch with P1 and P2 | f0 | 1.21% to 2.33%; the ring grows, Q negative | 0.31% to 0.65% | yes |
-| tail_halved | OTA tail at 7 of 14 fingers | settle1 | 0.42% (tt), 1.31% (ss_hot), 0.066% (ff_cold) | 0.034% to 0.044% | yes |
+| feedback_cap | Cb of integrator 1 written 1.5% wider and longer in the netlist, about 3% larger | f0 in this run, f0_corners since | the copy's extracted netlist holds the sized Cb (every MIM 4.61 um), so its figures are the clean ones | -1.64% to -1.28% (tt samples) | no (listed) |
+| clock_order | P1D and P2D switch with P1 and P2 | f0_corners | -0.54% (tt), -2.61% (ss_hot), +0.75% (ff_cold); the ring grows at all three, Q -72 to -88 | -1.48%, -3.45%, -0.63% | no (listed): f0 moves up 0.9 to 1.4 points and stays inside +-1% at ff_cold |
+| tail_halved | OTA tail at 7 of 14 fingers | settle1 | the settle bench gives no figure | no figure at any corner | no (listed): settle1 has no passing item to turn |
+| guard_ring | no tap in the P+ ring around the OTA's input quad | `make guard` | "cell ota: 16 input-pair gates not enclosed by a closed P+ tap ring" | every cell passes | yes (the copy's `make guard` failed with this line) |
 
-Figures of signoff's faults check in `.ci/run` on commits ad518f4 and f03101f, the same in both (3 of 3 caught). The feedback_cap copy moves f0 by about +1.9 points, as planned. In the clock_order copy the driven plates open while the top plates still conduct, and the resonator rings up; the ring bench's post script then fits the growing ring and prints its f0 and a negative Q (design equations note, Ring fit). The tail_halved copy's settling is the second point of the settling model: 0.44% and 1.26% predicted at tt and ss_hot, inside the factor of 1.5; at ff_cold the model's 0.105% against 0.066% lies just outside it (a listed miss). The planned 0.03% to 0.13% came before the model took the high MIM corner and the switches' gate capacitance.
-
-In `.ci/run` on commit f03101f, on 2 cores (`taskset`), the faults check took 983 s of the 2,072 s of signoff, and the whole run 3,071 s, 51 minutes, over the architecture's 50 (section CI): virtual environment 37 s, views 28 s, tables 298 s, size 113 s, unit tests 479 s, signoff 2,072 s, report tests 44 s. The ring bench's sample count was cut from 120 to 20 already; the counts are set again from timed runs on the extracted netlist in step 5.
+Figures of the run folders of signoff's faults check in `.ci/run` on commit 1015084; the check itself had not finished when these notes were written, because the feedback_cap copy ran the f0 row's 23 extracted ring runs two at a time. The rows now run on the extracted resonator, which misses f0 and settle1 at tt and ss_hot without any fault, so a fault on those rows can show only at ff_cold. The feedback_cap copy rebuilds its netlists only: a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it, so the drawn array keeps the sized Cb and the extracted resonator does not carry the fault. That fault needs a layout of its own, such as a wider pitch for the whole array with Cb's plates alone drawn larger. The clock_order copy's growing ring (Q -72 at ff_cold against 901 clean) is its clearest mark after extraction; f0_corners, the row it was planted against (design review R3-2), misses it. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
