@@ -1,7 +1,7 @@
 Design review of the resonator plan
 ===================================
 
-Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, and rows R3-1 to R3-5 from the review of steps 4a, 4b and 5. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
+Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, rows R3-1 to R3-5 from the review of steps 4a, 4b and 5, and rows R5-1 and R5-2 from the build of step 5 itself (R5-2 has no fix yet). Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
