@@ -277,7 +277,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|---|---|---|
 | feedback_cap | Cb of integrator 1 written 1.5% wider and longer in the netlist, about 3% larger | f0 in this run, f0_corners since | the copy's extracted netlist holds the sized Cb (every MIM 4.61 um), so its figures are the clean ones | -1.64% to -1.28% (tt samples) | no (listed) |
 | clock_order | P1D and P2D switch with P1 and P2 | f0_corners | -0.54% (tt), -2.61% (ss_hot), +0.75% (ff_cold); the ring grows at all three, Q -72 to -88 | -1.48%, -3.45%, -0.63% | no (listed): f0 moves up 0.9 to 1.4 points and stays inside +-1% at ff_cold |
-| tail_halved | OTA tail at 7 of 14 fingers | settle1 | no figure at tt and ss_hot (transfers 287 mV and 283 mV; at tt integrator 1 ends 6.6% short of its held final value); ff_cold was still running | no figure at any corner | no (listed): settle1 has no passing item to turn |
+| tail_halved | OTA tail at 7 of 14 fingers | settle1 | no figure at tt and ss_hot (transfers 287 mV and 283 mV; at tt integrator 1 ends 6.5% short of its held final value); ff_cold was still running | no figure at any corner | no (listed): settle1 has no passing item to turn |
 | guard_ring | no tap in the P+ ring around the OTA's input quad | `make guard` | "cell ota: 16 input-pair gates not enclosed by a closed P+ tap ring" | every cell passes | yes (the copy's `make guard` failed with this line) |
 
 Figures of the run folders of signoff's faults check in `.ci/run` on commit 1015084; the check itself had not finished when these notes were written, because the feedback_cap copy ran the f0 row's 23 extracted ring runs two at a time. The rows now run on the extracted resonator, which misses f0 and settle1 at tt and ss_hot without any fault, so a fault on those rows can show only at ff_cold. The feedback_cap copy rebuilds its netlists only: a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it, so the drawn array keeps the sized Cb and the extracted resonator does not carry the fault. That fault needs a layout of its own, such as a wider pitch for the whole array with Cb's plates alone drawn larger. The clock_order copy's growing ring (Q -72 at ff_cold against 901 clean) is its clearest mark after extraction; f0_corners, the row it was planted against (design review R3-2), misses it. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
