@@ -29,11 +29,12 @@ MISSES = {
           "about -0.15% predicted, because the OTA settles too slowly under the extracted loads",
     "q": f"{EXTRACTED}: after extraction the ring grows at tt and ss_hot (negative Q) and reads 901 at ff_cold "
          "against 579 predicted",
-    "settle1": f"{EXTRACTED}: after extraction the settle bench at tt gives no figure (its transfers fall to "
-               "about 200 mV, under the 400 mV it must give), and the other corners carry the layout's loads",
-    "settle2": f"{EXTRACTED}: after extraction the settle bench at tt gives no figure (its transfers fall to "
-               "about 200 mV, under the 400 mV it must give), and the other corners carry the layout's loads",
-    "tail_halved": f"{EXTRACTED}: the tail_halved copy is extracted too, and at tt its settle bench gives no figure",
+    "settle1": f"{EXTRACTED}: after extraction the settle bench gives no figure at any corner (integrator 1's "
+               "transfers are 212, 380 and 197 mV, under the 400 mV it must give)",
+    "settle2": f"{EXTRACTED}: after extraction the settle bench gives no figure at any corner (integrator 1's "
+               "transfers are 212, 380 and 197 mV, under the 400 mV it must give)",
+    "tail_halved": f"{EXTRACTED}: the tail_halved copy is extracted too, and its settle bench gives no figure at tt "
+                   "or ss_hot (transfers of 287 mV and 283 mV)",
     "kick": "after extraction the ring at tt grows from start-up, so its fit depends on the kick amplitude",
 }
 
