@@ -177,7 +177,7 @@ Each resonator bench ran once on the extracted netlist at ss_hot (review row 6),
 
 The times are those of the run folders in `.ci/run` on commit 1015084 (from the deck's file time to the output's), with seven or eight runs sharing eight cores, so each is close to its CPU time.
 
-The counts stay as they are: the ring needs its 20 samples for the fit, and the settle bench's start-up of eight periods is what the step needs. Each bench carries a time limit in signoff/resonator.toml above its slowest run, because signoff's default of 30 minutes cut the settle and supply runs short. CI takes far longer than the architecture's 50 minutes (section CI). `.ci/run` on a clean clone of commit 1015084, unpinned on eight cores, reached signoff after 13 minutes (virtual environment 29 s, views 28 s, guard 1 s, tables 56 s, size 69 s, unit tests 341 s); the spec check took 4,561 s, and the faults check had run for more than an hour when these notes were written, because each fault copy ran its extracted benches two at a time. The ring runs alone, 24 in the spec check at about 12 CPU minutes each, hold some five CPU hours, so a run on two cores (`taskset -c 0,1`) would take several hours; it was not made. Cutting the f0 row's 20 mismatch samples is not ours to do, so the cost has to come out of the extracted netlist (9,089 of its resistors are on the supplies) or the benches' tolerances.
+The counts stay as they are: the ring needs its 20 samples for the fit, and the settle bench's start-up of eight periods is what the step needs. Each bench carries a time limit in signoff/resonator.toml above its slowest run, because signoff's default of 30 minutes cut the settle and supply runs short. CI takes far longer than the architecture's 50 minutes (section CI). `.ci/run` on a clean clone of commit 1015084, unpinned on eight cores, reached signoff after 13 minutes (virtual environment 29 s, views 28 s, guard 1 s, tables 56 s, size 69 s, unit tests 341 s); the spec check took 4,561 s and the faults check 3,642 s, and the whole run 8,748 s (2 h 26 min), green with SIGNOFF OPEN and the report tests at 4 passed and 16 listed misses. The ring runs alone, 24 in the spec check at about 12 CPU minutes each, hold some five CPU hours, so a run on two cores (`taskset -c 0,1`) would take several hours; it was not made. Cutting the f0 row's 20 mismatch samples is not ours to do, so the cost has to come out of the extracted netlist (9,089 of its resistors are on the supplies) or the benches' tolerances.
 
 ## Charge injection
 
@@ -275,9 +275,9 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Fault | Patch | Must fail | Figure in the copy | Clean figure | Caught |
 |---|---|---|---|---|---|
-| feedback_cap | Cb of integrator 1 written 1.5% wider and longer in the netlist, about 3% larger | f0 in this run, f0_corners since | the copy's extracted netlist holds the sized Cb (every MIM 4.61 um), so its figures are the clean ones | -1.64% to -1.28% (tt samples) | no (listed) |
-| clock_order | P1D and P2D switch with P1 and P2 | f0_corners | -0.54% (tt), -2.61% (ss_hot), +0.75% (ff_cold); the ring grows at all three, Q -72 to -88 | -1.48%, -3.45%, -0.63% | no (listed): f0 moves up 0.9 to 1.4 points and stays inside +-1% at ff_cold |
-| tail_halved | OTA tail at 7 of 14 fingers | settle1 | no figure at tt and ss_hot (transfers 287 mV and 283 mV; at tt integrator 1 ends 6.5% short of its held final value); ff_cold was still running | no figure at any corner | no (listed): settle1 has no passing item to turn |
-| guard_ring | no tap in the P+ ring around the OTA's input quad | `make guard` | "cell ota: 16 input-pair gates not enclosed by a closed P+ tap ring" | every cell passes | yes (the copy's `make guard` failed with this line) |
+| feedback_cap | Cb of integrator 1 written 1.5% wider and longer in the netlist, about 3% larger | f0 in this run, f0_corners since | the copy's extracted netlist holds the sized Cb (every MIM 4.61 um), so its figures are the clean ones; the f0 row's 23 runs, two at a time, ran past signoff's 60 minutes | -1.64% to -1.28% (tt samples) | no (listed) |
+| clock_order | P1D and P2D switch with P1 and P2 | f0_corners | -0.54% (tt), -2.61% (ss_hot), +0.75% (ff_cold); the ring grows at all three, Q -72 to -88 | -1.48%, -3.45%, -0.63% | no (listed): the row fails without the fault, so signoff finds it can catch nothing |
+| tail_halved | OTA tail at 7 of 14 fingers | settle1 | no figure at tt and ss_hot (transfers 287 mV and 283 mV; at tt integrator 1 ends 6.5% short of its held final value); the ff_cold run was cut by signoff's 60 minutes | no figure at any corner | no (listed): the row fails without the fault |
+| guard_ring | no tap in the P+ ring around the OTA's input quad | `make guard` | "cell ota: 16 input-pair gates not enclosed by a closed P+ tap ring" | every cell passes | yes |
 
-Figures of the run folders of signoff's faults check in `.ci/run` on commit 1015084; the check itself had not finished when these notes were written, because the feedback_cap copy ran the f0 row's 23 extracted ring runs two at a time. The rows now run on the extracted resonator, which misses f0 and settle1 at tt and ss_hot without any fault, so a fault on those rows can show only at ff_cold. The feedback_cap copy rebuilds its netlists only: a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it, so the drawn array keeps the sized Cb and the extracted resonator does not carry the fault. That fault needs a layout of its own, such as a wider pitch for the whole array with Cb's plates alone drawn larger. The clock_order copy's growing ring (Q -72 at ff_cold against 901 clean) is its clearest mark after extraction; f0_corners, the row it was planted against (design review R3-2), misses it. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
+Figures of signoff's faults check in `.ci/run` on commit 1015084, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 3,642 s. Each fault copy runs its benches two at a time, and signoff stops a fault after 60 minutes; `patience = 2` in signoff/resonator.toml now doubles that, and feedback_cap runs the three corners of f0_corners instead of the 23 runs of f0. The rows now run on the extracted resonator, which misses f0 and settle1 at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing. The feedback_cap copy rebuilds its netlists only: a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it, so the drawn array keeps the sized Cb and the extracted resonator does not carry the fault. That fault needs a layout of its own, such as a wider pitch for the whole array with Cb's plates alone drawn larger. The clock_order copy's growing ring (Q -72 at ff_cold against 901 clean) is its clearest mark after extraction; f0_corners, the row it was planted against (design review R3-2), misses it. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
