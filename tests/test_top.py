@@ -86,6 +86,10 @@ def test_clock_channel_is_shielded(plan):
     pitch = round(top.PITCH / GRID)
     rects = {(layer, y1) for layer, _, y1, _, _ in plan.rects if layer == "metal4"}
     assert ("metal4", tracks[0][0] - pitch) in rects
+    assert ("metal4", tracks[-1][0] + pitch) in rects
+    # supply tracks are not among the signal wires, so the neighbours are supplies
+    signals = {shape[1] for _, layer, shape in plan.wires if layer == "metal4"}
+    assert tracks[0][0] - pitch not in signals and tracks[-1][0] + pitch not in signals
 
 
 def test_area_is_the_box_of_the_cell(design, plan):
