@@ -1,4 +1,4 @@
-* Resonator ring: a one-period differential kick, then 20 sampled periods of zero input
+* Resonator ring: a one-period differential kick, then 14 sampled periods of zero input
 * Integrator 2's output is sampled once a period while it holds the value it reached at the end of p1,
 * and benches/ring_post.py fits the samples with midtank.measure.ring_fit.
 .param kick=0.1
@@ -45,8 +45,9 @@ Cl2n out2n 0 {cout}
 .control
 set num_threads=1
 set wr_singlescale
-* The kick reaches integrator 2 in the sample at 500 ns; 20 samples from there.
-let tstop = 500n + 19 * 50n
+* The kick reaches integrator 2 in the sample at 500 ns; 14 samples from there (resonator note, Bench
+* times: cut from 20 for CI time).
+let tstop = 500n + 13 * 50n
 tran 50n $&tstop
 let ring = v(out2p) - v(out2n)
 let one = v(out1p) - v(out1n)

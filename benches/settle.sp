@@ -3,6 +3,8 @@
 * integrator 1's first integration after the step, and run 2 the p1 of period 11, integrator 2's; each
 * held phase lasts 250 ns, ten half periods. benches/settle_post.py takes the settling error of each
 * integrator as |v(end) - v(final)| / |v(final) - v(start)| (architecture, Settling error definition).
+* signoff runs the three at once through benches/settle_runs.py, which splits the deck at its '* RUN'
+* lines; `ngspice -b` on a whole deck runs them one after the other.
 .param hold=0
 .param cout=150f
 .csparam high={0.95*vdd}

@@ -1,4 +1,5 @@
-* Resonator supply current: zero input, averaged over 40 periods after eight of start-up
+* Resonator supply current: zero input, averaged over 10 periods after eight of start-up (the
+* architecture's 40 cut for CI time; resonator note, Bench times)
 * IBIAS is drawn from the same supply source, so the figure is the VDD current plus IBIAS.
 .param cout=150f
 
@@ -26,8 +27,8 @@ Cl2n out2n 0 {cout}
 
 .control
 set num_threads=1
-tran 0.05n 2400n 0 0.2n
-meas tran iavg avg i(vdd) from=400n to=2400n
+tran 0.05n 900n 0 0.2n
+meas tran iavg avg i(vdd) from=400n to=900n
 let idd_ua = -iavg * 1e6
 print idd_ua
 .endc

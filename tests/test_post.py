@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -46,8 +47,19 @@ def test_ring_figures_are_recovered(tmp_path, q, f0_error_pct):
 
 def test_ring_with_a_sample_fewer_fails(tmp_path):
     path = _write_ring(tmp_path / "ring.data", _ring(500, 0)[:-1])
-    with pytest.raises(MidtankError, match="19 samples"):
+    with pytest.raises(MidtankError, match=f"{post.RING_SAMPLES - 1} samples"):
         post.ring(path, FS)
+
+
+def test_ring_deck_writes_the_samples_the_fit_reads():
+    """benches/ring.sp stops at the last of post.RING_SAMPLES samples one period apart from 500 ns."""
+    deck = (ROOT / "benches" / "ring.sp").read_text()
+    found = re.search(r"let tstop = (\d+)n \+ (\d+) \* (\d+)n", deck)
+    assert found, "benches/ring.sp: no tstop line"
+    first, steps, period = (int(group) * 1e-9 for group in found.groups())
+    assert first == pytest.approx(post.RING_FIRST)
+    assert period == pytest.approx(1 / FS)
+    assert round(steps * 1e9) + 1 == post.RING_SAMPLES
 
 
 def test_ring_samples_off_the_period_fail(tmp_path):

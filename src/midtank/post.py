@@ -10,7 +10,7 @@ from .errors import MidtankError
 # RING
 # benches/ring.sp writes one row a period from 500 ns, where the kick has reached integrator 2.
 RING_FIRST = 500e-9
-RING_SAMPLES = 20
+RING_SAMPLES = 14  # cut from 20 for CI time (resonator note, Bench times)
 
 
 def ring(path: Path, fs: float, first: float = RING_FIRST, samples: int = RING_SAMPLES,

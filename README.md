@@ -41,7 +41,7 @@ A design is signed off only when the last line of `signoff run signoff/resonator
 | designs/ | hand design files (device sizes of the OTA and bias cell) |
 | views/if5m/ | the sized design and its netlists, each generated and named in its first line; signoff's rebuilt check compares them with the ones just built |
 | specs/ | specification files |
-| benches/ | ngspice decks run by `signoff`, and their post scripts |
+| benches/ | ngspice decks run by `signoff`, their post scripts, and the script that runs the settle deck's three transients at once |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest cases; tests/report reads the last sign-off run; tests/faults holds the planted faults that signoff applies to a copy; tests/cases holds inputs written here |

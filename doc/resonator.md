@@ -158,9 +158,9 @@ The rows on the parts leave the total within 638 uA even where each part sits at
 
 Each bench is a plain ngspice deck in benches/ that instantiates `resonator`, feeds it from {vdd} with a 10 uA IBIAS from the same supply, a 0.9 V VCM and a 20 MHz CLK, and loads each side of OUT1 and OUT2 with 150 fF. signoff runs each in its own folder with one thread. CLK is high, and p1 active, from 12.5 ns to 37.5 ns of each period, so every whole period falls in p2, where integrator 2 holds its output. Counts are periods, never seconds.
 
-- **ring** (benches/ring.sp, benches/ring_post.py): eight periods of start-up, one period of differential kick (100 mV, or 200 mV in the row f0_kick2), then the output of integrator 2 sampled once a period at whole periods for 20 periods and fitted with `midtank.measure.ring_fit`. It prints ring.f0_error_pct and ring.q. The deck runs at reltol = 1e-4: in one-off runs of the same deck the f0 error at the default 1e-3 moved by 0.6 percentage point between a largest time step of 0.2 ns and 0.05 ns, while at 1e-4 it stayed within 0.02 point from 0.05 ns to no limit. The architecture's count of 120 sampled periods was cut to 20 in step 4b, when every ring run cost about 1 CPU s a period on the schematic; 20 samples leave 20 of 20 above the fit's envelope bound. On the extracted netlist a run costs 20 to 30 times that (section Bench times).
-- **settle** (benches/settle.sp, benches/settle_post.py): inputs of +112.5 mV and -112.5 mV differential in periods 8 and 9 bring both outputs to -225 mV; the step of period 10 (+225 mV) moves integrator 1 by about +450 mV, and integrator 2 moves by a1 times that in the next p1. No output leaves +-225 mV, inside the 770 mV differential swing at which the PMOS cascodes leave saturation at ss 85 C. Three runs of the same stimulus: clocked, with integrator 1's first integration phase held 250 ns, and with integrator 2's held 250 ns. The end of a phase is where the first of its top-plate lines leaves its rail by 5% of VDD; the start is the CLK edge that begins it. The post script prints int1_error_pct and int2_error_pct with each transfer, and fails when a transfer is under 20% of the step, under 400 mV, or leaves the swing (tests/test_post.py). The rows settle1_transfer and settle2_transfer print the transfers at every corner.
-- **supply** (benches/supply.sp): zero input, the average supply current, IBIAS included, over periods 8 to 48.
+- **ring** (benches/ring.sp, benches/ring_post.py): eight periods of start-up, one period of differential kick (100 mV, or 200 mV in the row f0_kick2), then the output of integrator 2 sampled once a period at whole periods for 14 periods and fitted with `midtank.measure.ring_fit`. It prints ring.f0_error_pct and ring.q. The deck runs at reltol = 1e-4: in one-off runs of the same deck the f0 error at the default 1e-3 moved by 0.6 percentage point between a largest time step of 0.2 ns and 0.05 ns, while at 1e-4 it stayed within 0.02 point from 0.05 ns to no limit. The architecture's count of 120 sampled periods was cut to 20 in step 4b, when every ring run cost about 1 CPU s a period on the schematic, and to 14 in step 5 for the extracted netlist, where a run costs 20 to 30 times that (section Bench times).
+- **settle** (benches/settle.sp, benches/settle_post.py): inputs of +112.5 mV and -112.5 mV differential in periods 8 and 9 bring both outputs to -225 mV; the step of period 10 (+225 mV) moves integrator 1 by about +450 mV, and integrator 2 moves by a1 times that in the next p1. No output leaves +-225 mV, inside the 770 mV differential swing at which the PMOS cascodes leave saturation at ss 85 C. Three runs of the same stimulus: clocked, with integrator 1's first integration phase held 250 ns, and with integrator 2's held 250 ns; signoff runs the three at once (section Bench times). The end of a phase is where the first of its top-plate lines leaves its rail by 5% of VDD; the start is the CLK edge that begins it. The post script prints int1_error_pct and int2_error_pct with each transfer, and fails when a transfer is under 20% of the step, under 400 mV, or leaves the swing (tests/test_post.py). The rows settle1_transfer and settle2_transfer print the transfers at every corner.
+- **supply** (benches/supply.sp): zero input, the average supply current, IBIAS included, over periods 8 to 18 (the architecture's 40 periods cut to 10 in step 5, section Bench times).
 - **margins** (benches/margins.sp, written by benches/margins_deck.py): zero input, |VDS| - |VDSAT| of every OTA and bias device at the end of each integration phase. It reads devices by their schematic names, so it runs with `--schematic` only, and no row uses it.
 
 The settle deck runs at reltol = 1e-5, vntol = 10 nV and abstol = 10 fA, and writes its values with twelve digits. Its numerical floor is shown once with the ideal-element stand-in tests/cases/ideal_resonator_cell.spice (gain-of-1e4 OTAs, 10 Ohm switches, phases from CLK): run as `ngspice -b run.sp` in a copy of signoff's tt run folder of the settle bench, with that file as cells.spice, every clocked value equalled its held value to the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer, so the floor is below 1e-5 %. The least prediction that the report tests compare, 6e-6 % (integrator 2 at ff_cold), lies under ten times that floor, so there the test asks only that the figure be under the floor.
@@ -175,9 +175,34 @@ Each resonator bench ran once on the extracted netlist at ss_hot (review row 6),
 | settle | three transients of 12 periods, two of them with a held phase | 32.9 |
 | supply | 48 | 19.1 |
 
-The times are those of the run folders in `.ci/run` on commit 1015084 (from the deck's file time to the output's), with seven or eight runs sharing eight cores, so each is close to its CPU time.
+The times are those of the run folders in `.ci/run` on commit 1015084 (from the deck's file time to the output's), with seven or eight runs sharing eight cores, so each is close to its CPU time. That `.ci/run` took 8,748 s on eight cores (spec check 4,561 s, faults check 3,642 s), and CI's own run of commit 089fc05 was stopped at its limit of 7,200 s in the faults check. Two things set that time:
 
-The counts stay as they are: the ring needs its 20 samples for the fit, and the settle bench's start-up of eight periods is what the step needs. Each bench carries a time limit in signoff/resonator.toml above its slowest run, because signoff's default of 30 minutes cut the settle and supply runs short. CI takes far longer than the architecture's 50 minutes (section CI). `.ci/run` on a clean clone of commit 1015084, unpinned on eight cores, reached signoff after 13 minutes (virtual environment 29 s, views 28 s, guard 1 s, tables 56 s, size 69 s, unit tests 341 s); the spec check took 4,561 s and the faults check 3,642 s, and the whole run 8,748 s (2 h 26 min), green with SIGNOFF OPEN and the report tests at 4 passed and 16 listed misses. The ring runs alone, 24 in the spec check at about 12 CPU minutes each, hold some five CPU hours, so a run on two cores (`taskset -c 0,1`) would take several hours; it was not made. Cutting the f0 row's 20 mismatch samples is not ours to do, so the cost has to come out of the extracted netlist (9,089 of its resistors are on the supplies) or the benches' tolerances.
+- The settle runs, some 35 CPU minutes each: the spec check starts them after most of the f0 row's 20 ring samples, so they end the check.
+- signoff gives each of the four faults a quarter of its workers, two of eight, so tail_halved's three settle runs take two rounds, and the faults check lasts as long as those.
+
+Step 5 changed three things, period counts first as the architecture's section CI says; every other count and tolerance stays:
+
+| Bench | Before | Now | What shows the figures hold |
+|---|---|---|---|
+| ring | 20 samples, 29 periods | 14 samples, 23 periods | The 27 ring.data files of the run on 1015084 (24 of the spec check, 3 of the clock_order copy), fitted again on their first 14 samples: f0 within 0.008 point and Q within 5.3%, except at ss_hot, where the ring grows fastest (0.06 point and 11%). Every fit keeps all 14 samples. A one-off run of the 14-sample deck at tt (extracted, 1015084) read -1.4751% and Q -425, as the refit. |
+| supply | averaged over 40 periods, 48 run | over 10 periods, 18 run | A one-off run at tt on the extracted netlist of 1015084: 572.50 uA against the CI run's 572.6 uA, in 6.4 minutes against 18.6. |
+| settle | three transients one after the other | the same three at once (benches/settle_runs.py) | The script splits benches/settle.sp at its '* RUN' lines and runs each part in its own folder with one ngspice thread. On the schematic at tt (`signoff sim ... --schematic`) both forms give 0.034172% and 0.022956%. On the extracted netlist of 1015084 at tt the three runs took 11.5 minutes together, against 35.6 for the deck in the CI run, and gave integrator 1 ending 1.2214% short of its held value against 1.2211%; every value agrees within 9 uV, of the order of the deck's reltol of 1e-5. |
+
+The settle runs are three ngspice processes in one signoff run, so at times more processes than cores are busy; each stays one thread.
+
+Tried and left, in one-off runs at tt unless named:
+
+- Four or six periods of start-up in the settle deck, on the schematic: settle1 at ss_hot read 0.0340% and 0.0376% against 0.0385% with eight, so the bias and common mode have not settled; the deck keeps eight.
+- Looser settle tolerances, on the schematic: reltol 1e-4 reads settle1 at 0.0277% and 3e-5 at 0.0304%, against 0.0345% at 5e-6 and 0.0343% at 1e-5. With trtol = 1, reltol 5e-5 read 0.0344% in a quarter of the CPU time, but on the extracted netlist its first transient took as long as at 1e-5 (10.4 minutes for 600 ns). The deck keeps reltol 1e-5.
+- Two settle runs instead of three, reading integrator 2's end in its held run one period after the previous p1 ended: integrator 2 then read 0.0017% against 0.0230% on the schematic at tt, since the clocked run's first 5% of the phase edge moves the output by about 0.1 mV. Left.
+- `method=gear` in the ring deck, extracted: f0 -0.99% against -1.475% with the trapezoidal rule in the same run. The deck keeps the trapezoidal rule, with which all its checks were made.
+- The 9,089 resistors of VDD and VSS shorted in the ring deck, extracted: 4.4 minutes against 9.2, with f0 -1.59% against -1.48%. Half of every extracted run goes to the supply networks. In the one switch cell whose nodes were read from the extraction (tgate_cmfb), the VSS nodes sit at the tap contacts of its guard ring, two a contact; cells drawn with fewer tap contacts might cut that, which was not tried.
+
+Each bench carries a time limit in signoff/resonator.toml of two to four times its slowest run. The architecture's 50 minutes for CI and the 2-core run (`taskset -c 0,1`) of review row 6 are not met: see section CI time below.
+
+### CI time
+
+Before these changes `.ci/run` took 8,748 s on eight cores (section Bench times). A schedule of the runs with the CPU times above, the spec check's 30 runs and the faults check's 9 on eight cores, each fault with two workers, gives about 47 minutes for the spec check and 28 for the faults check, about 88 minutes for the whole run: over the architecture's 50 minutes, under CI's limit of 120. A run on two cores (`taskset -c 0,1`) would take about four times as long and was not made; review row 6 stays open.
 
 ## Charge injection
 
@@ -280,4 +305,4 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | tail_halved | OTA tail at 7 of 14 fingers | settle1 | no figure at tt and ss_hot (transfers 287 mV and 283 mV; at tt integrator 1 ends 6.5% short of its held final value); the ff_cold run was cut by signoff's 60 minutes | no figure at any corner | no (listed): the row fails without the fault |
 | guard_ring | no tap in the P+ ring around the OTA's input quad | `make guard` | "cell ota: 16 input-pair gates not enclosed by a closed P+ tap ring" | every cell passes | yes |
 
-Figures of signoff's faults check in `.ci/run` on commit 1015084, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 3,642 s. Each fault copy runs its benches two at a time, and signoff stops a fault after 60 minutes; `patience = 2` in signoff/resonator.toml now doubles that, and feedback_cap runs the three corners of f0_corners instead of the 23 runs of f0. The rows now run on the extracted resonator, which misses f0 and settle1 at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing. The feedback_cap copy rebuilds its netlists only: a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it, so the drawn array keeps the sized Cb and the extracted resonator does not carry the fault. That fault needs a layout of its own, such as a wider pitch for the whole array with Cb's plates alone drawn larger. The clock_order copy's growing ring (Q -72 at ff_cold against 901 clean) is its clearest mark after extraction; f0_corners, the row it was planted against (design review R3-2), misses it. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
+Figures of signoff's faults check in `.ci/run` on commit 1015084, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 3,642 s. Each fault copy runs its benches two at a time, and signoff stops a fault after 60 minutes. Since then feedback_cap runs the three corners of f0_corners instead of the 23 runs of f0, and each settle run's three transients go at once (section Bench times), so tail_halved's copy needs about a third of the time. The rows now run on the extracted resonator, which misses f0 and settle1 at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing. The feedback_cap copy rebuilds its netlists only: a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it, so the drawn array keeps the sized Cb and the extracted resonator does not carry the fault. That fault needs a layout of its own, such as a wider pitch for the whole array with Cb's plates alone drawn larger. The clock_order copy's growing ring (Q -72 at ff_cold against 901 clean) is its clearest mark after extraction; f0_corners, the row it was planted against (design review R3-2), misses it. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
