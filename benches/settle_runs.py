@@ -40,8 +40,9 @@ def split(text: str, header: str, netlist: str) -> list[str]:
     blocks = ["".join(lines[start:end]) for start, end in zip(starts, starts[1:] + [len(lines)])]
     decks = []
     for number, block in enumerate(blocks):
-        if block.count("\ntran ") != 1:
-            raise MidtankError(f"run {number} of the settle deck holds {block.count(chr(10) + 'tran ')} transients, not one")
+        transients = block.count("\ntran ")
+        if transients != 1:
+            raise MidtankError(f"run {number} of the settle deck holds {transients} transients, not one")
         decks.append(f"* settle bench, run {number} of {RUNS}\n.include {header}\n.include {netlist}\n{head}\n"
                      f".control\n{common}{block}.endc\n.end\n")
     return decks

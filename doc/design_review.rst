@@ -41,7 +41,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The planned benches did not fit the CI time once model loading and transient cost were counted.
      - high
      - Ring 120 periods, noise 1000 periods, hd3 at tt only, prediction tests read the sign-off report, stage times printed.
-     - Every landing: .ci/run and make check print the time of each stage. Step 5: each resonator bench timed once on the extracted netlist at ss_hot, with KLU, in `.ci/run` on commit 1015084: ring 11.4 minutes for 29 periods, settle 32.9 for its three transients, supply 19.1 for 48 periods (wall time in the CI run, close to CPU time). That run took 8,748 s on eight cores, and CI stopped the run of commit 089fc05 at its limit of 7,200 s. From those runs the ring was cut to 14 sampled periods and the supply average to 10 periods, and signoff runs the settle deck's three transients at once (benches/settle_runs.py, tests/test_settle_runs.py); one-off runs show the figures hold (resonator note, Bench times). Each bench has a time limit from these runs (signoff/resonator.toml). The 2-core run was not made, and CI is over its 50 minutes (resonator note, CI time). Row 6 stays open.
+     - Every landing: .ci/run and make check print the time of each stage. Step 5: each resonator bench timed once on the extracted netlist at ss_hot, with KLU, in `.ci/run` on commit 1015084: ring 11.4 minutes for 29 periods, settle 32.9 for its three transients, supply 19.1 for 48 periods (wall time in the CI run, close to CPU time). That run took 8,748 s on eight cores, and CI stopped the run of commit 089fc05 at its limit of 7,200 s. From those runs the ring was cut to 14 sampled periods and the supply average to 10 periods, and signoff runs the settle deck's three transients at once (benches/settle_runs.py, tests/test_settle_runs.py); one-off runs show the figures hold (resonator note, Bench times). Each bench has a time limit from these runs (signoff/resonator.toml). .ci/run on a clean clone of commit 5cc25a5 on eight cores took 4,878 s, 2,704 s of them in the spec check and 1,674 s in the faults check. The 2-core run was not made, and CI is over its 50 minutes (resonator note, CI time). Row 6 stays open.
    * - 7
      - OTA noise counted only the input pair and counted gamma twice, and Ca was referred through its coefficient.
      - medium

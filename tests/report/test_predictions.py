@@ -25,16 +25,16 @@ FLOOR_PCT = 1e-5
 # wiring or junction capacitance; the dev runs before the CI run are named in the resonator note.
 EXTRACTED = "the model has no layout parasitics"
 MISSES = {
-    "f0": f"{EXTRACTED}: after extraction f0 reads -1.48% (tt), -3.45% (ss_hot) and -0.63% (ff_cold) against "
+    "f0": f"{EXTRACTED}: after extraction f0 reads -1.48% (tt), -3.39% (ss_hot) and -0.63% (ff_cold) against "
           "about -0.15% predicted, because the OTA settles too slowly under the extracted loads",
-    "q": f"{EXTRACTED}: after extraction the ring grows at tt and ss_hot (negative Q) and reads 901 at ff_cold "
+    "q": f"{EXTRACTED}: after extraction the ring grows at tt and ss_hot (negative Q) and reads 904 at ff_cold "
          "against 579 predicted",
     "settle1": f"{EXTRACTED}: after extraction the settle bench gives no figure at any corner (integrator 1's "
                "transfers are 212, 380 and 197 mV, under the 400 mV it must give)",
     "settle2": f"{EXTRACTED}: after extraction the settle bench gives no figure at any corner (integrator 1's "
                "transfers are 212, 380 and 197 mV, under the 400 mV it must give)",
-    "tail_halved": f"{EXTRACTED}: the tail_halved copy is extracted too, and its settle bench gives no figure at tt "
-                   "or ss_hot (transfers of 287 mV and 283 mV)",
+    "tail_halved": f"{EXTRACTED}: the tail_halved copy is extracted too, and its settle bench gives no figure at any "
+                   "corner (transfers of 287 mV, 283 mV and 300 mV)",
     "kick": "after extraction the ring at tt grows from start-up, so its fit depends on the kick amplitude",
 }
 

@@ -198,11 +198,26 @@ Tried and left, in one-off runs at tt unless named:
 - `method=gear` in the ring deck, extracted: f0 -0.99% against -1.475% with the trapezoidal rule in the same run. The deck keeps the trapezoidal rule, with which all its checks were made.
 - The 9,089 resistors of VDD and VSS shorted in the ring deck, extracted: 4.4 minutes against 9.2, with f0 -1.59% against -1.48%. Half of every extracted run goes to the supply networks. In the one switch cell whose nodes were read from the extraction (tgate_cmfb), the VSS nodes sit at the tap contacts of its guard ring, two a contact; cells drawn with fewer tap contacts might cut that, which was not tried.
 
-Each bench carries a time limit in signoff/resonator.toml of two to four times its slowest run. The architecture's 50 minutes for CI and the 2-core run (`taskset -c 0,1`) of review row 6 are not met: see section CI time below.
+Each bench carries a time limit in signoff/resonator.toml of two to four times its slowest run in the CI run below. The architecture's 50 minutes for CI and the 2-core run (`taskset -c 0,1`) of review row 6 are not met: see section CI time below.
 
 ### CI time
 
-Before these changes `.ci/run` took 8,748 s on eight cores (section Bench times). A schedule of the runs with the CPU times above, the spec check's 30 runs and the faults check's 9 on eight cores, each fault with two workers, gives about 47 minutes for the spec check and 28 for the faults check, about 88 minutes for the whole run: over the architecture's 50 minutes, under CI's limit of 120. A run on two cores (`taskset -c 0,1`) would take about four times as long and was not made; review row 6 stays open.
+`.ci/run` on a clean clone of commit 5cc25a5, with these changes, unpinned on eight cores with an empty HOME: green after 4,878 s (81 minutes), against 8,748 s on commit 1015084.
+
+| Stage | Time (s) |
+|---|---|
+| virtual environment | 30 |
+| views | 32 |
+| guard | 1 |
+| tables | 54 |
+| size | 63 |
+| unit tests (416 passed) | 302 |
+| signoff: spec check | 2,704 |
+| signoff: faults check | 1,674 |
+| signoff: the other checks | 2 |
+| report tests (4 passed, 16 listed misses) | 16 |
+
+In that run a ring run took 8 to 14 minutes, a supply run 7 to 9 and a settle run 15 to 19 (from the run folders' file times); the later ring runs shared the eight cores with the settle runs' nine processes. It is over the architecture's 50 minutes and under CI's limit of 120. A run on two cores (`taskset -c 0,1`) would take about four times as long and was not made; review row 6 stays open.
 
 ## Charge injection
 
@@ -242,22 +257,22 @@ Figures of `signoff run signoff/resonator.toml` in `.ci/run` on clean clones of 
 
 ## Results after extraction
 
-signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 539 devices, 4,387 capacitors and 10,081 resistors, 9,089 of them on VDD and VSS. Every resonator bench now runs on that netlist. Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit 1015084, beside the schematic figures of step 4b (section Results on the schematic) and the predictions of `midtank.predict`:
+signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 539 devices, 4,387 capacitors and 10,081 resistors, 9,089 of them on VDD and VSS. Every resonator bench now runs on that netlist. Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit 5cc25a5 (14 ring samples and 10 supply periods; the run of commit 1015084, with 20 and 40, read within 0.06 point of f0, 11% of Q and 1.1 uA, and gave the same settle values to every digit), beside the schematic figures of step 4b (section Results on the schematic) and the predictions of `midtank.predict`:
 
 | Figure | Corner | Schematic, step 4b | Extracted | Predicted | Row |
 |---|---|---|---|---|---|
-| f0 error (%) | tt | 0.496 | -1.478 | -0.145 | +-1 |
-| f0 error (%) | ss_hot | 0.216 | -3.452 | -0.140 | +-1 |
-| f0 error (%) | ff_cold | 1.010 | -0.629 | -0.157 | +-1 |
-| f0 error (%), 20 mismatch samples | tt | 0.311 to 0.649 | -1.639 to -1.280 | | +-1 |
+| f0 error (%) | tt | 0.496 | -1.476 | -0.145 | +-1 |
+| f0 error (%) | ss_hot | 0.216 | -3.393 | -0.140 | +-1 |
+| f0 error (%) | ff_cold | 1.010 | -0.631 | -0.157 | +-1 |
+| f0 error (%), 20 mismatch samples | tt | 0.311 to 0.649 | -1.634 to -1.277 | | +-1 |
 | f0 error (%), 200 mV kick | tt | 0.402 | -1.789 | | +-1 |
-| Q | tt | 318 | -419 (grows) | 630 | >= 20 |
-| Q | ss_hot | 366 | -102 (grows) | 655 | >= 20 |
-| Q | ff_cold | 243 | 901 | 579 | >= 20 |
-| Q, 20 mismatch samples | tt | 245 to 313 | -608 to -283 (all grow) | | >= 20 |
-| supply (uA) | tt | 524.3 | 572.6 | 544.5 | <= 800 |
-| supply (uA) | ss_hot | 527.7 | 575.7 | 547.3 | <= 800 |
-| supply (uA) | ff_cold | 519.0 | 564.9 | 539.7 | <= 800 |
+| Q | tt | 318 | -426 (grows) | 630 | >= 20 |
+| Q | ss_hot | 366 | -113 (grows) | 655 | >= 20 |
+| Q | ff_cold | 243 | 904 | 579 | >= 20 |
+| Q, 20 mismatch samples | tt | 245 to 313 | -603 to -284 (all grow) | | >= 20 |
+| supply (uA) | tt | 524.3 | 572.5 | 544.5 | <= 800 |
+| supply (uA) | ss_hot | 527.7 | 576.8 | 547.3 | <= 800 |
+| supply (uA) | ff_cold | 519.0 | 564.7 | 539.7 | <= 800 |
 | settle1 (%) | tt | 0.0343 at 456 mV | no figure: 212 mV transfer, 1.22% short of final | 0.006 | <= 0.1 |
 | settle1 (%) | ss_hot | 0.0386 at 451 mV | no figure: 380 mV transfer, 1.7% short of final | 0.041 | <= 0.1 |
 | settle1 (%) | ff_cold | 0.0439 at 463 mV | no figure: 197 mV transfer, 0.56% short of final | 0.00046 | <= 0.1 |
@@ -266,7 +281,7 @@ signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 5
 | settle2 (%) | ff_cold | 0.0210 at 473 mV | no figure: 178 mV transfer, 0.18% short of final | 8.6e-06 | <= 0.1 |
 | area (um2) | | | 52,679 | | <= 30,000 |
 
-- The supply current rose by 46 uA to 48 uA and meets its row with 224 uA to spare; the model reads 5% low. Part of the rise is the clock generator charging the wiring of its lines: its bench draws 26 uA more at tt with 120 fF a line than with 30 fF.
+- The supply current rose by 46 uA to 49 uA and meets its row with 223 uA to spare; the model reads 5% low. Part of the rise is the clock generator charging the wiring of its lines: its bench draws 26 uA more at tt with 120 fF a line than with 30 fF.
 - f0 and Q meet their rows only at ff_cold, where the OTA is fastest.
 
 The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so Q is negative; at ff_cold it meets both rows. One-off runs of the ring bench at tt (`ngspice -b run.sp` in copies of signoff's run folder, with the extracted netlist of this layout edited; in the four runs with part of the capacitance the resistors are shorted) show where it comes from:
@@ -285,7 +300,7 @@ The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so 
 | the whole extracted netlist | -1.480 | -420 |
 | the whole extracted netlist, IBIAS 15 uA instead of 10 uA | -0.398 | 503 |
 
-- The shift comes from the capacitance on the virtual grounds and top plates (100 fF to 136 fF on each virtual ground, 60 fF of it in the array's own trunks) and on the outputs and driven plates. In a stray-insensitive integrator these change only the feedback factor and the load, so they act through the OTA's settling, and the slow corner is the worst (f0 -3.45% at ss_hot). With every resistor shorted the ring is left with almost no damping (Q -8,488); with only the supplies' resistors shorted it still grows (Q -707), so the resistance of the signal paths adds to the growth that the capacitance starts.
+- The shift comes from the capacitance on the virtual grounds and top plates (100 fF to 136 fF on each virtual ground, 60 fF of it in the array's own trunks) and on the outputs and driven plates. In a stray-insensitive integrator these change only the feedback factor and the load, so they act through the OTA's settling, and the slow corner is the worst (f0 -3.39% at ss_hot). With every resistor shorted the ring is left with almost no damping (Q -8,488); with only the supplies' resistors shorted it still grows (Q -707), so the resistance of the signal paths adds to the growth that the capacitance starts.
 - With 50% more current in every branch of the OTAs and the bias cell (IBIAS 15 uA, outside the specification) the same netlist reads -0.40% and Q 503 at tt. The OTA needs more gm and bandwidth for the drawn loads. Its own supply row (200 uA) leaves about 6% of headroom, so that is a redesign of the OTA and its budget, with the parasitics above counted in the settling equation, and not a change of bias alone.
 - The clock lines carry 70 fF to 122 fF of wiring, against the 30 fF the clock generator was sized for. The clkgen bench with 120 fF a line still meets every clock row at the three corners (order 0.364 ns, non-overlap 1.15 ns at ff_cold, `signoff sim signoff/resonator.toml clkgen --at cwire=120f`), so the phase order holds.
 - The resonator rings from its start-up at every corner (it grows at tt and ss_hot and decays slowly at ff_cold), so the settle bench's first transfers miss their 400 mV floor and the bench gives no figure. Its values still show the cause: at the end of its phase integrator 1 is 1.22% (tt), 1.7% (ss_hot) and 0.56% (ff_cold) of its transfer short of the value it reaches when the phase is held, against 0.034% to 0.044% on the schematic (settle.values of the CI run). The settling predictions at the transfers of step 4b stand in the table for comparison.
@@ -300,9 +315,9 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Fault | Patch | Must fail | Figure in the copy | Clean figure | Caught |
 |---|---|---|---|---|---|
-| feedback_cap | Cb of integrator 1 written 1.5% wider and longer in the netlist, about 3% larger | f0 in this run, f0_corners since | the copy's extracted netlist holds the sized Cb (every MIM 4.61 um), so its figures are the clean ones; the f0 row's 23 runs, two at a time, ran past signoff's 60 minutes | -1.64% to -1.28% (tt samples) | no (listed) |
-| clock_order | P1D and P2D switch with P1 and P2 | f0_corners | -0.54% (tt), -2.61% (ss_hot), +0.75% (ff_cold); the ring grows at all three, Q -72 to -88 | -1.48%, -3.45%, -0.63% | no (listed): the row fails without the fault, so signoff finds it can catch nothing |
-| tail_halved | OTA tail at 7 of 14 fingers | settle1 | no figure at tt and ss_hot (transfers 287 mV and 283 mV; at tt integrator 1 ends 6.5% short of its held final value); the ff_cold run was cut by signoff's 60 minutes | no figure at any corner | no (listed): the row fails without the fault |
+| feedback_cap | Cb of integrator 1 written 1.5% wider and longer in the netlist, about 3% larger | f0_corners | -1.473% (tt), -3.393% (ss_hot), -0.629% (ff_cold): the copy's extracted netlist holds the sized Cb (every MIM 4.61 um), so its figures are the clean ones | -1.476%, -3.393%, -0.631% | no (listed): the row fails without the fault, so signoff finds it can catch nothing |
+| clock_order | P1D and P2D switch with P1 and P2 | f0_corners | -0.540% (tt), -2.507% (ss_hot), +0.765% (ff_cold); the ring grows at all three, Q -73 to -89 | -1.476%, -3.393%, -0.631% | no (listed): as feedback_cap |
+| tail_halved | OTA tail at 7 of 14 fingers | settle1 | no figure at any corner: integrator 1's transfers are 287, 283 and 300 mV, and it ends 6.5% (tt), 10.8% (ss_hot) and 3.7% (ff_cold) short of its held final value | no figure at any corner (1.22%, 1.7% and 0.56% short) | no (listed): as feedback_cap |
 | guard_ring | no tap in the P+ ring around the OTA's input quad | `make guard` | "cell ota: 16 input-pair gates not enclosed by a closed P+ tap ring" | every cell passes | yes |
 
-Figures of signoff's faults check in `.ci/run` on commit 1015084, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 3,642 s. Each fault copy runs its benches two at a time, and signoff stops a fault after 60 minutes. Since then feedback_cap runs the three corners of f0_corners instead of the 23 runs of f0, and each settle run's three transients go at once (section Bench times), so tail_halved's copy needs about a third of the time. The rows now run on the extracted resonator, which misses f0 and settle1 at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing. The feedback_cap copy rebuilds its netlists only: a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it, so the drawn array keeps the sized Cb and the extracted resonator does not carry the fault. That fault needs a layout of its own, such as a wider pitch for the whole array with Cb's plates alone drawn larger. The clock_order copy's growing ring (Q -72 at ff_cold against 901 clean) is its clearest mark after extraction; f0_corners, the row it was planted against (design review R3-2), misses it. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
+Figures of signoff's faults check in `.ci/run` on commit 5cc25a5, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 1,674 s; the copies' figures are read from their run folders with benches/ring_post.py and settle.values. Each fault copy runs its benches two at a time, and signoff stops a fault after 60 minutes. In the run on commit 1015084 feedback_cap ran the 23 runs of the f0 row and tail_halved its settle runs one transient after another, and both were stopped at 60 minutes; now feedback_cap runs the three corners of f0_corners and each settle run's three transients go at once (section Bench times), and every copy finished. The rows now run on the extracted resonator, which misses f0 and settle1 at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing. The feedback_cap copy rebuilds its netlists only: a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it, so the drawn array keeps the sized Cb and the extracted resonator does not carry the fault. That fault needs a layout of its own, such as a wider pitch for the whole array with Cb's plates alone drawn larger. The clock_order copy's growing ring (Q -73 at ff_cold against 904 clean) is its clearest mark after extraction; f0_corners, the row it was planted against (design review R3-2), misses it. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
