@@ -186,7 +186,7 @@ Step 5 changed three things, period counts first as the architecture's section C
 |---|---|---|---|
 | ring | 20 samples, 29 periods | 14 samples, 23 periods | The 27 ring.data files of the run on 1015084 (24 of the spec check, 3 of the clock_order copy), fitted again on their first 14 samples: f0 within 0.008 point and Q within 5.3%, except at ss_hot, where the ring grows fastest (0.06 point and 11%). Every fit keeps all 14 samples. A one-off run of the 14-sample deck at tt (extracted, 1015084) read -1.4751% and Q -425, as the refit. |
 | supply | averaged over 40 periods, 48 run | over 10 periods, 18 run | A one-off run at tt on the extracted netlist of 1015084: 572.50 uA against the CI run's 572.6 uA, in 6.4 minutes against 18.6. |
-| settle | three transients one after the other | the same three at once (benches/settle_runs.py) | The script splits benches/settle.sp at its '* RUN' lines and runs each part in its own folder with one ngspice thread. On the schematic at tt (`signoff sim ... --schematic`) both forms give 0.034172% and 0.022956%. On the extracted netlist of 1015084 at tt the three runs took 11.5 minutes together, against 35.6 for the deck in the CI run, and gave integrator 1 ending 1.2214% short of its held value against 1.2211%; every value agrees within 9 uV, of the order of the deck's reltol of 1e-5. |
+| settle | three transients one after the other | the same three at once (benches/settle_runs.py) | The script splits benches/settle.sp at its '* RUN' lines and runs each part in its own folder with one ngspice thread. On the schematic at tt (`signoff sim ... --schematic`) both forms give 0.034172% and 0.022956%. On the extracted netlist of 1015084 at tt the three runs took 11.5 minutes together, against 35.6 for the deck in the CI run, and gave integrator 1 ending 1.2214% short of its held value against 1.2211%; every value agrees within 9 uV, of the order of the deck's reltol of 1e-5 (that run took its model header from `signoff sim`). In the CI run of commit 5cc25a5 the three runs gave the values of the deck's run on 1015084 to every digit, at all three corners. |
 
 The settle runs are three ngspice processes in one signoff run, so at times more processes than cores are busy; each stays one thread.
 
