@@ -6,12 +6,13 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 MIDTANK := $(PYTHON) -m midtank
 export PYTHONPATH := $(CURDIR)/src
 
-# Runs a recipe and prints its wall time, keeping its exit status.
+# Runs a recipe and prints its wall time and the CPU time of everything it ran, keeping its exit status.
+# CI is budgeted in CPU minutes (architecture, section CI).
 define stage
-@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+@start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times > $$record; cpu=$$(awk 'NR == 2 { split($$1, u, "m"); split($$2, s, "m"); printf "%d", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' $$record); rm -f $$record; echo "stage $(1): $$(( $$(date +%s) - start )) s, $$cpu CPU s"; exit $$status
 endef
 
-.PHONY: all views layout tables size test guard pending signoff report check clean
+.PHONY: all views layout startup tables size test guard pending signoff report check clean
 
 all: views size
 
@@ -20,6 +21,11 @@ views:
 
 layout:
 	$(call stage,layout,$(MIDTANK) layout $(DESIGN) --out $(BUILT))
+
+# The state at rest from which every resonator bench starts, from the extracted resonator at each corner;
+# written again after any change of the design or its layout (resonator note, Start-up state).
+startup:
+	$(call stage,startup,$(MIDTANK) startup)
 
 tables:
 	$(call stage,tables,$(MIDTANK) tables --pdk sky130)

@@ -1,4 +1,5 @@
-"""Ring fit of the resonator: reads ring.data that benches/ring.sp wrote in its run folder."""
+"""Ring figures of the resonator from the ring.data and startup.values that benches/ring.sp wrote in its run folder."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,24 +16,23 @@ def main() -> int:
     if not folder:
         print("ring_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    path = Path(folder) / "ring.data"
     try:
-        fit = post.ring(path, Spec().fs)
+        # Under mismatch each sample has its own state at rest, so it starts with a small ring of its own; the
+        # recursion takes any ring with its constant, and only the common mode must have settled.
+        changes = post.startup_changes(Path(folder) / "startup.values")
+        name, change = post.check_startup(changes, differential=None)
+        fit = post.ring(Path(folder) / "ring.data", Spec().fs)
     except MidtankError as error:
-        if "does not decay" not in str(error):
-            print(f"ring_post: {error}", file=sys.stderr)
-            return 1
-        # A resonator that oscillates still has an f0; its Q comes out negative and fails the Q row.
-        try:
-            fit = post.ring(path, Spec().fs, growing=True)
-        except MidtankError as again:
-            print(f"ring_post: {again}", file=sys.stderr)
-            return 1
-        print(f"fit: the ringing grows (r = {fit.r:.6f})")
+        print(f"ring_post: {error}", file=sys.stderr)
+        return 1
     print(f"f0_error_pct = {fit.f0_error_pct:.4f}")
     print(f"q = {fit.q:.2f}")
-    print(f"fit: amplitude {fit.amplitude * 1e3:.2f} mV, offset {fit.offset * 1e3:.3f} mV, "
-          f"residual {fit.residual * 1e6:.2f} uV, {fit.kept} samples kept")
+    if fit.r > 1:
+        print(f"fit: the ringing grows (r = {fit.r:.6f})")
+    print(f"fit: residual {fit.residual * 1e6:.2f} uV, ln r {math.log(fit.r):.3g} +- {fit.log_r_error:.2g}, "
+          f"{fit.samples} samples of each output")
+    print(f"start-up: largest common-mode change {name} {change * 1e3:.4f} mV; differential outputs "
+          f"{changes['one'] * 1e3:.4f} mV and {changes['two'] * 1e3:.4f} mV")
     return 0
 
 

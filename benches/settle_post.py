@@ -1,4 +1,4 @@
-"""Settling errors of both integrators: reads settle.values that benches/settle.sp wrote in its run folder."""
+"""Settling errors of both integrators: reads the settle.values and startup.values that benches/settle.sp wrote in its run folder."""
 import os
 import sys
 from pathlib import Path
@@ -15,6 +15,7 @@ def main() -> int:
         print("settle_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
+        startup, change = post.check_startup(post.startup_changes(Path(folder) / "startup.values"))
         first, second = post.settle(Path(folder) / "settle.values", post.SETTLE_STEP, post.SETTLE_LEAST,
                                     post.SETTLE_SWING)
     except MidtankError as error:
@@ -27,6 +28,7 @@ def main() -> int:
         print(f"int{stage}_transfer_mv = {transfer.step * 1e3:.3f}")
     name, value = post.worst(errors)
     print(f"worst: {name} at {value * 100:.6g} %")
+    print(f"start-up: largest change {startup} {change * 1e3:.4f} mV")
     return 0
 
 

@@ -1,5 +1,4 @@
-* Resonator supply current: zero input, averaged over 10 periods after eight of start-up (the
-* architecture's 40 cut for CI time; resonator note, Bench times)
+* Resonator supply current: zero input from the start-up state, averaged over the ten periods after two of start-up
 * IBIAS is drawn from the same supply source, so the figure is the VDD current plus IBIAS.
 .param cout=150f
 
@@ -18,18 +17,21 @@ Cl1n out1n 0 {cout}
 Cl2p out2p 0 {cout}
 Cl2n out2n 0 {cout}
 
+* START-UP STATE, as in the ring bench
 .nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1d)=0 v(xdut.p1db)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.p2d)={vdd} v(xdut.p2db)=0
-.nodeset v(out1p)=0.9 v(out1n)=0.9 v(out2p)=0.9 v(out2n)=0.9
-.nodeset v(xdut.vcmi)=1.39 v(xdut.vg1p)=1.39 v(xdut.vg1n)=1.39 v(xdut.vg2p)=1.39 v(xdut.vg2n)=1.39 v(xdut.cm1)=0.69 v(xdut.cm2)=0.69
+.include startup/tt.spice
 
-* KLU for the extracted netlist, as in the ring bench.
+* At the default tolerance of 1e-3 the common mode drifts by about 5 mV a period on the schematic and the
+* average moves by 1 to 3 uA; 1e-4 holds both (resonator note, Start-up state).
+.option reltol=1e-4
 .option klu
 
 .control
 set num_threads=1
-tran 0.05n 900n 0 0.2n
-meas tran iavg avg i(vdd) from=400n to=900n
+tran 0.05n 600n 0 0.2n
+meas tran iavg avg i(vdd) from=100n to=600n
 let idd_ua = -iavg * 1e6
 print idd_ua
+.include startup/check.sp
 .endc
 .end

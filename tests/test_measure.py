@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from midtank.errors import MidtankError
-from midtank.measure import MIN_KEPT, ring_fit, read_samples
+from midtank.measure import MIN_KEPT, MIN_STATES, read_samples, recursion_fit, ring_fit
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -154,3 +154,72 @@ def test_a_growing_ring_gives_its_f0_and_a_negative_q_when_asked():
     assert fit.f0_error_pct == pytest.approx(1.93, abs=1e-3)
     assert fit.q == pytest.approx(theta / (2 * math.log(1 / 1.0036)), rel=0.01)
     assert fit.q < 0
+
+
+# TWO-STATE RECURSION
+def outputs(q, f0_error_pct, count=10, offsets=(3e-3, -3e-3), rate=None):
+    """Both integrator outputs of a resonator with the given poles, once a period; rate sets r directly."""
+    theta = math.pi / 2 * (1 + f0_error_pct / 100)
+    r = rate if rate is not None else math.exp(-theta / (2 * q))
+    n = np.arange(count)
+    return (offsets[0] + 0.14 * r ** n * np.cos(theta * n + 1.2),
+            offsets[1] + 0.2 * r ** n * np.cos(theta * n + 0.3))
+
+
+@pytest.mark.parametrize("offsets", [(0.0, 0.0), (3e-3, -3e-3)])
+@pytest.mark.parametrize("q, f0_error_pct", [(20, 0.4), (300, -0.15), (300, -1.48)])
+def test_recursion_recovers_known_poles(q, f0_error_pct, offsets):
+    fit = recursion_fit(*outputs(q, f0_error_pct, offsets=offsets))
+    assert fit.q == pytest.approx(q, rel=0.01)
+    assert fit.f0_error_pct == pytest.approx(f0_error_pct, abs=0.01)
+    assert fit.f0 == pytest.approx(5e6 * (1 + f0_error_pct / 100), rel=1e-4)
+
+
+def test_recursion_gives_a_growing_ring_a_negative_q():
+    # r = 1.0018 a sample at -1.48%: Q = theta / (2 ln(1/r)) = -430, as the extracted resonator rang at tt.
+    fit = recursion_fit(*outputs(0, -1.48, rate=1.0018))
+    theta = math.pi / 2 * (1 - 0.0148)
+    assert fit.q == pytest.approx(theta / (2 * math.log(1 / 1.0018)), rel=1e-3)
+    assert fit.q == pytest.approx(-430, rel=0.01)
+    assert fit.r > 1
+
+
+def test_recursion_against_the_long_form_on_one_ring():
+    # The same decaying ring read both ways: the recursion's 10 samples against the sinusoid's 121.
+    one, two = outputs(123, -0.8, count=121)
+    short, long = recursion_fit(one[:10], two[:10]), ring_fit(two)
+    assert short.q == pytest.approx(long.q, rel=1e-3)
+    assert short.f0_error_pct == pytest.approx(long.f0_error_pct, abs=1e-3)
+
+
+def test_the_fewest_states_pass_and_one_fewer_fails():
+    assert MIN_STATES == 6
+    fit = recursion_fit(*outputs(300, -0.15, count=6))
+    assert fit.samples == 6
+    assert fit.q == pytest.approx(300, rel=0.01)
+    with pytest.raises(MidtankError, match="5 samples of each output"):
+        recursion_fit(*outputs(300, -0.15, count=5))
+
+
+@pytest.mark.parametrize("pair", [(np.full(10, 0.3), np.full(10, -0.2)),
+                                  (0.1 * 0.9 ** np.arange(10), 0.05 * 0.8 ** np.arange(10))],
+                         ids=["constant", "no_ringing"])
+def test_outputs_that_do_not_ring_fail(pair):
+    with pytest.raises(MidtankError):
+        recursion_fit(*pair)
+
+
+def test_a_decay_within_the_noise_fails():
+    rng = np.random.default_rng(5)
+    one, two = outputs(1e9, 0.0)
+    with pytest.raises(MidtankError, match="not resolved"):
+        recursion_fit(one + rng.normal(0, 1e-3, 10), two + rng.normal(0, 1e-3, 10))
+
+
+def test_outputs_of_unequal_length_or_not_finite_fail():
+    one, two = outputs(300, 0.0)
+    with pytest.raises(MidtankError, match="same length"):
+        recursion_fit(one, two[:-1])
+    one[4] = np.inf
+    with pytest.raises(MidtankError, match="finite"):
+        recursion_fit(one, two)

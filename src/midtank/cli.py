@@ -66,6 +66,14 @@ def _signoff(rest: list[str]) -> int:
     return 2
 
 
+def _startup(args) -> int:
+    from . import startup
+
+    for path in startup.write(tuple(args.corners.split(",")), schematic=args.schematic):
+        print(f"wrote {path}")
+    return 0
+
+
 def _tables(args) -> int:
     from . import tables
 
@@ -157,10 +165,15 @@ def main(argv: list[str] | None = None) -> int:
     # listed for the help text; main() hands every argument after "signoff" to signoff run unread
     commands.add_parser("signoff", help="hand over to signoff run [CONFIG] [ARGUMENTS]; its last line is the verdict")
 
+    start = commands.add_parser("startup", help="write the start-up state of the resonator benches from a long run at each corner")
+    start.add_argument("--corners", default="tt,ss_hot,ff_cold", help="corners (default tt,ss_hot,ff_cold)")
+    start.add_argument("--schematic", action="store_true", help="the schematic's state, for benches run with --schematic")
+    start.set_defaults(run=_startup)
+
     sweep = commands.add_parser("tables", help="sweep the devices with ngspice and write the gm/ID tables")
     sweep.add_argument("--pdk", required=True, help="process kit, such as sky130")
     sweep.add_argument("--out", default=str(Path("build") / "tables"), help="output folder (default build/tables)")
-    sweep.add_argument("--jobs", type=int, help="parallel ngspice runs (default the number of CPUs)")
+    sweep.add_argument("--jobs", type=int, help="parallel ngspice runs (default the cores this process may use)")
     sweep.set_defaults(run=_tables)
 
     sizing = commands.add_parser("size", help="capacitors and the OTA's least gain and gm from a specification")

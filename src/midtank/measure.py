@@ -144,6 +144,80 @@ def ring_fit(samples, fs: float = 20e6, growing: bool = False) -> RingFit:
     )
 
 
+MIN_STATES = 6  # two-state recursion: three unknowns a row, so six samples leave two degrees of freedom
+
+
+@dataclass(frozen=True)
+class RecursionFit:
+    matrix: np.ndarray  # x(n+1) = matrix x(n) + constant
+    constant: np.ndarray
+    r: float
+    theta: float  # rad per sample
+    log_r_error: float  # standard error of ln r
+    residual: float  # rms over both outputs
+    samples: int
+    fs: float
+
+    @property
+    def f0(self) -> float:
+        return self.theta * self.fs / (2 * math.pi)
+
+    @property
+    def f0_error_pct(self) -> float:
+        return (self.theta / (math.pi / 2) - 1) * 100
+
+    @property
+    def q(self) -> float:
+        """Negative for a ring that grows."""
+        return self.theta / (2 * math.log(1 / self.r))
+
+
+def recursion_fit(first, second, fs: float = 20e6) -> RecursionFit:
+    """Fits x(n+1) = A x(n) + c to the two integrator outputs sampled once a period, each while it holds.
+
+    The pole pair of A gives f0 and Q. A ring that grows gives its f0 and a negative Q."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape:
+        raise MidtankError("the two outputs must be sequences of the same length")
+    states = np.column_stack([first, second])
+    if not np.all(np.isfinite(states)):
+        raise MidtankError("ring samples must be finite")
+    count = len(states)
+    if count < MIN_STATES:
+        raise MidtankError(f"{count} samples of each output, the recursion fit needs at least {MIN_STATES}")
+
+    # LEAST SQUARES, ONE ROW OF A AT A TIME
+    basis = np.column_stack([states[:-1], np.ones(count - 1)])
+    if np.linalg.matrix_rank(basis / np.maximum(np.abs(basis).max(axis=0), 1e-300), tol=1e-9) < 3:
+        raise MidtankError("the two outputs do not ring: the recursion has no unique solution")
+    solution, *_ = np.linalg.lstsq(basis, states[1:], rcond=None)
+    matrix, constant = solution[:2].T, solution[2]
+    errors = basis @ solution - states[1:]
+    dof = count - 1 - 3
+    variances = np.sum(errors ** 2, axis=0) / dof
+    residual = math.sqrt(float(np.mean(errors ** 2)))
+
+    # POLE PAIR
+    trace, determinant = float(np.trace(matrix)), float(np.linalg.det(matrix))
+    if determinant <= 0 or trace ** 2 >= 4 * determinant:
+        raise MidtankError("the recursion has real poles, so the outputs do not ring")
+    r = math.sqrt(determinant)
+    theta = math.acos(trace / (2 * r))
+
+    # SPREAD OF ln r = ln(det A) / 2, from the covariance of each row
+    inverse = np.linalg.pinv(basis.T @ basis)
+    (a11, a12), (a21, a22) = matrix
+    gradients = (np.array([a22, -a21, 0.0]), np.array([-a12, a11, 0.0]))
+    spread = sum(variance * gradient @ inverse @ gradient for variance, gradient in zip(variances, gradients))
+    log_r_error = math.sqrt(max(float(spread), 0.0)) / (2 * determinant)
+    log_r = math.log(r)
+    if abs(log_r) < 3 * log_r_error:
+        raise MidtankError(
+            f"the decay of the ringing is not resolved (ln r = {log_r:.3g} +- {log_r_error:.2g}), so it has no Q")
+    return RecursionFit(matrix=matrix, constant=constant, r=r, theta=theta, log_r_error=log_r_error,
+                        residual=residual, samples=count, fs=fs)
+
+
 def read_samples(path: Path, column: int | str | None = None) -> np.ndarray:
     """Reads one value column of an ngspice wrdata file; the default is the second column."""
     path = Path(path)

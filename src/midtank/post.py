@@ -8,25 +8,84 @@ from . import measure
 from .errors import MidtankError
 
 # RING
-# benches/ring.sp writes one row a period from 500 ns, where the kick has reached integrator 2.
-RING_FIRST = 500e-9
-RING_SAMPLES = 14  # cut from 20 for CI time (resonator note, Bench times)
+# benches/ring.sp writes both differential outputs every half period. Once the kick has reached them,
+# integrator 1 holds at 175 ns and integrator 2 at 200 ns, and each again a period later.
+RING_FIRST = (175e-9, 200e-9)
+RING_STATES = 10
 
 
-def ring(path: Path, fs: float, first: float = RING_FIRST, samples: int = RING_SAMPLES,
-         growing: bool = False) -> measure.RingFit:
-    """Ring fit of integrator 2's differential output, one sample a period from the first."""
+def ring_samples(path: Path, fs: float, first: tuple[float, float] = RING_FIRST,
+                 count: int | None = None) -> tuple:
+    """Each integrator's output once a period from its first hold: count samples of each, or all there are."""
     times = measure.read_samples(path, 0)
-    values = measure.read_samples(path, 1)
     period = 1 / fs
-    kept = times >= first - period / 100
-    times, values = times[kept], values[kept]
-    if len(values) != samples:
-        raise MidtankError(f"{path}: {len(values)} samples from {first * 1e9:g} ns, the bench writes {samples}")
-    steps = [(later - earlier) / period for earlier, later in zip(times, times[1:])]
-    if any(abs(step - 1) > 1e-6 for step in steps):
-        raise MidtankError(f"{path}: the samples are not one period apart")
-    return measure.ring_fit(values, fs, growing)
+    picked = []
+    for column, start in enumerate(first, start=1):
+        values = measure.read_samples(path, column)
+        wanted = []
+        for index, time in enumerate(times):
+            steps = (time - start) / period
+            if steps > -0.01 and abs(steps - round(steps)) < 0.01:
+                wanted.append((round(steps), values[index]))
+        numbers = [number for number, _ in wanted]
+        if not numbers or numbers != list(range(len(numbers))):
+            raise MidtankError(f"{path}: column {column} is not sampled once a period from {start * 1e9:g} ns")
+        picked.append([value for _, value in wanted])
+    length = min(len(samples) for samples in picked)
+    if count is not None and length < count:
+        raise MidtankError(f"{path}: {length} samples of each output from the kick, the bench writes {count}")
+    length = count if count is not None else length
+    return tuple(samples[:length] for samples in picked)
+
+
+def ring(path: Path, fs: float, count: int = RING_STATES) -> measure.RecursionFit:
+    """Short form: both outputs fitted as a two-state recursion with a constant."""
+    one, two = ring_samples(path, fs, count=count)
+    return measure.recursion_fit(one, two, fs)
+
+
+def ring_long(path: Path, fs: float, growing: bool = False) -> measure.RingFit:
+    """Long form: integrator 2's output fitted as a damped sinusoid with a constant."""
+    _, two = ring_samples(path, fs)
+    return measure.ring_fit(two, fs, growing)
+
+
+# START-UP
+# Each resonator bench writes, in startup.values, every common-mode node at the start and the end of its
+# last start-up period and each differential output at two holds a period apart.
+STARTUP_COMMON = ("out1_cm", "out2_cm", "vg1_cm", "vg2_cm", "cm1", "cm2", "vcmi")
+STARTUP_DIFFERENTIAL = ("one", "two")
+# Limits on those changes, each keeping the settle figure within about 1% of itself, a fifth of the 5% allowed.
+# In one-off settle runs at tt after extraction, start-up states that moved by 4.1 mV and 11.9 mV of common
+# mode moved the settle figures by up to 0.41% and 1.33%, and by 19 mV and 77 mV of differential output by
+# 1.3% and 4.7% (resonator note, Start-up state).
+STARTUP_COMMON_LIMIT = 10e-3
+STARTUP_DIFFERENTIAL_LIMIT = 15e-3
+
+
+def startup_changes(path: Path) -> dict[str, float]:
+    """Change of each node over the last start-up period, V."""
+    names = STARTUP_COMMON + STARTUP_DIFFERENTIAL
+    values = read_values(path, tuple(f"{name}_{end}" for name in names for end in ("start", "end")))
+    return {name: values[f"{name}_end"] - values[f"{name}_start"] for name in names}
+
+
+def check_startup(changes: dict[str, float], common: float = STARTUP_COMMON_LIMIT,
+                  differential: float | None = STARTUP_DIFFERENTIAL_LIMIT) -> tuple[str, float]:
+    """Refuses a start-up whose state still moves; returns the largest change against its limit.
+
+    differential None holds the common mode alone, for a bench whose figure takes any differential start."""
+    limits = {name: common for name in STARTUP_COMMON}
+    if differential is not None:
+        limits.update({name: differential for name in STARTUP_DIFFERENTIAL})
+    missing = [name for name in limits if name not in changes]
+    if missing:
+        raise MidtankError(f"no start-up change for {', '.join(missing)}")
+    name, ratio = worst({name: abs(changes[name]) / limit for name, limit in limits.items()})
+    if ratio > 1:
+        raise MidtankError(f"the start-up state still moves: {name} changed by {changes[name] * 1e3:.4f} mV over "
+                           f"the last start-up period, over the {limits[name] * 1e3:g} mV limit")
+    return name, changes[name]
 
 
 # SETTLE

@@ -325,7 +325,7 @@ def build(kit: str, out: Path, jobs: int | None = None, console=None) -> float:
     folder = out / kit
     folder.mkdir(parents=True, exist_ok=True)
     runs = [(corner, device) for corner in spice.corners() for device in DEVICES]
-    workers = max(1, min(jobs or os.cpu_count() or 1, len(runs)))
+    workers = max(1, min(jobs or len(os.sched_getaffinity(0)), len(runs)))
     console = console or Console(soft_wrap=True)
     total = 0.0
 

@@ -1,0 +1,30 @@
+"""Start-up check of a resonator bench: reads the startup.values that benches/startup/check.sp wrote in its run folder."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+
+from midtank import post  # noqa: E402
+from midtank.errors import MidtankError  # noqa: E402
+
+
+def main() -> int:
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("startup_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        # The mean supply current and the saturation margins take any differential start.
+        changes = post.startup_changes(Path(folder) / "startup.values")
+        name, change = post.check_startup(changes, differential=None)
+    except MidtankError as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        return 1
+    print(f"start-up: largest common-mode change {name} {change * 1e3:.4f} mV; differential outputs "
+          f"{changes['one'] * 1e3:.4f} mV and {changes['two'] * 1e3:.4f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
