@@ -1,7 +1,7 @@
 Design review of the resonator plan
 ===================================
 
-Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, rows R3-1 to R3-5 from the review of steps 4a, 4b and 5, and rows R5-1 and R5-2 from the build of step 5 itself (R5-2 has no fix yet). Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
+Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, rows R3-1 to R3-5 from the review of steps 4a, 4b and 5, rows R5-1 and R5-2 from the build of step 5 itself (R5-2 has no fix yet), and rows R5b-1 to R5b-5 from the review of the step 5b repairs. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The planned benches did not fit the CI time once model loading and transient cost were counted.
      - high
      - Ring 120 periods, noise 1000 periods, hd3 at tt only, prediction tests read the sign-off report, stage times printed.
-     - Every landing: .ci/run and make check print the time of each stage. Step 5: each resonator bench timed once on the extracted netlist at ss_hot, with KLU, in `.ci/run` on commit 1015084: ring 11.4 minutes for 29 periods, settle 32.9 for its three transients, supply 19.1 for 48 periods (wall time in the CI run, close to CPU time). That run took 8,748 s on eight cores, and CI stopped the run of commit 089fc05 at its limit of 7,200 s. From those runs the ring was cut to 14 sampled periods and the supply average to 10 periods, and signoff runs the settle deck's three transients at once (benches/settle_runs.py, tests/test_settle_runs.py); one-off runs show the figures hold (resonator note, Bench times). Each bench has a time limit from these runs (signoff/resonator.toml). .ci/run on a clean clone of commit 5cc25a5 on eight cores took 4,878 s, 2,704 s of them in the spec check and 1,674 s in the faults check. The 2-core run was not made, and CI is over its 50 minutes (resonator note, CI time). Row 6 stays open.
+     - Every landing: .ci/run and make check print the time of each stage. Step 5: each resonator bench timed once on the extracted netlist at ss_hot, with KLU, in `.ci/run` on commit 1015084: ring 11.4 minutes for 29 periods, settle 32.9 for its three transients, supply 19.1 for 48 periods (wall time in the CI run, close to CPU time). That run took 8,748 s on eight cores, and CI stopped the run of commit 089fc05 at its limit of 7,200 s. From those runs the ring was cut to 14 sampled periods and the supply average to 10 periods, and signoff ran the settle deck's three transients at once. Each bench has a time limit from these runs (signoff/resonator.toml). .ci/run on a clean clone of commit 5cc25a5 on eight cores took 4,878 s, 2,704 s of them in the spec check and 1,674 s in the faults check. Step 5b-1: every bench starts at rest after two periods and the ring samples ten periods of both outputs; ``make`` prints the CPU time of each stage (row R5b-1). .ci/run on a clean clone of commit dcde8d2 pinned to two cores took 2,023 s and 57.7 CPU minutes, against 3,506 s for commit ab15eef on two cores of the same machine (resonator note, Bench times and CI time).
    * - 7
      - OTA noise counted only the input pair and counted gamma twice, and Ca was referred through its coefficient.
      - medium
@@ -112,3 +112,28 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - high
      - Open. More gm and bandwidth in the OTA, within its supply row, with the extracted capacitance of each node counted in the settling equation; a shorter route for integrator 2's virtual grounds.
      - Step 5: the rows f0, q, f0_corners, q_corners, settle1 and settle2 after extraction (on signoff/pending with their figures), and the one-off ring runs of the resonator note (section Results after extraction), among them -0.40% and Q 503 at tt with IBIAS at 15 uA.
+   * - R5b-1
+     - The CPU budget did not close on two cores: the plan's table added to 120 CPU minutes while it allowed 6 CPU s a period where the repair of the benches reached 10, counted each settle transient at seven periods, and left out the fault copies' own rebuild and extraction.
+     - high
+     - The table recounted at 5 CPU s a period, with the settle periods and the fault copies, 116 CPU minutes in all; the bench repair to reach 8 CPU s a period and 160 CPU minutes, and the compact floorplan 5.
+     - Step 5b-1: the benches start at rest after two periods, the ring samples ten periods (13 a run), the settle transients run 26.1 periods in all and the supply bench 12; each fault names its cheapest row; ``make`` prints the CPU time of each stage. In `.ci/run` on a clean clone of commit dcde8d2 pinned to two cores (``taskset -c 0,1``) the whole run took 2,023 s and 57.7 CPU minutes against the 120 of the architecture, with 3.3 CPU s a period of the extracted ring; the table of the resonator note, section Bench times and CI time, gives each item. The extracted resonator still holds 11,660 resistors, not the 4,000 asked for: one-off runs show the loops of the supply networks set the cost, and contacting the tap rings sparsely, which cut the resistors to 7,157, made the settle deck's time step collapse (same section).
+   * - R5b-2
+     - Two start-up periods with .ic on the plate nets alone do not reach a steady state: the outputs are left where the open-loop OTA puts them, the charges on C1 and the sense capacitors start arbitrary, and the settle figure moved from 0.0340% to 0.0385% between four and eight periods at ss_hot.
+     - high
+     - .ic on both sides of OUT1 and OUT2 as well, from a converged run at each corner; each bench prints the change of every common-mode node and differential output over its last start-up period and fails past a limit set so the settle figure moves by less than 5%.
+     - Step 5b-1: ``midtank startup`` writes the held state of 29 nodes at each corner from a 24-period run, fitted with the ring's own poles (tests/test_startup.py); benches/corner_run.py puts in the state of the corner that signoff names (tests/test_corner_run.py); benches/startup/check.sp and ``midtank.post.check_startup`` fail a common-mode change over 10 mV and, in the settle bench, a differential one over 15 mV, limits that keep the settle figure within about 1% in one-off runs with moved states (tests/test_post.py, a case just past each limit in both senses; resonator note, Start-up state). On the schematic two periods at rest give the eight-period settle values within 0.6%.
+   * - R5b-3
+     - The check of the settling-in-the-loop model could pass while the model is six times off: with 10 Ohm switches in the ideal-element resonator the whole missing part comes back in the hold, while in the extracted resonator most of it was lost.
+     - medium
+     - The ideal-element resonator gets the drawn switch resistances and top-plate capacitances, and the model is held against the first layout's extracted figures before any sizing uses it.
+     - Step 5b-2 (not built yet; midtank:prediction on signoff/pending).
+   * - R5b-4
+     - The noise short form reads about 20% high in power, because each sampled output carries the OTA's own closed-loop noise, which is not part of the state.
+     - medium
+     - Each output sampled a second time later in the same hold, and the variance of the difference taken out; tested on a synthetic recursion with white measurement noise.
+     - Step 6 (not built yet; resonator:spec:noise on signoff/pending).
+   * - R5b-5
+     - Putting the spare current into the input pairs alone breaks the phase margin: the folding-node pole stays while the unity-gain frequency rises, to 57 to 60 degrees at ff 85 C and ss -40 C.
+     - medium
+     - Branch and cascode currents rise with the pair's, so the folding pole stays at least three times the unity-gain frequency at every sizing corner; the budget table carries the phase margin.
+     - Step 5b-4 (not built yet).

@@ -12,15 +12,10 @@ ENVELOPE_MARGIN = 20.0  # envelope over rms residual
 MAX_ROUNDS = 10  # refits while the kept set still changes
 
 
-@dataclass(frozen=True)
-class RingFit:
-    offset: float
-    amplitude: float
+class _PolePair:
+    """f0 and Q of a pole pair r e^(+-j theta) sampled at fs; Q is negative for a ring that grows."""
     r: float
     theta: float  # rad per sample
-    phi: float
-    residual: float  # rms over the kept samples
-    kept: int
     fs: float
 
     @property
@@ -34,6 +29,18 @@ class RingFit:
     @property
     def q(self) -> float:
         return self.theta / (2 * math.log(1 / self.r))
+
+
+@dataclass(frozen=True)
+class RingFit(_PolePair):
+    offset: float
+    amplitude: float
+    r: float
+    theta: float
+    phi: float
+    residual: float  # rms over the kept samples
+    kept: int
+    fs: float
 
 
 def _prony(x: np.ndarray) -> tuple[float, float]:
@@ -148,28 +155,15 @@ MIN_STATES = 6  # two-state recursion: three unknowns a row, so six samples leav
 
 
 @dataclass(frozen=True)
-class RecursionFit:
+class RecursionFit(_PolePair):
     matrix: np.ndarray  # x(n+1) = matrix x(n) + constant
     constant: np.ndarray
     r: float
-    theta: float  # rad per sample
+    theta: float
     log_r_error: float  # standard error of ln r
     residual: float  # rms over both outputs
     samples: int
     fs: float
-
-    @property
-    def f0(self) -> float:
-        return self.theta * self.fs / (2 * math.pi)
-
-    @property
-    def f0_error_pct(self) -> float:
-        return (self.theta / (math.pi / 2) - 1) * 100
-
-    @property
-    def q(self) -> float:
-        """Negative for a ring that grows."""
-        return self.theta / (2 * math.log(1 / self.r))
 
 
 def recursion_fit(first, second, fs: float = 20e6) -> RecursionFit:

@@ -25,17 +25,18 @@ FLOOR_PCT = 1e-5
 # wiring or junction capacitance; the dev runs before the CI run are named in the resonator note.
 EXTRACTED = "the model has no layout parasitics"
 MISSES = {
-    "f0": f"{EXTRACTED}: after extraction f0 reads -1.48% (tt), -3.39% (ss_hot) and -0.63% (ff_cold) against "
+    "f0": f"{EXTRACTED}: after extraction f0 reads -1.34% (tt), -2.75% (ss_hot) and -0.52% (ff_cold) against "
           "about -0.15% predicted, because the OTA settles too slowly under the extracted loads",
-    "q": f"{EXTRACTED}: after extraction the ring grows at tt and ss_hot (negative Q) and reads 904 at ff_cold "
-         "against 579 predicted",
-    "settle1": f"{EXTRACTED}: after extraction the settle bench gives no figure at any corner (integrator 1's "
-               "transfers are 212, 380 and 197 mV, under the 400 mV it must give)",
-    "settle2": f"{EXTRACTED}: after extraction the settle bench gives no figure at any corner (integrator 1's "
-               "transfers are 212, 380 and 197 mV, under the 400 mV it must give)",
-    "tail_halved": f"{EXTRACTED}: the tail_halved copy is extracted too, and its settle bench gives no figure at any "
-                   "corner (transfers of 287 mV, 283 mV and 300 mV)",
-    "kick": "after extraction the ring at tt grows from start-up, so its fit depends on the kick amplitude",
+    "q-tt": f"{EXTRACTED}: after extraction the ring grows at tt (Q -508) against 630 predicted",
+    "q-ss_hot": f"{EXTRACTED}: after extraction the ring grows at ss_hot (Q -145) against 655 predicted",
+    "settle1": f"{EXTRACTED}: after extraction integrator 1 reads 1.29% (tt) and 0.60% (ff_cold), hundreds of times "
+               "the model, and at ss_hot the bench gives no figure (integrator 2's transfer is 386 mV, under 400 mV)",
+    "settle2": f"{EXTRACTED}: after extraction integrator 2 reads 0.69% (tt) and 0.26% (ff_cold), thousands of times "
+               "the model, and at ss_hot the bench gives no figure (its transfer is 386 mV, under 400 mV)",
+    "tail_halved": "the tail_halved fault runs q_corners, at a third of the CPU of settle1, so its copy has no settle "
+                   "run to read; the clean resonator's settle figures after extraction (0.26% to 1.29%) lie far above "
+                   "the bench's floor",
+    "kick": "after extraction f0 depends on the ring's amplitude: -1.34% at the 100 mV kick and -1.58% at 200 mV",
 }
 
 

@@ -18,6 +18,12 @@ Both run in the project's virtual environment (.venv) when it exists, which .ci/
 
 `make check` also runs the guard-ring check (`python -m midtank.checks.guard`) on every drawn cell with transistors.
 
+Every resonator bench starts from the resonator at rest at its corner, held by .ic from the committed states in benches/startup/ (resonator note, Start-up state). After any change of the design or its layout they are written again with
+
+    make startup
+
+which runs the startup bench on the extracted resonator at each corner; a bench whose state is stale fails its start-up check.
+
 The OTA model and the switch sizing read gm/ID tables of the nfet and pfet, and of their low-threshold flavours that the switches use, at the five sizing corners. `make check` builds them first with ngspice under build/tables/sky130, one run per device and corner, and they are never committed. The tables are per um of width of a 5 um finger, so devices are drawn from 5 um fingers. A single finger of another width falls elsewhere in the width dependence of the SKY130 models. For example, the pfet gds per um of a 6 um finger differs from the table by up to 23%. `midtank model designs/hand.toml` prints the model's OTA figures at the five sizing corners.
 
 ## Tools
@@ -41,7 +47,7 @@ A design is signed off only when the last line of `signoff run signoff/resonator
 | designs/ | hand design files (device sizes of the OTA and bias cell) |
 | views/if5m/ | the sized design and its netlists, each generated and named in its first line; signoff's rebuilt check compares them with the ones just built |
 | specs/ | specification files |
-| benches/ | ngspice decks run by `signoff`, their post scripts, and the script that runs the settle deck's three transients at once |
+| benches/ | ngspice decks run by `signoff`, their post scripts, benches/corner_run.py, which starts each resonator bench from the state at rest of its corner, and those states in benches/startup/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest cases; tests/report reads the last sign-off run; tests/faults holds the planted faults that signoff applies to a copy; tests/cases holds inputs written here |

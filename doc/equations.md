@@ -66,7 +66,9 @@ The two OTAs carry about half the noise power, so the budget is set by the OTA's
 
 ## Ring fit
 
-`midtank.measure.ring_fit` fits x(n) = c + A r^n cos(theta n + phi) to the output sampled once a period, with the constant c for the offset. It starts from a linear prediction on the first differences, which removes the offset, refines by nonlinear least squares, and drops the samples whose envelope is not above 20 times the rms residual until the kept set stops changing. It fails with fewer than 12 samples, with r >= 1, with a decay smaller than three standard errors of ln r, or when it does not converge, never with a made-up Q. Asked for a growing ring (`growing=True`), it takes r > 1 when ln r is resolved and gives a negative Q; the ring bench's post script asks for it only after the decaying fit refused the ring, so an oscillating resonator still reports its f0 and fails the Q row (tests/test_measure.py, a ring growing 0.36% a sample). Synthetic rings with Q = 20, 123 and 1000 come back within 1%, also with a 3 mV offset, where a fit without the constant read a true Q of 20 as 41 (design review row 5).
+The ring bench fits its samples with `midtank.measure.recursion_fit`. Integrator 1's output, sampled once a period in the p1 where it holds, and integrator 2's, in the following p2, are the state x(n) of the loop, and after the kick the loop is the recursion x(n+1) = A x(n) + c, where c takes the offsets. Least squares gives each row of A with its constant from the ten samples of each output. The pole pair of A, r e^(+-j theta) with r^2 = det A, gives f0 = theta fs/(2 pi) and Q = theta/(2 ln(1/r)), so a ring that grows (r > 1) gives its f0 and a negative Q. The fit fails with fewer than six samples of each output (three unknowns a row leave two degrees of freedom), with outputs that do not ring (a rank below three, or real poles), and with a decay smaller than three standard errors of ln r, which come from the covariance of each row through ln r = ln(det A)/2. Synthetic resonators with Q = 20 and 300 and a growing ring come back within 1%, also with 3 mV offsets, and the recursion and the long form below agree within 0.1% of Q on the same ring (tests/test_measure.py). On the resonator the two agree on the same samples and differ in Q where the long form takes a longer record (resonator note, Ring fit, short form and long form).
+
+`midtank.measure.ring_fit` is the long form, for rings of 12 samples or more: it fits x(n) = c + A r^n cos(theta n + phi) to one output sampled once a period, with the constant c for the offset. It starts from a linear prediction on the first differences, which removes the offset, refines by nonlinear least squares, and drops the samples whose envelope is not above 20 times the rms residual until the kept set stops changing. It fails with fewer than 12 samples, with r >= 1, with a decay smaller than three standard errors of ln r, or when it does not converge, never with a made-up Q. Asked for a growing ring (`growing=True`), it takes r > 1 when ln r is resolved and gives a negative Q (tests/test_measure.py, a ring growing 0.36% a sample). Synthetic rings with Q = 20, 123 and 1000 come back within 1%, also with a 3 mV offset, where a fit without the constant read a true Q of 20 as 41 (design review row 5).
 
 ## Second simulation
 

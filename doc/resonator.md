@@ -156,68 +156,120 @@ The rows on the parts leave the total within 638 uA even where each part sits at
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/ that instantiates `resonator`, feeds it from {vdd} with a 10 uA IBIAS from the same supply, a 0.9 V VCM and a 20 MHz CLK, and loads each side of OUT1 and OUT2 with 150 fF. signoff runs each in its own folder with one thread. CLK is high, and p1 active, from 12.5 ns to 37.5 ns of each period, so every whole period falls in p2, where integrator 2 holds its output. Counts are periods, never seconds.
+Each bench is an ngspice deck in benches/ that instantiates `resonator`, feeds it from {vdd} with a 10 uA IBIAS from the same supply, a 0.9 V VCM and a 20 MHz CLK, and loads each side of OUT1 and OUT2 with 150 fF. CLK is high, and p1 active, from 12.5 ns to 37.5 ns of each period, so every whole period falls in p2, where integrator 2 holds, and every half period in p1, where integrator 1 holds. Every bench starts from the resonator at rest at its corner (section Start-up state) and gives its stimulus after two periods. signoff runs each deck through benches/corner_run.py, a [[bench]] with `command =`, which puts in the start-up state of the corner that signoff names, runs ngspice with one thread in signoff's run folder, prints the deck's `name = number` lines as signoff does for a plain deck, and then runs the post script. Counts are periods, never seconds.
 
-- **ring** (benches/ring.sp, benches/ring_post.py): eight periods of start-up, one period of differential kick (100 mV, or 200 mV in the row f0_kick2), then the output of integrator 2 sampled once a period at whole periods for 14 periods and fitted with `midtank.measure.ring_fit`. It prints ring.f0_error_pct and ring.q. The deck runs at reltol = 1e-4: in one-off runs of the same deck the f0 error at the default 1e-3 moved by 0.6 percentage point between a largest time step of 0.2 ns and 0.05 ns, while at 1e-4 it stayed within 0.02 point from 0.05 ns to no limit. The architecture's count of 120 sampled periods was cut to 20 in step 4b, when every ring run cost about 1 CPU s a period on the schematic, and to 14 in step 5 for the extracted netlist, where a run costs 20 to 30 times that (section Bench times).
-- **settle** (benches/settle.sp, benches/settle_post.py): inputs of +112.5 mV and -112.5 mV differential in periods 8 and 9 bring both outputs to -225 mV; the step of period 10 (+225 mV) moves integrator 1 by about +450 mV, and integrator 2 moves by a1 times that in the next p1. No output leaves +-225 mV, inside the 770 mV differential swing at which the PMOS cascodes leave saturation at ss 85 C. Three runs of the same stimulus: clocked, with integrator 1's first integration phase held 250 ns, and with integrator 2's held 250 ns; signoff runs the three at once (section Bench times). The end of a phase is where the first of its top-plate lines leaves its rail by 5% of VDD; the start is the CLK edge that begins it. The post script prints int1_error_pct and int2_error_pct with each transfer, and fails when a transfer is under 20% of the step, under 400 mV, or leaves the swing (tests/test_post.py). The rows settle1_transfer and settle2_transfer print the transfers at every corner.
-- **supply** (benches/supply.sp): zero input, the average supply current, IBIAS included, over periods 8 to 18 (the architecture's 40 periods cut to 10 in step 5, section Bench times).
-- **margins** (benches/margins.sp, written by benches/margins_deck.py): zero input, |VDS| - |VDSAT| of every OTA and bias device at the end of each integration phase. It reads devices by their schematic names, so it runs with `--schematic` only, and no row uses it.
+- **ring** (benches/ring.sp, benches/ring_post.py): two periods at rest, one period of differential kick (100 mV, or 200 mV in the row f0_kick2), then both integrator outputs sampled once a period while each holds, integrator 1 from 175 ns and integrator 2 from 200 ns, ten samples of each (13 periods a run). `midtank.measure.recursion_fit` fits them as the two-state recursion x(n+1) = A x(n) + c; the pole pair of A gives ring.f0_error_pct and ring.q, and a ring that grows gives its f0 and a negative Q (design equations note, Ring fit). The deck runs at reltol = 1e-4: in one-off runs of an earlier form of the deck the f0 error at the default 1e-3 moved by 0.6 percentage point between a largest time step of 0.2 ns and 0.05 ns, while at 1e-4 it stayed within 0.02 point from 0.05 ns to no limit.
+- **settle** (benches/settle.sp, benches/settle_post.py): inputs of +112.5 mV and -112.5 mV differential in periods 2 and 3 bring both outputs to -225 mV; the step of period 4 (+225 mV) moves integrator 1 by about +450 mV, and integrator 2 moves by a1 times that in the next p1. No output leaves +-225 mV, inside the 770 mV differential swing at which the PMOS cascodes leave saturation at ss 85 C. Three transients of the same stimulus, one after the other in one ngspice process: clocked (6 periods), with integrator 1's first integration phase held 250 ns (9.8 periods), and with integrator 2's held 250 ns (10.3 periods). The end of a phase is where the first of its top-plate lines leaves its rail by 5% of VDD; the start is the CLK edge that begins it. The post script prints int1_error_pct and int2_error_pct with each transfer, and fails when a transfer is under 20% of the step, under 400 mV, or leaves the swing (tests/test_post.py). The rows settle1_transfer and settle2_transfer print the transfers at every corner.
+- **supply** (benches/supply.sp, benches/startup_post.py): zero input, the average supply current, IBIAS included, over the ten periods after the two at rest, at reltol = 1e-4 (section Start-up state).
+- **margins** (benches/margins.sp, written by benches/margins_deck.py): zero input, |VDS| - |VDSAT| of every OTA and bias device at the end of each integration phase after the two periods at rest. It reads devices by their schematic names, so it runs with `--schematic` only, and no row uses it.
+- **startup** (benches/startup.sp): zero input for 24 periods from the state at rest, every held node written each half period, for `midtank startup`; no row uses it.
 
-The settle deck runs at reltol = 1e-5, vntol = 10 nV and abstol = 10 fA, and writes its values with twelve digits. Its numerical floor is shown once with the ideal-element stand-in tests/cases/ideal_resonator_cell.spice (gain-of-1e4 OTAs, 10 Ohm switches, phases from CLK): run as `ngspice -b run.sp` in a copy of signoff's tt run folder of the settle bench, with that file as cells.spice, every clocked value equalled its held value to the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer, so the floor is below 1e-5 %. The least prediction that the report tests compare, 6e-6 % (integrator 2 at ff_cold), lies under ten times that floor, so there the test asks only that the figure be under the floor.
+The settle deck runs at reltol = 1e-5, vntol = 10 nV and abstol = 10 fA, and writes its values with twelve digits. Its numerical floor was shown once in step 4b with the ideal-element stand-in tests/cases/ideal_resonator_cell.spice (gain-of-1e4 OTAs, 10 Ohm switches, phases from CLK): every clocked value equalled its held value to the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer, so the floor is below 1e-5 %. That run was made with the eight-period deck of step 4b and was not repeated with the two-period deck.
 
-### Bench times
+### Start-up state
 
-Each resonator bench ran once on the extracted netlist at ss_hot (review row 6), with KLU (`.option klu`, which took the ring bench at tt from more than 14 CPU minutes unfinished to 7.7, and on the schematic gives the same f0 error within 0.001 point):
+Every bench holds, with .ic during the operating point, the 29 nodes that the resonator leaves floating or that carry its state: both sides of OUT1 and OUT2, the virtual grounds, the top and driven plates, the common-mode sense and refresh plates, CM1, CM2 and VCMI. ngspice releases them at t = 0, in the p2 where every bench begins, and the clock generator starts from its own operating point with CLK low. Without the outputs held, the operating point left them where the open-loop OTA puts them (0.04 V at tt), and the eight periods of start-up of step 5 ended with a ring of 100 mV to 200 mV differential on both outputs, on which the kick and the settle step rode (design review R5b-2).
 
-| Bench | Periods a run | Wall time at ss_hot (min) |
-|---|---|---|
-| ring | 29 | 11.4 |
-| settle | three transients of 12 periods, two of them with a held phase | 32.9 |
-| supply | 48 | 19.1 |
+`midtank startup` writes the held values, one file a corner in benches/startup/ (generated, committed). It runs the startup bench on the extracted resonator at tt, ss_hot and ff_cold from the last state written, fits each node's samples at the last 16 whole periods with a constant and the pole pair of the ring that the two outputs show, and writes the constant. A plain mean of those samples would take part of a 6 mV ring for an offset (tests/test_startup.py). After extraction the layout's small asymmetries leave each output an offset at rest, 4.7 mV on OUT1 and 10.8 mV on OUT2 at tt, which a symmetric start turned into a ring of 10 mV. Run twice from the states of the first layout, the files changed by at most 0.044 mV the second time. `midtank startup --schematic` writes benches/startup/schematic/ the same way, which corner_run.py takes when the netlist is the schematic (the schematic keeps its cells as subcircuits). The states follow the design and its layout, so a change of either needs `make startup`; the start-up check below fails a bench whose state is stale. The tail_halved fault copy builds its own states for that reason.
 
-The times are those of the run folders in `.ci/run` on commit 1015084 (from the deck's file time to the output's), with seven or eight runs sharing eight cores, so each is close to its CPU time. That `.ci/run` took 8,748 s on eight cores (spec check 4,561 s, faults check 3,642 s), and CI's own run of commit 089fc05 was stopped at its limit of 7,200 s in the faults check. Two things set that time:
+Each bench writes, in startup.values, the change of every common-mode node (both outputs, both virtual grounds, CM1, CM2, VCMI) over its last start-up period, 50 ns to 100 ns, and of each differential output between two of its holds a period apart (benches/startup/check.sp), and its post script fails when a common-mode change passes 10 mV or, in the settle bench, a differential one passes 15 mV (`midtank.post`). Each limit keeps the settle figure within about 1% of itself, a fifth of the 5% allowed. One-off settle runs at tt on the extracted resonator, with held values moved from those at rest (`ngspice -b run.sp` in copies of signoff's run folder with an edited state file):
 
-- The settle runs, some 35 CPU minutes each: the spec check starts them after most of the f0 row's 20 ring samples, so they end the check.
-- signoff gives each of the four faults a quarter of its workers, two of eight, so tail_halved's three settle runs take two rounds, and the faults check lasts as long as those.
+| Held values moved | Largest common-mode change (mV) | Largest differential change (mV) | settle1 moved (%) | settle2 moved (%) |
+|---|---|---|---|---|
+| none | 0.18 | 0.24 | | |
+| outputs and CMFB nodes +3 mV | 0.69 | 0.56 | +0.01 | +0.04 |
+| outputs and CMFB nodes +10 mV | 2.29 | 1.62 | +0.05 | +0.15 |
+| outputs and CMFB nodes +30 mV | 6.95 | 4.92 | +0.19 | +0.61 |
+| CM1 and CM2 +3 mV | 1.16 | 1.38 | +0.15 | +0.22 |
+| VCMI, virtual grounds and top plates +10 mV | 4.10 | 1.38 | +0.31 | +0.41 |
+| VCMI, virtual grounds and top plates +30 mV | 11.90 | 3.91 | +0.91 | +1.33 |
+| outputs 5 mV differential | 0.17 | 19.0 | -1.33 | -0.94 |
+| outputs 20 mV differential | 0.16 | 76.5 | -4.72 | -3.03 |
 
-Step 5 changed three things, period counts first as the architecture's section CI says; every other count and tolerance stays:
+The ring and supply benches hold the common mode alone. Under mismatch each sample has its own offsets at rest, so it starts with a small ring of its own: in the 20 samples at tt of the CI run below the differential outputs changed by up to 49 mV over the last start-up period, and the common mode by up to 9.1 mV (VG2). The recursion fit takes any ring with its constant, and the supply current and the margins do not depend on the differential start, so a sample is not failed for its own ring. That ring still moves the figures a little, because the extracted resonator's f0 and Q depend on the amplitude (f0 reads -1.34% at a 100 mV kick and -1.58% at 200 mV). One-off ring runs at tt, held values moved as above, show a sample's own ring of some 50 mV may move its f0 by a few hundredths of a point and its Q by about 10%:
 
-| Bench | Before | Now | What shows the figures hold |
+| Held values moved | Largest common-mode change (mV) | Differential changes (mV) | f0 moved (point) | Q moved (%) |
+|---|---|---|---|---|
+| VCMI, virtual grounds and top plates +10 mV | 4.24 | 0.8, 1.3 | -0.010 | -4.1 |
+| VCMI, virtual grounds and top plates +30 mV | 12.05 | 2.3, 3.9 | -0.011 | +0.7 |
+| outputs and CMFB nodes +30 mV | 7.20 | 5.0, 4.9 | -0.000 | +3.6 |
+| outputs 20 mV differential, both in phase | 0.32 | 59, 77 | -0.057 | +16 |
+| outputs 20 mV differential, integrator 1 reversed | 0.24 | 20, 0.7 | -0.025 | -6.9 |
+
+The supply bench ran at the default reltol of 1e-3 until this step. From the state at rest its common mode then moved by 5.0 mV (tt) and 5.5 mV (ss_hot) in the last start-up period on the schematic, against 0.02 mV and 0.2 mV at 1e-4, and its average current moved by 1 uA to 3 uA with the tolerance, so the bench now runs at 1e-4 (77 CPU s a run on the extracted resonator at tt, against about 50).
+
+The start-up against the eight periods of step 5, one-off runs of the decks of commit ab15eef and of this step at tt and ss_hot (`signoff sim` with a configuration that names the earlier decks; supply at reltol 1e-4 in both):
+
+| Figure | Netlist | Corner | Eight periods, step 5 | Two periods at rest | Difference |
+|---|---|---|---|---|---|
+| f0 error (%) | schematic | tt | 0.4942 | 0.4960 | +0.002 point |
+| f0 error (%) | schematic | ss_hot | 0.2140 | 0.2078 | -0.006 point |
+| Q | schematic | tt | 322.0 | 302.9 | -5.9% |
+| Q | schematic | ss_hot | 354.4 | 327.8 | -7.5% |
+| supply (uA) | schematic | tt | 521.84 | 521.66 | -0.18 |
+| supply (uA) | schematic | ss_hot | 524.92 | 524.67 | -0.25 |
+| settle1, settle2 (%) | schematic | tt | 0.03417, 0.02296 | 0.03422, 0.02294 | +0.15%, -0.1% |
+| settle1, settle2 (%) | schematic | ss_hot | 0.03850, 0.01355 | 0.03872, 0.01351 | +0.57%, -0.3% |
+| f0 error (%) | extracted | tt | -1.4755 | -1.3425 | +0.133 point |
+| f0 error (%) | extracted | ss_hot | -3.3926 | -2.7528 | +0.640 point |
+| Q | extracted | tt | -426.1 | -498.6 | +17% |
+| Q | extracted | ss_hot | -113.4 | -144.7 | +28% |
+| supply (uA) | extracted | tt | 569.13 | 569.43 | +0.30 |
+| supply (uA) | extracted | ss_hot | 574.78 | 573.40 | -1.38 |
+| settle1, settle2 (%) | extracted | tt | no figure (212 mV transfer) | 1.2854, 0.6883 | |
+
+- On the schematic the f0 error, the supply current and the settle values agree within the 0.02 point, 1 uA and 5% asked for. Q does not: it reads 6% and 7.5% lower. The ring fit changed with the start-up (section Ring fit below), and on the same window the two fits agree within 1%, so the rest of the difference is the start: the resonator at rest gives the kick a ring of its own, where the eight periods left it a start-up ring of their own.
+- After extraction the figures differ by more than the bands. The eight periods left a ring of 100 mV to 200 mV growing on both outputs (at tt, a one-off 20-period run from the old start), so the kick's ring rode on one two to four times as large. The extracted resonator's f0 depends on the ring's amplitude (0.24 point between the 100 mV and 200 mV kicks), so those figures are the old start-up's and not the kick's. The settle bench now gives a figure where the old start-up's ring left integrator 1 a 212 mV transfer. These comparisons are listed misses of this step in the closing note of the change, not a band the benches are held to.
+
+### Ring fit, short form and long form
+
+The short form needs ten sampled periods where the long form of the architecture needs 120. One-off runs of the ring deck of this step at tt, with the transient made longer, fitted both ways (the long form on integrator 2, `midtank.post.ring_long`):
+
+| Netlist | Periods | Short form, first 10 | Long form, all | Long form, first 14 | Recursion, all |
+|---|---|---|---|---|---|
+| extracted | 40 | -1.3415%, Q -504.9 | -1.3571%, Q -564.6 | -1.3421%, Q -511.2 | -1.3550%, Q -548.1 |
+| schematic | 120 | 0.4960%, Q 303.0 | 0.5111%, Q 287.0 | 0.4983%, Q 305.7 | 0.5091%, Q 292.7 |
+
+The f0 errors agree within 0.02 point (0.016 and 0.015). Q does not agree within 5% (10.6% after extraction, 5.5% on the schematic): on the same ten to fourteen samples the two forms agree within 1.2% of Q, and both give the long form's Q on the whole record, so Q changes with the ring's amplitude as it grows or decays over 40 or 120 periods. The short form reads the kick's ring where it is largest. tests/test_measure.py holds the two forms within 0.1% on a synthetic ring.
+
+## Bench times and CI time
+
+This step cut the simulated periods without dropping a row, a corner, a sample or a fault: the ring runs 13 periods (two at rest, the kick, ten samples) where it ran 23, the settle deck's three transients 26.1 periods in all where they ran 44, and the supply bench 12 where it ran 18. The CPU time of each item in `.ci/run` on a clean clone of commit dcde8d2, pinned to two cores (`taskset -c 0,1`) with an empty HOME, from the stage times that `make` prints and the file times of signoff's run folders (each run had a core of its own in the spec check):
+
+| Item | Runs | Periods a run | CPU s a period | CPU minutes | Architecture's budget |
+|---|---|---|---|---|---|
+| virtual environment, views, tables, size, unit tests | | | | 7.5 | 18 |
+| signoff: DRC, LVS, extraction of every cell | | | | about 2 (66 s on two cores) | 6 |
+| OTA, switch and clock generator benches | 9 | | | 0.6 | 4 |
+| ring: 20 samples at tt, 3 corners, second kick | 24 | 13 | 3.3 | 19.4 | 26 |
+| settle: 3 corners, 3 transients at reltol 1e-5 | 3 | 26.1 in all | 7.5 | 9.8 | 20 |
+| supply: 3 corners | 3 | 12 | 5.4 | 3.3 | 3 |
+| noise | | | | not built | 16 |
+| faults: copies rebuilt and extracted, tail_halved's start-up states, their rows at 3 corners (ring) | 9 rows | 13 | | about 15 (the rest of the signoff stage) | 18 |
+| report tests | | | | 0.2 | 5 |
+| total, measured by `times` at the end of .ci/run | | | | 57.7 | 116 |
+
+A ring run took 41 s to 59 s, with some 5 s of it loading the netlist, a settle run 194 s to 201 s and a supply run 60 s to 72 s. The ngspice runs of the spec check took 1,982 CPU s in all (33 minutes). The time limits of the resonator benches in signoff/resonator.toml (ring and supply 10 minutes, settle 20) are at least six times the slowest of these runs, so a machine three times slower keeps twice.
+
+| `.ci/run`, clean clone, empty HOME | Cores | Total | Stages (s; CPU s where printed) |
 |---|---|---|---|
-| ring | 20 samples, 29 periods | 14 samples, 23 periods | The 27 ring.data files of the run on 1015084 (24 of the spec check, 3 of the clock_order copy), fitted again on their first 14 samples: f0 within 0.008 point and Q within 5.3%, except at ss_hot, where the ring grows fastest (0.06 point and 11%). Every fit keeps all 14 samples. A one-off run of the 14-sample deck at tt (extracted, 1015084) read -1.4751% and Q -425, as the refit. |
-| supply | averaged over 40 periods, 48 run | over 10 periods, 18 run | A one-off run at tt on the extracted netlist of 1015084: 572.50 uA against the CI run's 572.6 uA, in 6.4 minutes against 18.6. |
-| settle | three transients one after the other | the same three at once (benches/settle_runs.py) | The script splits benches/settle.sp at its '* RUN' lines and runs each part in its own folder with one ngspice thread. On the schematic at tt (`signoff sim ... --schematic`) both forms give 0.034172% and 0.022956%. On the extracted netlist of 1015084 at tt the three runs took 11.5 minutes together, against 35.6 for the deck in the CI run, and gave integrator 1 ending 1.2214% short of its held value against 1.2211%; every value agrees within 9 uV, of the order of the deck's reltol of 1e-5 (that run took its model header from `signoff sim`). In the CI run of commit 5cc25a5 the three runs gave the values of the deck's run on 1015084 to every digit, at all three corners. |
+| commit ab15eef, before this step | two (`taskset -c 6,7`) | 3,506 s (58.4 min) | virtual environment 24, views 23, guard 0, tables 126, size 59, unit tests 241, signoff 3,017 (spec 2,132, faults 883), report tests 16 |
+| commit dcde8d2 | two (`taskset -c 0,1`) | 2,023 s (33.7 min), 57.7 CPU minutes | virtual environment 28, views 25 (25), guard 1 (0), tables 91 (179), size 42 (44), unit tests 178 (184), signoff 1,649 (2,993; spec 1,035, faults 614), report tests 9 (9) |
+| UNPINNED_ROW |
 
-The settle runs are three ngspice processes in one signoff run, so at times more processes than cores are busy; each stays one thread.
+The run on ab15eef shared the machine with other one-off runs on the other six cores. The CI service took 5,528 s for commit ab15eef, so its cores are about 1.6 times slower than these, and the run of dcde8d2 would take about 54 minutes on two of them.
 
-Tried and left, in one-off runs at tt unless named:
+A period of the extracted ring costs 3.3 CPU s here. A one-off run with `rusage` (the step 5 deck at tt, 23 periods) spent 77 s of its 98 s of transient in factoring the matrix and 20 s in loading the devices: 4,929 equations, with 108,000 non-zeroes of fill-in against 50,000 of the circuit. The supply networks make most of that fill-in and time. One-off runs of four ring periods at tt with the netlist edited:
 
-- Four or six periods of start-up in the settle deck, on the schematic: settle1 at ss_hot read 0.0340% and 0.0376% against 0.0385% with eight, so the bias and common mode have not settled; the deck keeps eight.
-- Looser settle tolerances, on the schematic: reltol 1e-4 reads settle1 at 0.0277% and 3e-5 at 0.0304%, against 0.0345% at 5e-6 and 0.0343% at 1e-5. With trtol = 1, reltol 5e-5 read 0.0344% in a quarter of the CPU time, but on the extracted netlist its first transient took as long as at 1e-5 (10.4 minutes for 600 ns). The deck keeps reltol 1e-5.
-- Two settle runs instead of three, reading integrator 2's end in its held run one period after the previous p1 ended: integrator 2 then read 0.0017% against 0.0230% on the schematic at tt, since the clocked run's first 5% of the phase edge moves the output by about 0.1 mV. Left.
-- `method=gear` in the ring deck, extracted: f0 -0.99% against -1.475% with the trapezoidal rule in the same run. The deck keeps the trapezoidal rule, with which all its checks were made.
-- The 9,089 resistors of VDD and VSS shorted in the ring deck, extracted: 4.4 minutes against 9.2, with f0 -1.59% against -1.48%. Half of every extracted run goes to the supply networks. In the one switch cell whose nodes were read from the extraction (tgate_cmfb), the VSS nodes sit at the tap contacts of its guard ring, two a contact; cells drawn with fewer tap contacts might cut that, which was not tried.
+| Netlist | Fill-in non-zeroes | Transient CPU s |
+|---|---|---|
+| as extracted | 108,237 | 15.2 |
+| VDD and VSS each cut to a spanning tree of its resistors | 61,259 | 6.2 |
+| VDD and VSS shorted | 32,613 | 6.3 |
 
-Each bench carries a time limit in signoff/resonator.toml of two to four times its slowest run in the CI run below. The architecture's 50 minutes for CI and the 2-core run (`taskset -c 0,1`) of review row 6 are not met: see section CI time below.
+So the cost lies in the loops of the supply networks: cut to trees, with every node of them kept, they cost no more than ideal supplies. Magic's resistance extraction draws a loop at every cut that joins two conductors of a net running side by side (in the OTA's tap rings, three nodes at each cut of the contact row, one each on the diffusion, the contact and the local interconnect), and signoff's reduction keeps the loops that join device terminals. Tried and left, with the layout of this step drawn again:
 
-### CI time
-
-`.ci/run` on a clean clone of commit 5cc25a5, with these changes, unpinned on eight cores with an empty HOME: green after 4,878 s (81 minutes), against 8,748 s on commit 1015084.
-
-| Stage | Time (s) |
-|---|---|
-| virtual environment | 30 |
-| views | 32 |
-| guard | 1 |
-| tables | 54 |
-| size | 63 |
-| unit tests (416 passed) | 302 |
-| signoff: spec check | 2,704 |
-| signoff: faults check | 1,674 |
-| signoff: the other checks | 2 |
-| report tests (4 passed, 16 listed misses) | 16 |
-
-In that run a ring run took 8 to 14 minutes, a supply run 7 to 9 and a settle run 15 to 19 (from the run folders' file times); the later ring runs shared the eight cores with the settle runs' nine processes. It is over the architecture's 50 minutes and under CI's limit of 120. A run on two cores (`taskset -c 0,1`) would take about four times as long and was not made; review row 6 stays open.
+- Tap rings contacted by short two-cut contacts at most 10 um apart, on all four sides, where the rings had one contact along each side: the extracted resistors fell from 11,660 to 7,157 (VSS from 6,052 to 3,430), and to 5,568 with contacts on the channel side alone. But each bulk terminal then reaches its contact through up to 10 um of tap diffusion, kiloohms, and the settle deck, at reltol 1e-5, took its time step down: the first 30 ns of its first transient took 349 CPU s against 5.6 s. A guard ring with so few contacts is a poorer guard as well. The rings keep their contacts, and the resistor count its 11,660, over the 4,000 this step asked for. The compact floorplan of step 5b-3 draws the supplies again, and the runs above say it should cut the loops of the supply networks without raising the resistance from a bulk terminal to its tap.
 
 ## Charge injection
 
@@ -257,34 +309,39 @@ Figures of `signoff run signoff/resonator.toml` in `.ci/run` on clean clones of 
 
 ## Results after extraction
 
-signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 539 devices, 4,387 capacitors and 10,081 resistors, 9,089 of them on VDD and VSS. Every resonator bench now runs on that netlist. Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit 5cc25a5 (14 ring samples and 10 supply periods; the run of commit 1015084, with 20 and 40, read within 0.06 point of f0, 11% of Q and 1.1 uA, and gave the same settle values to every digit), beside the schematic figures of step 4b (section Results on the schematic) and the predictions of `midtank.predict`:
+signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 539 devices, 4,386 capacitors and 11,660 resistors, 9,089 of them on VDD and VSS (signoff 1.6c, which counts 2,571 resistors on the other nets where step 5 counted 992 with the same layout). Every resonator bench runs on that netlist. Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit dcde8d2, pinned to two cores (section Bench times and CI time), beside those of step 5 from the CI run of commit 5cc25a5, whose benches started with eight periods from a guessed state (section Start-up state), and the predictions of `midtank.predict` at the transfers the settle bench gave:
 
-| Figure | Corner | Schematic, step 4b | Extracted | Predicted | Row |
+| Figure | Corner | Extracted, step 5 | Extracted, from rest | Predicted | Row |
 |---|---|---|---|---|---|
-| f0 error (%) | tt | 0.496 | -1.476 | -0.145 | +-1 |
-| f0 error (%) | ss_hot | 0.216 | -3.393 | -0.140 | +-1 |
-| f0 error (%) | ff_cold | 1.010 | -0.631 | -0.157 | +-1 |
-| f0 error (%), 20 mismatch samples | tt | 0.311 to 0.649 | -1.634 to -1.277 | | +-1 |
-| f0 error (%), 200 mV kick | tt | 0.402 | -1.789 | | +-1 |
-| Q | tt | 318 | -426 (grows) | 630 | >= 20 |
-| Q | ss_hot | 366 | -113 (grows) | 655 | >= 20 |
-| Q | ff_cold | 243 | 904 | 579 | >= 20 |
-| Q, 20 mismatch samples | tt | 245 to 313 | -603 to -284 (all grow) | | >= 20 |
-| supply (uA) | tt | 524.3 | 572.5 | 544.5 | <= 800 |
-| supply (uA) | ss_hot | 527.7 | 576.8 | 547.3 | <= 800 |
-| supply (uA) | ff_cold | 519.0 | 564.7 | 539.7 | <= 800 |
-| settle1 (%) | tt | 0.0343 at 456 mV | no figure: 212 mV transfer, 1.22% short of final | 0.006 | <= 0.1 |
-| settle1 (%) | ss_hot | 0.0386 at 451 mV | no figure: 380 mV transfer, 1.7% short of final | 0.041 | <= 0.1 |
-| settle1 (%) | ff_cold | 0.0439 at 463 mV | no figure: 197 mV transfer, 0.56% short of final | 0.00046 | <= 0.1 |
-| settle2 (%) | tt | 0.0230 at 460 mV | no figure: 197 mV transfer, 0.73% short of final | 0.00025 | <= 0.1 |
-| settle2 (%) | ss_hot | 0.0135 at 452 mV | no figure: 55 mV transfer | 0.0033 | <= 0.1 |
-| settle2 (%) | ff_cold | 0.0210 at 473 mV | no figure: 178 mV transfer, 0.18% short of final | 8.6e-06 | <= 0.1 |
-| area (um2) | | | 52,679 | | <= 30,000 |
+| f0 error (%) | tt | -1.476 | -1.340 | -0.145 | +-1 |
+| f0 error (%) | ss_hot | -3.393 | -2.753 | -0.140 | +-1 |
+| f0 error (%) | ff_cold | -0.631 | -0.521 | -0.157 | +-1 |
+| f0 error (%), 20 mismatch samples | tt | -1.634 to -1.277 | -1.506 to -1.165 | | +-1 |
+| f0 error (%), 200 mV kick | tt | -1.789 | -1.580 | | +-1 |
+| Q | tt | -426 (grows) | -508 (grows) | 630 | >= 20 |
+| Q | ss_hot | -113 (grows) | -145 (grows) | 655 | >= 20 |
+| Q | ff_cold | 904 | 574 | 579 | >= 20 |
+| Q, 20 mismatch samples | tt | -603 to -284 (all grow) | -693 to -357 (all grow) | | >= 20 |
+| supply (uA) | tt | 572.5 | 569.4 | 544.5 | <= 800 |
+| supply (uA) | ss_hot | 576.8 | 573.4 | 547.3 | <= 800 |
+| supply (uA) | ff_cold | 564.7 | 563.4 | 539.7 | <= 800 |
+| settle1 (%) | tt | no figure: 212 mV transfer | 1.285 at 432 mV | 0.0058 | <= 0.1 |
+| settle1 (%) | ss_hot | no figure: 380 mV transfer | no figure: integrator 2's transfer 386 mV; integrator 1 ends 2.0% short at 414 mV | 0.039 | <= 0.1 |
+| settle1 (%) | ff_cold | no figure: 197 mV transfer | 0.601 at 444 mV | 0.00044 | <= 0.1 |
+| settle2 (%) | tt | no figure | 0.688 at 416 mV | 0.00024 | <= 0.1 |
+| settle2 (%) | ss_hot | no figure | no figure: 386 mV transfer, 0.74% short | 0.0032 | <= 0.1 |
+| settle2 (%) | ff_cold | no figure | 0.265 at 437 mV | 7.9e-06 | <= 0.1 |
+| area (um2) | | 52,679 | 52,679 | | <= 30,000 |
 
-- The supply current rose by 46 uA to 49 uA and meets its row with 223 uA to spare; the model reads 5% low. Part of the rise is the clock generator charging the wiring of its lines: its bench draws 26 uA more at tt with 120 fF a line than with 30 fF.
+- From rest the f0 error moved by 0.11 to 0.64 point and Q grew in size, because the old start left a ring of 100 mV to 200 mV under the kick's and the extracted resonator's f0 and Q depend on the amplitude (section Start-up state). The rows missed before still miss, f0 and Q at tt and ss_hot.
+- The settle bench now gives figures at tt and ff_cold, where the start-up ring took the transfers under 400 mV before: integrator 1 ends 1.29% and 0.60% of its transfer short of its held value, 13 and 6 times the row, and integrator 2 0.69% and 0.26%. At ss_hot integrator 1 ends 2.0% short of a 414 mV transfer, and integrator 2's transfer of 386 mV is under the 400 mV the bench must give, so the bench fails there without a figure.
+- The supply current is 1 uA to 3 uA lower than in step 5, mostly from the tighter tolerance of the supply bench (section Start-up state), and meets its row with 227 uA to spare; the model reads 4% to 5% low.
+- The Q at ff_cold, 574 against 579 predicted, is now within the model's 25% band; the report test holds it (tests/report/test_predictions.py). Every other prediction of f0, Q and settling is a listed miss there, with these figures.
+- The run-to-run spread of the extraction: two CI runs of step 5 on one layout (commits 5cc25a5 and ab15eef) extracted netlists that differ in order and naming, and their figures moved by up to 0.008 point of f0 (sample 16, -1.5815% and -1.5895%), 4.6% of Q (sample 16, -346 and -361), 0.05 uA of supply current and 33 uV of a settle value. Each is well under its row's margin and the report bands.
+- Against the schematic of step 4b (section Results on the schematic) the supply current rose by 44 uA to 46 uA. Part of the rise is the clock generator charging the wiring of its lines: its bench draws 26 uA more at tt with 120 fF a line than with 30 fF.
 - f0 and Q meet their rows only at ff_cold, where the OTA is fastest.
 
-The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so Q is negative; at ff_cold it meets both rows. One-off runs of the ring bench at tt (`ngspice -b run.sp` in copies of signoff's run folder, with the extracted netlist of this layout edited; in the four runs with part of the capacitance the resistors are shorted) show where it comes from:
+The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so Q is negative; at ff_cold it meets both rows. One-off runs of the ring bench of step 5 at tt (eight periods of start-up and the long-form fit, `ngspice -b run.sp` in copies of signoff's run folder, with the extracted netlist of this layout edited; in the four runs with part of the capacitance the resistors are shorted) show where it comes from:
 
 | Run | f0 error (%) | Q |
 |---|---|---|
@@ -303,7 +360,7 @@ The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so 
 - The shift comes from the capacitance on the virtual grounds and top plates (100 fF to 136 fF on each virtual ground, 60 fF of it in the array's own trunks) and on the outputs and driven plates. In a stray-insensitive integrator these change only the feedback factor and the load, so they act through the OTA's settling, and the slow corner is the worst (f0 -3.39% at ss_hot). With every resistor shorted the ring is left with almost no damping (Q -8,488); with only the supplies' resistors shorted it still grows (Q -707), so the resistance of the signal paths adds to the growth that the capacitance starts.
 - With 50% more current in every branch of the OTAs and the bias cell (IBIAS 15 uA, outside the specification) the same netlist reads -0.40% and Q 503 at tt. The OTA needs more gm and bandwidth for the drawn loads. Its own supply row (200 uA) leaves about 6% of headroom, so that is a redesign of the OTA and its budget, with the parasitics above counted in the settling equation, and not a change of bias alone.
 - The clock lines carry 70 fF to 122 fF of wiring, against the 30 fF the clock generator was sized for. The clkgen bench with 120 fF a line still meets every clock row at the three corners (order 0.364 ns, non-overlap 1.15 ns at ff_cold, `signoff sim signoff/resonator.toml clkgen --at cwire=120f`), so the phase order holds.
-- The resonator rings from its start-up at every corner (it grows at tt and ss_hot and decays slowly at ff_cold), so the settle bench's first transfers miss their 400 mV floor and the bench gives no figure. Its values still show the cause: at the end of its phase integrator 1 is 1.22% (tt), 1.7% (ss_hot) and 0.56% (ff_cold) of its transfer short of the value it reaches when the phase is held, against 0.034% to 0.044% on the schematic (settle.values of the CI run). The settling predictions at the transfers of step 4b stand in the table for comparison.
+- In step 5 the resonator rang from its start-up at every corner, so the settle bench's first transfers missed their 400 mV floor and it gave no figure; from rest it gives figures at tt and ff_cold (above).
 
 ## Slow and cold
 
@@ -311,13 +368,13 @@ The supply and margin benches ran once on the schematic at ss -40 C, on the desi
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilt as its entry in signoff/resonator.toml says. signoff then runs the check or row the fault must fail, and the same on a clean copy.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilt as its entry in signoff/resonator.toml says. signoff then runs the check or row the fault must fail, and the same on a clean copy. Each fault names the row that reads it at the least CPU (architecture, Planted faults): a ring row at three corners costs three ring runs, where the f0 and q rows cost 20 and settle1 three settle runs of about four ring runs each.
 
 | Fault | Patch | Must fail | Figure in the copy | Clean figure | Caught |
 |---|---|---|---|---|---|
-| feedback_cap | Cb of integrator 1 written 1.5% wider and longer in the netlist, about 3% larger | f0_corners | -1.473% (tt), -3.393% (ss_hot), -0.629% (ff_cold): the copy's extracted netlist holds the sized Cb (every MIM 4.61 um), so its figures are the clean ones | -1.476%, -3.393%, -0.631% | no (listed): the row fails without the fault, so signoff finds it can catch nothing |
-| clock_order | P1D and P2D switch with P1 and P2 | f0_corners | -0.540% (tt), -2.507% (ss_hot), +0.765% (ff_cold); the ring grows at all three, Q -73 to -89 | -1.476%, -3.393%, -0.631% | no (listed): as feedback_cap |
-| tail_halved | OTA tail at 7 of 14 fingers | settle1 | no figure at any corner: integrator 1's transfers are 287, 283 and 300 mV, and it ends 6.5% (tt), 10.8% (ss_hot) and 3.7% (ff_cold) short of its held final value | no figure at any corner (1.22%, 1.7% and 0.56% short) | no (listed): as feedback_cap |
+| feedback_cap | every sub-unit of Cb of integrator 1 drawn and written 1.5% wider and longer (4.68 um), about 3% larger; the array's pitch widens to fit them, and LVS matches | f0_corners | +0.421% (tt), -1.062% (ss_hot), +1.282% (ff_cold), 1.69 to 1.80 points above the clean figures | -1.340%, -2.753%, -0.521% | no (listed): the row fails without the fault, so signoff finds it can catch nothing |
+| clock_order | P1D and P2D switch with P1 and P2 | q_corners | Q -94.6 (tt), -85.1 (ss_hot), -77.3 (ff_cold): the ring grows at every corner | -508, -145, 574 | no (listed): as feedback_cap |
+| tail_halved | OTA tail at 7 of 14 fingers; the copy writes its own start-up state (`make views startup`) | q_corners | Q -46.8 (tt), -29.3 (ss_hot), -93.7 (ff_cold), f0 -8.4% to -12.5% | -508, -145, 574 | no (listed): as feedback_cap |
 | guard_ring | no tap in the P+ ring around the OTA's input quad | `make guard` | "cell ota: 16 input-pair gates not enclosed by a closed P+ tap ring" | every cell passes | yes |
 
-Figures of signoff's faults check in `.ci/run` on commit 5cc25a5, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 1,674 s; the copies' figures are read from their run folders with benches/ring_post.py and settle.values. Each fault copy runs its benches two at a time, and signoff stops a fault after 60 minutes. In the run on commit 1015084 feedback_cap ran the 23 runs of the f0 row and tail_halved its settle runs one transient after another, and both were stopped at 60 minutes; now feedback_cap runs the three corners of f0_corners and each settle run's three transients go at once (section Bench times), and every copy finished. The rows now run on the extracted resonator, which misses f0 and settle1 at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing. The feedback_cap copy rebuilds its netlists only: a larger sub-unit does not fit the array's pitch and the layout writer's DRC stops it, so the drawn array keeps the sized Cb and the extracted resonator does not carry the fault. That fault needs a layout of its own, such as a wider pitch for the whole array with Cb's plates alone drawn larger. The clock_order copy's growing ring (Q -73 at ff_cold against 904 clean) is its clearest mark after extraction; f0_corners, the row it was planted against (design review R3-2), misses it. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
+Figures of signoff's faults check in `.ci/run` on commit dcde8d2 pinned to two cores, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 614 s; the copies' figures are read from their run folders. The rows run on the extracted resonator, which misses f0 and Q at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing, although each copy moves its row at ff_cold past the limit where the clean resonator meets it. The feedback_cap copy now carries the fault in its layout as well: in step 5 its layout writer refused the larger sub-units, so its extracted resonator kept the sized Cb. Without its own start-up state the tail_halved copy failed its start-up check in a one-off run (VG2's common mode moved 49 mV in the last start-up period, on the layout with sparse tap contacts tried in this step), because halving the tail moves the OTA's input common mode at rest. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
