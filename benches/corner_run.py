@@ -1,11 +1,8 @@
-"""A resonator bench at the corner and sample that signoff runs (a [[bench]] with command =).
+"""Runs a resonator bench from the state at rest of the corner that signoff names: corner_run.py DECK [POST].
 
-Usage: corner_run.py DECK [POST]. The deck starts from the resonator's state at rest, which differs from
-corner to corner and between the schematic and the extracted netlist, so it includes the typical state of
-the extracted resonator (startup/tt.spice) and this script puts in the state of $SIGNOFF_CORNER, from
-startup/schematic/ where the netlist is the schematic. It writes $SIGNOFF_DIR/run.sp from signoff's netlist, the deck and signoff's header, runs
-it with ngspice, prints every 'name = number' line of its log as signoff does for a plain deck, and then
-runs the post script, if any, in the same folder.
+The state differs from corner to corner and between the schematic and the extracted netlist, so the deck
+includes the typical state of the extracted resonator (startup/tt.spice) and this script puts in the
+corner's own, from startup/schematic/ for the schematic.
 """
 import os
 import re

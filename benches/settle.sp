@@ -3,8 +3,7 @@
 * integrator 1's first integration after the step, and run 2 the p1 of period 5, integrator 2's; each
 * held phase lasts 250 ns, ten half periods. benches/settle_post.py takes the settling error of each
 * integrator as |v(end) - v(final)| / |v(final) - v(start)| (architecture, Settling error definition).
-* signoff runs the three at once through benches/settle_runs.py, which splits the deck at its '* RUN'
-* lines; `ngspice -b` on a whole deck runs them one after the other.
+* The three run one after the other in one ngspice process.
 .param hold=0
 .param cout=150f
 .csparam high={0.95*vdd}
@@ -42,7 +41,7 @@ Cl2n out2n 0 {cout}
 .option klu
 
 .nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1d)=0 v(xdut.p1db)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.p2d)={vdd} v(xdut.p2db)=0
-* The start-up state of the corner: benches/settle_runs.py puts in the file of the corner that signoff runs.
+* START-UP STATE: benches/corner_run.py puts in the state of the corner that signoff runs
 .include startup/tt.spice
 
 .control

@@ -1,9 +1,7 @@
-* START-UP CHECK
-* Included in the .control section after the first transient. Every resonator bench starts from the state at
-* rest and gives its stimulus after two periods. This writes the change of each common-mode node over the
-* last start-up period (50 ns to 100 ns, both in p2) and of each differential output between two of its holds
-* (integrator 1 at 25 ns and 75 ns, integrator 2 at 50 ns and 100 ns) to startup.values, where the bench's
-* post script holds them to midtank.post's limits.
+* START-UP CHECK, after the first transient of every resonator bench
+* Each common-mode node at both ends of the last start-up period (50 ns and 100 ns, both in p2) and each
+* differential output at two of its holds (integrator 1 at 25 ns and 75 ns, integrator 2 at 50 ns and 100 ns),
+* for the bench's post script.
 let startup_one = v(out1p) - v(out1n)
 let startup_two = v(out2p) - v(out2n)
 let startup_out1 = (v(out1p) + v(out1n)) / 2
