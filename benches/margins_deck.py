@@ -27,8 +27,13 @@ Cl2n out2n 0 {cout}
 .nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1d)=0 v(xdut.p1db)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.p2d)={vdd} v(xdut.p2db)=0
 .include startup/tt.spice
 
+* At the default tolerance the common mode drifts by some 5 mV a period (resonator note, Start-up state).
+.option reltol=1e-4
+
 .control
 set num_threads=1
+* the nodes of the start-up check
+save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.cm1) v(xdut.cm2) v(xdut.vcmi)
 * Diode-connected devices and the VCMI capacitor are left out: vds = vgs keeps a diode saturated.
 """
 

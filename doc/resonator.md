@@ -161,7 +161,7 @@ Each bench is an ngspice deck in benches/ that instantiates `resonator`, feeds i
 - **ring** (benches/ring.sp, benches/ring_post.py): two periods at rest, one period of differential kick (100 mV, or 200 mV in the row f0_kick2), then both integrator outputs sampled once a period while each holds, integrator 1 from 175 ns and integrator 2 from 200 ns, ten samples of each (13 periods a run). `midtank.measure.recursion_fit` fits them as the two-state recursion x(n+1) = A x(n) + c; the pole pair of A gives ring.f0_error_pct and ring.q, and a ring that grows gives its f0 and a negative Q (design equations note, Ring fit). The deck runs at reltol = 1e-4: in one-off runs of an earlier form of the deck the f0 error at the default 1e-3 moved by 0.6 percentage point between a largest time step of 0.2 ns and 0.05 ns, while at 1e-4 it stayed within 0.02 point from 0.05 ns to no limit.
 - **settle** (benches/settle.sp, benches/settle_post.py): inputs of +112.5 mV and -112.5 mV differential in periods 2 and 3 bring both outputs to -225 mV; the step of period 4 (+225 mV) moves integrator 1 by about +450 mV, and integrator 2 moves by a1 times that in the next p1. No output leaves +-225 mV, inside the 770 mV differential swing at which the PMOS cascodes leave saturation at ss 85 C. Three transients of the same stimulus, one after the other in one ngspice process: clocked (6 periods), with integrator 1's first integration phase held 250 ns (9.8 periods), and with integrator 2's held 250 ns (10.3 periods). The end of a phase is where the first of its top-plate lines leaves its rail by 5% of VDD; the start is the CLK edge that begins it. The post script prints int1_error_pct and int2_error_pct with each transfer, and fails when a transfer is under 20% of the step, under 400 mV, or leaves the swing (tests/test_post.py). The rows settle1_transfer and settle2_transfer print the transfers at every corner.
 - **supply** (benches/supply.sp, benches/startup_post.py): zero input, the average supply current, IBIAS included, over the ten periods after the two at rest, at reltol = 1e-4 (section Start-up state).
-- **margins** (benches/margins.sp, written by benches/margins_deck.py): zero input, |VDS| - |VDSAT| of every OTA and bias device at the end of each integration phase after the two periods at rest. It reads devices by their schematic names, so it runs with `--schematic` only, and no row uses it.
+- **margins** (benches/margins.sp, written by benches/margins_deck.py): zero input, |VDS| - |VDSAT| of every OTA and bias device at the end of each integration phase after the two periods at rest, at reltol = 1e-4 as the supply bench. It reads devices by their schematic names, so it runs with `--schematic` only, and no row uses it. The least margin is 133 mV at tt and 140 mV at ss_hot (xbias.xmp0; `signoff sim signoff/resonator.toml margins --corner tt,ss_hot --schematic --samples 0` on commit 4059014 with this deck).
 - **startup** (benches/startup.sp): zero input for 24 periods from the state at rest, every held node written each half period, for `midtank startup`; no row uses it.
 
 The settle deck runs at reltol = 1e-5, vntol = 10 nV and abstol = 10 fA, and writes its values with twelve digits. Its numerical floor was shown once in step 4b with the ideal-element stand-in tests/cases/ideal_resonator_cell.spice (gain-of-1e4 OTAs, 10 Ohm switches, phases from CLK): every clocked value equalled its held value to the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer, so the floor is below 1e-5 %. That run was made with the eight-period deck of step 4b and was not repeated with the two-period deck.
@@ -255,9 +255,9 @@ A ring run took 41 s to 59 s, with some 5 s of it loading the netlist, a settle 
 |---|---|---|---|
 | commit ab15eef, before this step | two (`taskset -c 6,7`) | 3,506 s (58.4 min) | virtual environment 24, views 23, guard 0, tables 126, size 59, unit tests 241, signoff 3,017 (spec 2,132, faults 883), report tests 16 |
 | commit dcde8d2 | two (`taskset -c 0,1`) | 2,023 s (33.7 min), 57.7 CPU minutes | virtual environment 28, views 25 (25), guard 1 (0), tables 91 (179), size 42 (44), unit tests 178 (184), signoff 1,649 (2,993; spec 1,035, faults 614), report tests 9 (9) |
-| UNPINNED_ROW |
+| commit 4059014 (notes and comments after dcde8d2) | eight, unpinned | 1,072 s (17.9 min), 66.9 CPU minutes | virtual environment 26, views 25 (24), guard 0 (0), tables 31 (213), size 51 (59), unit tests 219 (253), signoff 707 (3,419; spec 397, faults 309), report tests 13 (15) |
 
-The run on ab15eef shared the machine with other one-off runs on the other six cores. The CI service took 5,528 s for commit ab15eef, so its cores are about 1.6 times slower than these, and the run of dcde8d2 would take about 54 minutes on two of them.
+The run on ab15eef shared the machine with other one-off runs on the other six cores. Unpinned, the same work took 66.9 CPU minutes against 57.7 on two cores; we did not trace the difference. Every run ended SIGNOFF OPEN, with every failing item on signoff/pending. The CI service took 5,528 s for commit ab15eef, so its cores are about 1.6 times slower than these, and the run of dcde8d2 would take about 54 minutes on two of them.
 
 A period of the extracted ring costs 3.3 CPU s here. A one-off run with `rusage` (the step 5 deck at tt, 23 periods) spent 77 s of its 98 s of transient in factoring the matrix and 20 s in loading the devices: 4,929 equations, with 108,000 non-zeroes of fill-in against 50,000 of the circuit. The supply networks make most of that fill-in and time. One-off runs of four ring periods at tt with the netlist edited:
 
