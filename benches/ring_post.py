@@ -19,8 +19,7 @@ def main() -> int:
     try:
         # Under mismatch each sample has its own state at rest, so it starts with a small ring of its own; the
         # recursion takes any ring with its constant, and only the common mode must have settled.
-        changes = post.startup_changes(Path(folder) / "startup.values")
-        name, change = post.check_startup(changes, differential=None)
+        startup = post.startup_report(Path(folder) / "startup.values", differential=None)
         fit = post.ring(Path(folder) / "ring.data", Spec().fs)
     except MidtankError as error:
         print(f"ring_post: {error}", file=sys.stderr)
@@ -31,8 +30,7 @@ def main() -> int:
         print(f"fit: the ringing grows (r = {fit.r:.6f})")
     print(f"fit: residual {fit.residual * 1e6:.2f} uV, ln r {math.log(fit.r):.3g} +- {fit.log_r_error:.2g}, "
           f"{fit.samples} samples of each output")
-    print(f"start-up: largest common-mode change {name} {change * 1e3:.4f} mV; differential outputs "
-          f"{changes['one'] * 1e3:.4f} mV and {changes['two'] * 1e3:.4f} mV")
+    print(startup)
     return 0
 
 

@@ -15,7 +15,7 @@ def main() -> int:
         print("settle_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        startup, change = post.check_startup(post.startup_changes(Path(folder) / "startup.values"))
+        startup = post.startup_report(Path(folder) / "startup.values")
         first, second = post.settle(Path(folder) / "settle.values", post.SETTLE_STEP, post.SETTLE_LEAST,
                                     post.SETTLE_SWING)
     except MidtankError as error:
@@ -28,7 +28,7 @@ def main() -> int:
         print(f"int{stage}_transfer_mv = {transfer.step * 1e3:.3f}")
     name, value = post.worst(errors)
     print(f"worst: {name} at {value * 100:.6g} %")
-    print(f"start-up: largest change {startup} {change * 1e3:.4f} mV")
+    print(startup)
     return 0
 
 

@@ -16,13 +16,10 @@ def main() -> int:
         return 1
     try:
         # The mean supply current and the saturation margins take any differential start.
-        changes = post.startup_changes(Path(folder) / "startup.values")
-        name, change = post.check_startup(changes, differential=None)
+        print(post.startup_report(Path(folder) / "startup.values", differential=None))
     except MidtankError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1
-    print(f"start-up: largest common-mode change {name} {change * 1e3:.4f} mV; differential outputs "
-          f"{changes['one'] * 1e3:.4f} mV and {changes['two'] * 1e3:.4f} mV")
     return 0
 
 

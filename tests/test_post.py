@@ -304,3 +304,12 @@ def test_startup_script_fails_without_data(tmp_path):
     result = _script("startup_post.py", tmp_path)
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+def test_the_start_up_report_holds_the_differential_only_where_asked(tmp_path):
+    path = _startup(tmp_path / "startup.values", {"one": 2 * post.STARTUP_DIFFERENTIAL_LIMIT, "vcmi": 1e-4})
+    line = post.startup_report(path, differential=None)
+    assert line.startswith("start-up: largest checked change vcmi 0.1000 mV")
+    assert f"differential outputs {2 * post.STARTUP_DIFFERENTIAL_LIMIT * 1e3:.4f} mV" in line
+    with pytest.raises(MidtankError, match="one changed by"):
+        post.startup_report(path)

@@ -88,6 +88,14 @@ def check_startup(changes: dict[str, float], common: float = STARTUP_COMMON_LIMI
     return name, changes[name]
 
 
+
+def startup_report(path: Path, differential: float | None = STARTUP_DIFFERENTIAL_LIMIT) -> str:
+    """Checks a bench's start-up from its startup.values; returns the line that its post script prints."""
+    changes = startup_changes(path)
+    name, change = check_startup(changes, differential=differential)
+    return (f"start-up: largest checked change {name} {change * 1e3:.4f} mV; differential outputs "
+            f"{changes['one'] * 1e3:.4f} mV and {changes['two'] * 1e3:.4f} mV")
+
 # SETTLE
 # A transfer is at least this fraction of the step, or the error ratio means nothing (review row 10).
 LEAST_TRANSFER = 0.2

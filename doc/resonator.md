@@ -335,7 +335,7 @@ signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 5
 
 - From rest the f0 error moved by 0.11 to 0.64 point and Q grew in size, because the old start left a ring of 100 mV to 200 mV under the kick's and the extracted resonator's f0 and Q depend on the amplitude (section Start-up state). The rows missed before still miss, f0 and Q at tt and ss_hot.
 - The settle bench now gives figures at tt and ff_cold, where the start-up ring took the transfers under 400 mV before: integrator 1 ends 1.29% and 0.60% of its transfer short of its held value, 13 and 6 times the row, and integrator 2 0.69% and 0.26%. At ss_hot integrator 1 ends 2.0% short of a 414 mV transfer, and integrator 2's transfer of 386 mV is under the 400 mV the bench must give, so the bench fails there without a figure.
-- The supply current is 1 uA to 3 uA lower than in step 5, mostly from the tighter tolerance of the supply bench (section Start-up state), and meets its row with 227 uA to spare; the model reads 4% to 5% low.
+- The supply current is 1.3 uA to 3.4 uA lower than in step 5, mostly from the tighter tolerance of the supply bench (section Start-up state), and meets its row with 227 uA to spare; the model reads 4% to 5% low.
 - The Q at ff_cold, 574 against 579 predicted, is now within the model's 25% band; the report test holds it (tests/report/test_predictions.py). Every other prediction of f0, Q and settling is a listed miss there, with these figures.
 - The run-to-run spread of the extraction: two CI runs of step 5 on one layout (commits 5cc25a5 and ab15eef) extracted netlists that differ in order and naming, and their figures moved by up to 0.008 point of f0 (sample 16, -1.5815% and -1.5895%), 4.6% of Q (sample 16, -346 and -361), 0.05 uA of supply current and 33 uV of a settle value. Each is well under its row's margin and the report bands.
 - Against the schematic of step 4b (section Results on the schematic) the supply current rose by 44 uA to 46 uA. Part of the rise is the clock generator charging the wiring of its lines: its bench draws 26 uA more at tt with 120 fF a line than with 30 fF.
