@@ -12,7 +12,7 @@ define stage
 @start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times > $$record; cpu=$$(awk 'NR == 2 { split($$1, u, "m"); split($$2, s, "m"); printf "%d", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' $$record); rm -f $$record; echo "stage $(1): $$(( $$(date +%s) - start )) s, $$cpu CPU s"; exit $$status
 endef
 
-.PHONY: all views layout startup tables size test guard pending signoff report check clean
+.PHONY: all views layout startup parasitics tables size test guard pending signoff report check clean
 
 all: views size
 
@@ -26,6 +26,11 @@ layout:
 # written again after any change of the design or its layout (resonator note, Start-up state).
 startup:
 	$(call stage,startup,$(MIDTANK) startup)
+
+# The drawn parasitics of the loop's nets, from the netlist of the last signoff run; written again after any
+# change of the layout (design equations note, Drawn parasitics).
+parasitics:
+	$(call stage,parasitics,$(MIDTANK) parasitics build/signoff/resonator/netlists/resonator.spice)
 
 tables:
 	$(call stage,tables,$(MIDTANK) tables --pdk sky130)

@@ -1,7 +1,7 @@
 Design review of the resonator plan
 ===================================
 
-Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, rows R3-1 to R3-5 from the review of steps 4a, 4b and 5, rows R5-1 and R5-2 from the build of step 5 itself (R5-2 has no fix yet), and rows R5b-1 to R5b-5 from the review of the step 5b repairs. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
+Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, rows R3-1 to R3-5 from the review of steps 4a, 4b and 5, rows R5-1 and R5-2 from the build of step 5 itself (R5-2 has no fix of the design yet), and rows R5b-1 to R5b-5 from the review of the step 5b repairs. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
    * - R5-2
      - The resonator met f0 and Q on the schematic but, extracted with wire resistance, misses f0 at tt (-1.48%) and ss_hot (-3.45%) and rings up there: the layout's capacitance on the virtual grounds, top plates, outputs and driven plates slows the OTA's settling, and the wiring resistance takes the last of the damping.
      - high
-     - Open. More gm and bandwidth in the OTA, within its supply row, with the extracted capacitance of each node counted in the settling equation; a shorter route for integrator 2's virtual grounds.
-     - Step 5: the rows f0, q, f0_corners, q_corners, settle1 and settle2 after extraction (on signoff/pending with their figures), and the one-off ring runs of the resonator note (section Results after extraction), among them -0.40% and Q 503 at tt with IBIAS at 15 uA.
+     - Open for the design: more gm and bandwidth in the OTA, within its supply row (step 5b-4), and a floorplan with less capacitance on the loop's nets and less coupling between their two sides (step 5b-3). The model now predicts the failure: each integrator's incomplete transfer is split into a part that arrives late and a part that is lost, the next stage's capacitor starts each phase empty, and every node carries the drawn wiring of the parasitics view in the differential half circuit, the junctions of its transistors and the OTA's input with its Miller part (design equations note, sections Settling in the loop and Drawn parasitics).
+     - Step 5: the rows f0, q, f0_corners, q_corners, settle1 and settle2 after extraction (on signoff/pending with their figures), and the one-off ring runs of the resonator note (section Results after extraction), among them -0.40% and Q 503 at tt with IBIAS at 15 uA. Step 5b-2: the hand checks of the loop's poles and of the transfer's parts (tests/test_design.py); the second simulation, the resonator of ideal elements with finite gm and the drawn capacitances and switch resistances, within 0.033 point of f0 and 1.2% of Q at 0.1%, 1% and 5% missing (tests/test_drawn_resonator.py); and the model with the parasitics view against the extracted figures at tt, ss_hot and ff_cold (tests/report/test_predictions.py; resonator note, section Prediction after extraction), which predicts the growing ring at tt and ss_hot, f0 within 0.3 point at tt and ff_cold and settling within its band at tt and ff_cold, and misses Q at every corner and f0 at ss_hot by 0.32 point, listed with their gaps.
    * - R5b-1
      - The CPU budget did not close on two cores: the plan's table added to 120 CPU minutes while it allowed 6 CPU s a period where the repair of the benches reached 10, counted each settle transient at seven periods, and left out the fault copies' own rebuild and extraction.
      - high
@@ -126,7 +126,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The check of the settling-in-the-loop model could pass while the model is six times off: with 10 Ohm switches in the ideal-element resonator the whole missing part comes back in the hold, while in the extracted resonator most of it was lost.
      - medium
      - The ideal-element resonator gets the drawn switch resistances and top-plate capacitances, and the model is held against the first layout's extracted figures before any sizing uses it.
-     - Step 5b-2 (not built yet; midtank:prediction on signoff/pending).
+     - Step 5b-2: tests/cases/drawn_resonator.sp carries the drawn switch resistances with their wires (500 Ohm to 582 Ohm at the top plates) and the top-plate nets' 170 fF, and the model agrees with it within the bands at 0.1%, 1% and 5% missing; at 1% the same case with every missing part taken as late reads Q -72.8 against -349.1, so the check fails on a wrong split (tests/test_drawn_resonator.py::test_the_check_fails_if_every_missing_part_came_late). The model with the parasitics view is held against the first layout's extracted figures in tests/report/test_predictions.py: at tt it has 1.17% of integrator 1's transfer missing at the phase end (the settle bench reads 1.29% short), 0.51% of it late and 0.66% lost, and the ring growing (Q -276 against -508). The Q gaps and f0 at ss_hot are listed misses, and the one-off runs of the resonator note give the switches' charge injection, which the model does not have, as the part left.
    * - R5b-4
      - The noise short form reads about 20% high in power, because each sampled output carries the OTA's own closed-loop noise, which is not part of the state.
      - medium

@@ -56,6 +56,46 @@ def test_criterion():
     assert design.q_criterion(5e6, 1e6) == pytest.approx(8.660, abs=1e-3)
 
 
+def test_settled_transfers_leave_the_finite_gain_poles():
+    # z^2 - (p1 + p2 - g1 g2 a1 a2) z + p1 p2, as the architecture writes it, against the state matrix
+    root = math.sqrt(2)
+    (p1, p2), (g1, g2) = design._leaks(300, 1 + root, root)
+    roots = np.roots([1, -(p1 + p2 - g1 * g2 * 2), p1 * p2])
+    upper = roots[np.argmax(roots.imag)]
+    result = design.resonance(root, root, 300, 1 + root, root, (design.SETTLED, design.SETTLED))
+    assert result.radius == pytest.approx(abs(upper), abs=1e-12)
+    assert result.theta == pytest.approx(np.angle(upper), abs=1e-12)
+
+
+def test_late_part_from_integrator_1_to_2_hand_check():
+    # (1 + 2e) w^2 - 2e w + 1 in w = 1/z: the z roots have the product 1 + 2e
+    late = design.Transfer(missing=0.01, missing_next=0.01, late=0.01)
+    result = design.resonance(2, 1, math.inf, 2, 1, (late, design.SETTLED))
+    assert result.radius == pytest.approx(math.sqrt(1.02), abs=1e-12)
+    assert result.q == pytest.approx(result.theta / (2 * math.log(1 / math.sqrt(1.02))), rel=1e-9)
+    assert result.q == pytest.approx(-78.8, abs=0.05)
+
+
+def test_a_lost_part_is_a_gain_error():
+    lost = design.Transfer(missing=0.01, missing_next=0.01, late=0.0)
+    result = design.resonance(2, 1, math.inf, 2, 1, (lost, design.SETTLED))
+    assert result.radius == 1.0
+    assert result.q == math.inf
+    assert result.f0_error_pct == pytest.approx(-0.64, abs=0.005)
+    assert result.f0_error_pct == pytest.approx(design.f0_shift_pct(-0.01), abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, grows", [(0.95, False), (1.05, True)])
+def test_late_part_against_the_finite_gain_damping(scale, grows):
+    # a ring decays while the late part is under the damping of finite gain a sample and grows past it
+    settled = design.resonance(2, 1, 1000, 2, 1)
+    damping = math.log(1 / settled.radius)
+    part = scale * damping
+    result = design.resonance(2, 1, 1000, 2, 1, (design.Transfer(part, part, part), design.SETTLED))
+    assert (result.radius > 1) is grows
+    assert (result.q < 0) is grows
+
+
 # RATIOS
 
 def test_ratios_have_an_exact_product_of_two():
@@ -99,6 +139,41 @@ def test_a_step_just_inside_the_linear_range_does_not_slew():
     assert design.settling(INTEGRATOR, amplifier, 0.4, 22e-9).slew_time == 0
     amplifier = design.Amplifier(0.9e-3, 90e-6, kick * 0.999, math.inf)
     assert design.settling(INTEGRATOR, amplifier, 0.4, 22e-9).slew_time > 0
+
+
+def test_with_ideal_switches_the_late_part_is_what_the_virtual_ground_holds():
+    # At the phase end the missing charge sits on the virtual ground's island; when the switch opens,
+    # Cs takes its share away and only that of Cp and C1 reaches the output in the hold:
+    # late / missing = (70 + 200) / (70 + 200 + 480) fF.
+    tau = INTEGRATOR.c_effective / (INTEGRATOR.beta * LINEAR.gm)
+    part = design.transfer(INTEGRATOR, LINEAR, 5 * tau, 40 * tau)
+    assert part.late == pytest.approx(part.missing * 270 / 750, rel=1e-5)
+    assert part.lost == pytest.approx(part.missing * 480 / 750, rel=1e-5)
+
+
+def test_behind_a_slow_switch_the_missing_part_is_lost():
+    # An OTA far faster than the switch: the charge left on Cs behind 2 kOhm at 5 RC is exp(-5) of it,
+    # and none of it comes back in the hold.
+    integrator = dataclasses.replace(INTEGRATOR, r_switch=2e3)
+    fast = design.Amplifier(10.0, 1.0, math.inf)
+    part = design.transfer(integrator, fast, 5 * 2e3 * 480e-15, 1e-9)
+    assert part.missing == pytest.approx(math.exp(-5), rel=1e-3)
+    assert abs(part.late) < 1e-6
+
+
+def test_an_empty_next_capacitor_charges_through_its_switches():
+    # With a fast OTA the output is stiff, so the next stage's capacitor, empty at the start, still lacks
+    # exp(-t / (R C)) of the output's starting value at the end.
+    integrator = dataclasses.replace(INTEGRATOR, c_next=280e-15, r_next=8e3)
+    fast = design.Amplifier(10.0, 1.0, math.inf)
+    part = design.transfer(integrator, fast, 3 * 8e3 * 280e-15, 1e-9)
+    assert part.behind == pytest.approx(math.exp(-3), rel=1e-3)
+    assert abs(part.shift) < 1e-5
+
+
+def test_a_phase_that_never_starts_fails():
+    with pytest.raises(MidtankError):
+        design.transfer(INTEGRATOR, LINEAR, 0.0, 1e-9)
 
 
 def test_settling_that_never_ends_fails():

@@ -51,8 +51,9 @@ def test_least_gain_meets_the_q_target_just_so():
     caps = size._capacitors(ratio, 200e-15)
     gain = size.least_gain(SPEC, ratio, caps, 70e-15)
     s1, s2 = (caps["cin"] + caps["cb"] + 70e-15) / caps["c1"], (caps["ca"] + 70e-15) / caps["c2"]
-    meets = design.resonance(2, 1, gain, s1, s2)
-    short = design.resonance(2, 1, gain * 0.98, s1, s2)
+    held = (70e-15 / caps["c1"], 70e-15 / caps["c2"])
+    meets = design.resonance(2, 1, gain, s1, s2, held=held)
+    short = design.resonance(2, 1, gain * 0.98, s1, s2, held=held)
     assert meets.q >= 20 and abs(meets.f0_error_pct) <= 0.5
     assert short.q < 20 or abs(short.f0_error_pct) > 0.5
 

@@ -745,8 +745,8 @@ def net_of(node: str) -> str:
     return node.split("__", 1)[0].upper()
 
 
-def read_extraction(text: str, kit: str = "sky130") -> Extraction:
-    """MIM devices and wiring capacitance of an extracted capbank or resonator netlist, pieces summed by net."""
+def cards(text: str) -> list[str]:
+    """The lines of a netlist with continuations joined and comments and blank lines left out."""
     lines = []
     for raw in text.splitlines():
         raw = raw.strip()
@@ -754,6 +754,12 @@ def read_extraction(text: str, kit: str = "sky130") -> Extraction:
             lines[-1] += " " + raw[1:]
         elif raw and not raw.startswith("*"):
             lines.append(raw)
+    return lines
+
+
+def read_extraction(text: str, kit: str = "sky130") -> Extraction:
+    """MIM devices and wiring capacitance of an extracted capbank or resonator netlist, pieces summed by net."""
+    lines = cards(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MidtankError("extracted netlist: no .subckt line")
 

@@ -261,8 +261,8 @@ class Design:
         return tuple(found)
 
 
-# Sections of a design file; [requirements] and [predicted] are notes of the sizing and are not read
-SECTIONS = ("ota", "bias", "switches", "capbank", "requirements", "predicted")
+# Sections of a design file; [requirements], [predicted] and [drawn] are notes of the sizing and are not read
+SECTIONS = ("ota", "bias", "switches", "capbank", "requirements", "predicted", "drawn")
 
 
 def load(path: str | Path) -> Design:

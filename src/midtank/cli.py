@@ -112,7 +112,12 @@ def _size(args) -> int:
     result = size.plan(requirements, corners, design.ratios())
     name = Path(args.spec).stem
     out = Path(args.out) if args.out else Path("build") / name / "design.toml"
-    size.write(result, corners, args.spec, args.design, out)
+    view = Path(args.parasitics) if args.parasitics else Path("views") / name / "parasitics.toml"
+    drawn = None
+    if args.parasitics or view.exists():
+        sized = cells.parse(size.design_text(result, corners, args.spec, args.design), out)
+        drawn = size.drawn(result, corners, requirements, sized, view)
+    size.write(result, corners, args.spec, args.design, out, drawn, str(view))
 
     ratio = result.ratio
     print(f"criterion sqrt(3) f0/BW = {design.q_criterion(requirements.f0, requirements.bandwidth):.2f}, "
@@ -141,6 +146,17 @@ def _size(args) -> int:
         print(f"the OTA of {args.design} is short of gm at {len(short)} of {len(corners)} corners: "
               f"{weakest.amplifier.gm * 1e6:.0f} uS at {weakest.name} against {result.gm * 1e6:.0f} uS")
     print(f"wrote {out}")
+    return 0
+
+
+def _parasitics(args) -> int:
+    from . import parasitics
+
+    view = parasitics.read(args.netlist, args.kit)
+    path = parasitics.write(view, Path(args.out), args.netlist)
+    for line in parasitics.summary(view):
+        print(line)
+    print(f"wrote {path}")
     return 0
 
 
@@ -182,6 +198,8 @@ def main(argv: list[str] | None = None) -> int:
     sizing.add_argument("--kit", default="sky130", help="process kit (default sky130)")
     sizing.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
     sizing.add_argument("--out", help="output file (default build/<spec name>/design.toml)")
+    sizing.add_argument("--parasitics", help="parasitics view of a drawn layout, for its predictions "
+                                             "(default views/<spec name>/parasitics.toml where it exists)")
     sizing.set_defaults(run=_size)
 
     model = commands.add_parser("model", help="OTA figures from the gm/ID tables at the five sizing corners")
@@ -190,6 +208,14 @@ def main(argv: list[str] | None = None) -> int:
     model.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
     model.add_argument("--load", type=float, default=600, help="load on each output in fF (default 600)")
     model.set_defaults(run=_model)
+
+    wiring = commands.add_parser("parasitics", help="wiring capacitance and resistance of the resonator's nets, "
+                                                    "from the netlist that signoff extracted")
+    wiring.add_argument("netlist", help="extracted netlist, such as build/signoff/resonator/netlists/resonator.spice")
+    wiring.add_argument("--out", default="views/if5m/parasitics.toml",
+                        help="view to write (default views/if5m/parasitics.toml)")
+    wiring.add_argument("--kit", default="sky130", help="process kit (default sky130)")
+    wiring.set_defaults(run=_parasitics)
 
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["signoff"]:

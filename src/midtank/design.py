@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from fractions import Fraction
 
 import numpy as np
@@ -94,29 +94,91 @@ class Resonance:
 
     @property
     def q(self) -> float:
-        if self.radius >= 1:
+        """theta/(2 ln(1/r)), negative for a growing ring."""
+        if self.radius == 1:
             return math.inf
         return self.theta / (2 * math.log(1 / self.radius))
 
 
-def resonance(a1: float, a2: float, gain, s1: float, s2: float) -> Resonance:
-    """Poles of the LDI loop with finite gain; gain is one value or one for each integrator."""
+def _leaks(gain, s1: float, s2: float, held: tuple[float, float] = (0.0, 0.0)) -> tuple[list[float], list[float]]:
+    """Leak pole and gain factor of each integrator for one gain or one gain each. held is the part of
+    S_i that stays on the virtual ground through the hold (its wiring and the OTA's input), whose charge
+    at -x/A is kept from one phase to the next, where the sampling capacitors' is reset."""
     gains = (gain, gain) if np.isscalar(gain) else tuple(gain)
     if len(gains) != 2 or min(gains) <= 0:
         raise MidtankError(f"gain must be positive, one value or two: {gain!r}")
     poles, factors = [], []
-    for amplifier, share in zip(gains, (s1, s2)):
+    for amplifier, share, kept in zip(gains, (s1, s2), held):
         if amplifier == math.inf:
             poles.append(1.0)
             factors.append(1.0)
             continue
-        poles.append((1 + 1 / amplifier) / (1 + (1 + share) / amplifier))
+        poles.append((1 + (1 + kept) / amplifier) / (1 + (1 + share) / amplifier))
         factors.append(1 / (1 + (1 + share) / amplifier))
-    roots = np.roots([1, -(poles[0] + poles[1] - factors[0] * factors[1] * a1 * a2), poles[0] * poles[1]])
+    return poles, factors
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """One integrator's charge transfer as fractions of its settled step: missing at its output at the end
+    of the phase, missing on the next stage's sampling capacitor then, and arriving late in the hold.
+
+    The next stage's capacitor starts the phase empty and charges to the output's starting value, x:
+    behind is the part of x it still lacks at the end, disturbance the output's own deviation then per x,
+    and shift the change of the held output per x, from the charge that the disturbance leaves behind the
+    top switch."""
+    missing: float = 0.0
+    missing_next: float = 0.0
+    late: float = 0.0
+    behind: float = 0.0
+    shift: float = 0.0
+    disturbance: float = 0.0
+
+    @property
+    def lost(self) -> float:
+        return self.missing - self.late
+
+
+SETTLED = Transfer()
+RADIUS_ROUNDING = 1e-12  # a pole radius this close to one is on the unit circle
+
+
+def loop_matrix(a1: float, a2: float, gain, s1: float, s2: float,
+                transfers: tuple[Transfer, Transfer] = (SETTLED, SETTLED),
+                held: tuple[float, float] = (0.0, 0.0)) -> np.ndarray:
+    """State matrix of the loop over one period, on (x1, x2, v1): each integrator's output after its hold
+    and the sample of integrator 1 that integrator 2 took.
+
+    Integrator 2 integrates first, from v1, and integrator 1 takes its sample; integrator 1 then
+    integrates the sample of integrator 2, which takes v1. Each step is (p - 1) x + g a v, of which
+    1 - missing_next reaches the next stage's capacitor and 1 - missing + late stays at the output."""
+    (p1, p2), (g1, g2) = _leaks(gain, s1, s2, held)
+    first, second = transfers
+    # integrator 2 from v1
+    start2 = np.array([0.0, 1.0, 0.0])
+    step2 = np.array([0.0, p2 - 1, g2 * a1])
+    x2 = (1 + second.shift) * start2 + (1 - second.missing + second.late) * step2
+    v2 = (1 - second.behind) * start2 + (1 - second.missing_next) * step2
+
+    # integrator 1 from v2
+    start1 = np.array([1.0, 0.0, 0.0])
+    step1 = np.array([p1 - 1, 0.0, 0.0]) - g1 * a2 * v2
+    x1 = (1 + first.shift) * start1 + (1 - first.missing + first.late) * step1
+    v1 = (1 - first.behind) * start1 + (1 - first.missing_next) * step1
+    return np.array([x1, x2, v1])
+
+
+def resonance(a1: float, a2: float, gain, s1: float, s2: float,
+              transfers: tuple[Transfer, Transfer] = (SETTLED, SETTLED),
+              held: tuple[float, float] = (0.0, 0.0)) -> Resonance:
+    """Poles of the LDI loop with finite gain and each integrator's incomplete transfer; gain is one value
+    or one for each integrator, and held the share of S_i that the virtual ground keeps."""
+    roots = np.linalg.eigvals(loop_matrix(a1, a2, gain, s1, s2, transfers, held))
     upper = roots[np.argmax(roots.imag)]
     if upper.imag <= 0:
         raise MidtankError("the loop has real poles: no resonance")
-    return Resonance(float(np.angle(upper)), float(abs(upper)))
+    radius = float(abs(upper))
+    return Resonance(float(np.angle(upper)), 1.0 if abs(radius - 1) < RADIUS_ROUNDING else radius)
 
 
 # SETTLING
@@ -132,6 +194,12 @@ class Integrator:
     c_ota: float = 0.0  # the OTA's own output capacitance
     r_switch: float = 0.0  # both switches in series with the sampling capacitors
     r_next: float = 0.0  # both switches in series with the next stage's sampling capacitor
+    r_drive: float = 0.0  # the driven-plate side's part of r_switch
+    r_next_drive: float = 0.0  # the output side's part of r_next
+    c_top: float = 0.0  # top-plate net to ground, between the sampling capacitors and the top switch
+    c_drive: float = 0.0  # driven-plate net to ground
+    c_next_top: float = 0.0  # the next stage's top-plate net
+    c_next_drive: float = 0.0  # the next stage's driven-plate net
 
     @property
     def beta(self) -> float:
@@ -159,70 +227,178 @@ class Settling:
     error_next: float = 0.0  # the same on the next stage's sampling capacitor
 
 
-def _linear_error(integrator: Integrator, amplifier: Amplifier, time: float) -> tuple[float, float]:
-    """Error left of a unit step at the given time at the output and on the next sampling capacitor,
-    from the nodal equations of the integration phase.
+NODE_FLOOR = 1e-18  # F to ground on every node, so two plates joined by a capacitor alone still solve
 
-    The states are the sampling capacitor's top plate, the virtual ground, the output, the next
-    stage's sampling capacitor and, with a second pole, the OTA's output current. A zero switch
-    resistance joins the sampling capacitor to the virtual ground, and a zero r_next the next
-    capacitor to the output.
-    """
+
+class _Network:
+    """Nodal equations C dv/dt = -G v of a small linear circuit; a zero resistance joins its nodes."""
+
+    def __init__(self, names: list[str]):
+        self.parent = {name: name for name in names}
+        self.elements = []
+
+    def _root(self, name: str) -> str:
+        while self.parent[name] != name:
+            name = self.parent[name]
+        return name
+
+    def join(self, a: str, b: str):
+        a, b = self._root(a), self._root(b)
+        if a != b:
+            if b == "0":
+                a, b = b, a
+            self.parent[b] = a
+
+    def add(self, kind: str, a: str, b: str, value: float):
+        if kind == "r" and value <= 0:
+            self.join(a, b)
+        elif value > 0 or kind == "gm":
+            self.elements.append((kind, a, b, value))
+
+    def matrices(self) -> tuple[list[str], np.ndarray, np.ndarray]:
+        nodes = sorted({self._root(name) for name in self.parent} - {"0"})
+        index = {name: position for position, name in enumerate(nodes)}
+        size = len(nodes)
+        capacitance = np.eye(size) * NODE_FLOOR
+        conductance = np.zeros((size, size))
+        for kind, a, b, value in self.elements:
+            a, b = index.get(self._root(a)), index.get(self._root(b))
+            if kind == "gm":
+                # a current of value v(b) out of node a
+                if a is not None and b is not None:
+                    conductance[a, b] += value
+                continue
+            matrix, amount = (capacitance, value) if kind == "c" else (conductance, 1 / value)
+            for first, second, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+                if first is not None and second is not None:
+                    matrix[first, second] += sign * amount
+        return nodes, capacitance, conductance
+
+    def index(self, nodes: list[str], name: str) -> int | None:
+        root = self._root(name)
+        return None if root == "0" else nodes.index(root)
+
+
+def _ota(network: _Network, amplifier: Amplifier):
+    if math.isfinite(amplifier.pole2):
+        network.add("c", "current", "0", 1 / (2 * math.pi * amplifier.pole2))
+        network.add("gm", "current", "current", 1.0)
+        network.add("gm", "current", "ground", -amplifier.gm)
+        network.add("gm", "out", "current", 1.0)
+    else:
+        network.add("gm", "out", "ground", amplifier.gm)
+
+
+def _integration(integrator: Integrator, amplifier: Amplifier) -> _Network:
+    """The integration phase: the sampling capacitors between their driven and top plates, the next
+    stage's capacitor between its driven and top plates; a zero resistance joins its nodes."""
+    network = _Network(["0", "drive", "top", "ground", "out", "next_drive", "next_top", "current"])
+    c_out = integrator.c_load + integrator.c_ota
+    network.add("r", "drive", "0", integrator.r_drive)
+    network.add("r", "top", "ground", integrator.r_switch - integrator.r_drive)
+    network.add("c", "drive", "0", integrator.c_drive)
+    network.add("c", "drive", "top", integrator.c_sampling)
+    network.add("c", "top", "0", integrator.c_top)
+    network.add("c", "ground", "0", integrator.c_parasitic)
+    network.add("c", "ground", "out", integrator.c_integrate)
+    network.add("c", "out", "0", c_out)
+    network.add("r", "out", "next_drive", integrator.r_next_drive)
+    network.add("c", "next_drive", "0", integrator.c_next_drive)
+    network.add("c", "next_drive", "next_top", integrator.c_next)
+    network.add("c", "next_top", "0", integrator.c_next_top)
+    network.add("r", "next_top", "0", integrator.r_next - integrator.r_next_drive)
+    _ota(network, amplifier)
+    return network
+
+
+def _hold(integrator: Integrator, amplifier: Amplifier) -> _Network:
+    """The hold that follows: the top switch and the next stage's capacitor are open."""
+    network = _Network(["0", "ground", "out", "current"])
+    network.add("c", "ground", "0", integrator.c_parasitic)
+    network.add("c", "ground", "out", integrator.c_integrate)
+    network.add("c", "out", "0", integrator.c_load + integrator.c_ota)
+    _ota(network, amplifier)
+    return network
+
+
+def _evolve(network: _Network, state: dict[str, float], time: float) -> dict[str, float]:
+    """Node voltages after the given time from the given ones; nodes not named start at zero."""
+    nodes, capacitance, conductance = network.matrices()
+    start = np.zeros(len(nodes))
+    for name, value in state.items():
+        position = network.index(nodes, name) if name in network.parent else None
+        if position is not None:
+            start[position] = value
+    if time > 0:
+        start = linalg.expm(-np.linalg.solve(capacitance, conductance) * time) @ start
+    return {name: (0.0 if network.index(nodes, name) is None else float(start[network.index(nodes, name)]))
+            for name in network.parent}
+
+
+def _response(integrator: Integrator, amplifier: Amplifier, time: float, hold: float = 0.0) -> Transfer:
+    """A unit charge on the sampling capacitors at the start of the phase, from the nodal equations of
+    the integration phase and then of the hold: the fractions of the settled step missing at the output
+    and on the next stage's capacitor at the end of the phase, and the part that reaches the output in
+    the hold. The driven plates start one charge over c_sampling below their end value."""
+    network = _integration(integrator, amplifier)
+    nodes, capacitance, _ = network.matrices()
+    drive = network.index(nodes, "drive")
+    top = network.index(nodes, "top")
+    ground = network.index(nodes, "ground")
+    if drive is not None:
+        start = {"drive": -1 / integrator.c_sampling}
+    elif top is not None and top != ground:
+        # the driven plate already at VCM: the charge sits on the top node and whatever is on it
+        start = {"top": 1 / capacitance[top, top]}
+    else:
+        # both switches ideal: the charge spreads over the virtual ground and the output at once
+        out = network.index(nodes, "out")
+        grounded = capacitance[ground, ground] - capacitance[ground, out] ** 2 / capacitance[out, out]
+        start = {"ground": 1 / grounded}
+        start["out"] = -start["ground"] * capacitance[ground, out] / capacitance[out, out]
+    final = -1 / integrator.c_integrate
+
+    def sample(state: dict) -> float:
+        # the charge the next stage takes: its capacitor's and that of its top-plate net, which joins the
+        # capacitor's top plate on the next stage's virtual ground
+        spread = integrator.c_next_top / integrator.c_next if integrator.c_next > 0 else 0.0
+        return state["next_drive"] - state["next_top"] - spread * state["next_top"]
+
+    end = _evolve(network, start, time)
+    missing = (final - end["out"]) / final
+    missing_next = (final - sample(end)) / final
+    late = behind = shift = disturbance = 0.0
+    if hold > 0:
+        hold_network = _hold(integrator, amplifier)
+        keep = ("ground", "out", "current")
+        held = _evolve(hold_network, {name: end[name] for name in keep}, hold)
+        late = (held["out"] - end["out"]) / final
+
+        # the next stage's capacitor, empty at the start, against an output at one
+        drive_apart = network.index(nodes, "next_drive") not in (None, network.index(nodes, "out"))
+        top_apart = network.index(nodes, "next_top") is not None
+        if drive_apart or top_apart:
+            empty = {"next_drive": -1.0} if drive_apart else {"next_top": 1.0}
+            charged = _evolve(network, empty, time)
+            behind = -sample(charged)
+            disturbance = charged["out"]
+            shift = _evolve(hold_network, {name: charged[name] for name in keep}, hold)["out"]
+    return Transfer(missing, missing_next, late, behind, shift, disturbance)
+
+
+def _linear_error(integrator: Integrator, amplifier: Amplifier, time: float) -> tuple[float, float]:
+    """Error left of a unit step at the given time at the output and on the next sampling capacitor."""
     if time <= 0:
         return 1.0, 1.0
-    c_s, c_i = integrator.c_sampling, integrator.c_integrate
-    joined = integrator.r_switch <= 0
-    behind = integrator.r_next > 0 and integrator.c_next > 0
-    c_out = integrator.c_load + integrator.c_ota + (0.0 if behind else integrator.c_next)
-    gm = amplifier.gm
-    second = math.isfinite(amplifier.pole2)
+    response = _response(integrator, amplifier, time)
+    return abs(response.missing), abs(response.missing_next)
 
-    names = ([] if joined else ["top"]) + ["ground", "out"] + (["next"] if behind else []) + (["current"] if second else [])
-    index = {name: position for position, name in enumerate(names)}
-    size = len(names)
-    capacitance = np.zeros((size, size))
-    conductance = np.zeros((size, size))
-    ground, out = index["ground"], index["out"]
 
-    def resistor(a: int, b: int, value: float):
-        g = 1 / value
-        conductance[a, a] += g
-        conductance[b, b] += g
-        conductance[a, b] -= g
-        conductance[b, a] -= g
-
-    capacitance[ground, ground] = integrator.c_parasitic + c_i + (c_s if joined else 0)
-    capacitance[ground, out] = capacitance[out, ground] = -c_i
-    capacitance[out, out] = c_out + c_i
-    if not joined:
-        capacitance[index["top"], index["top"]] = c_s
-        resistor(index["top"], ground, integrator.r_switch)
-    if behind:
-        capacitance[index["next"], index["next"]] = integrator.c_next
-        resistor(out, index["next"], integrator.r_next)
-    if second:
-        current = index["current"]
-        capacitance[current, current] = 1 / (2 * math.pi * amplifier.pole2)
-        conductance[current, current] = 1.0
-        conductance[current, ground] = -gm
-        conductance[out, current] = 1.0
-    else:
-        conductance[out, ground] += gm
-
-    # a unit charge on the sampling capacitor, spread over the joined nodes at the first instant
-    state = np.zeros(size)
-    charge = 1.0
-    if joined:
-        state[ground] = charge / (capacitance[ground, ground] - c_i**2 / capacitance[out, out])
-        state[out] = state[ground] * c_i / capacitance[out, out]
-    else:
-        state[index["top"]] = charge / c_s
-    final = -charge / c_i
-    start = 0.0  # the output before any charge moves
-    evolved = linalg.expm(-np.linalg.solve(capacitance, conductance) * time) @ state
-    error = abs(evolved[out] - final) / abs(final - start)
-    error_next = abs(evolved[index["next"]] - final) / abs(final - start) if behind else error
-    return error, error_next
+def transfer(integrator: Integrator, amplifier: Amplifier, available: float, hold: float) -> Transfer:
+    """Small-signal transfer of an integrator over its phase and the hold after it, for the loop's poles."""
+    if available <= 0 or hold < 0:
+        raise MidtankError("the phase must be positive and the hold at least zero")
+    return _response(integrator, amplifier, available, hold)
 
 
 def settling(integrator: Integrator, amplifier: Amplifier, step: float, available: float) -> Settling:
@@ -243,6 +419,16 @@ def settling(integrator: Integrator, amplifier: Amplifier, step: float, availabl
         return Settling(1.0, tau, slew_time, linear_time, 1.0)
     error, error_next = _linear_error(integrator, amplifier, linear_time)
     return Settling(linear_start * error, tau, slew_time, linear_time, linear_start * error_next)
+
+
+def settling_from(integrator: Integrator, amplifier: Amplifier, step: float, available: float, start: float,
+                  hold: float) -> float:
+    """Settling error of a step whose output starts at start times the step, while the next stage's capacitor
+    starts empty and charges to that start: the slewing and linear shortfall with the output's own
+    disturbance from the charging added."""
+    short = settling(integrator, amplifier, step, available).error
+    disturbance = transfer(integrator, amplifier, available, hold).disturbance
+    return abs(-short + disturbance * start)
 
 
 def sampling_error(resistance: float, capacitance: float, available: float) -> float:
@@ -304,3 +490,80 @@ def noise(inputs: NoiseInputs, fs: float, temp: float) -> dict[str, float]:
     parts["OTA2"] = (2 * inputs.ota2 / (4 * inputs.tau2) / fs + inputs.flicker2) * gain2**2 * through_second
     parts["total"] = sum(parts.values())
     return parts
+
+
+# THE LOOP WITH ITS DRAWN PARTS
+
+@dataclass(frozen=True)
+class Loop:
+    """The resonator's capacitors, switches and plate nets, a side: F and Ohm. Wire resistances are those in
+    series with each switch path, from `midtank parasitics`, zero ahead of a layout."""
+    c1: float
+    c2: float
+    cin: float
+    cb: float
+    ca: float
+    load: tuple[float, float]  # each output beyond the OTA's own: the quantizer, the sense capacitor, wiring
+    c_ota: float
+    vg: tuple[float, float]  # each virtual ground: the OTA's input and wiring
+    top: tuple[float, float]  # each top-plate net
+    din: float = 0.0  # driven-plate nets
+    dfb: float = 0.0
+    da: float = 0.0
+    # the same nets while they sample for the next stage, where their couplings see other signals; None
+    # takes the values above
+    top_reset: tuple[float, float] | None = None
+    dfb_sample: float | None = None
+    da_sample: float | None = None
+    r_top: float = 0.0  # on-resistance of each switch kind
+    r_vcm: float = 0.0
+    r_input: float = 0.0
+    r_output: float = 0.0
+    # Wire resistance of each switch path, Ohm: each top plate from its capacitors to the switch onto the
+    # virtual ground (top1, top2) and to the one onto VCMI (top1_reset, top2_reset), each virtual ground from
+    # that switch to C1 or C2 (vg1, vg2), each driven plate from its capacitor to the switch onto VCM (din,
+    # dfb, da) and to the one from the sampled output (dfb_sample, da_sample), and each output from the OTA
+    # to the switch onto the next stage's capacitor (out1, out2)
+    wire: dict = field(default_factory=dict)
+
+    def _wire(self, name: str) -> float:
+        return self.wire.get(name, 0.0)
+
+    def integrators(self) -> tuple[Integrator, Integrator]:
+        """Integrator 1 integrates Cin and Cb on p2 while Ca samples OUT1; integrator 2 integrates Ca on p1
+        while Cb samples OUT2, whose top plate also holds Cin."""
+        din, dfb = self.r_vcm + self._wire("din"), self.r_vcm + self._wire("dfb")
+        drive1 = din * dfb / (din + dfb)  # both driven plates reach VCM at once
+        drive2 = self.r_vcm + self._wire("da")
+        to_ca = self.r_output + self._wire("out1") + self._wire("da_sample")
+        to_cb = self.r_output + self._wire("out2") + self._wire("dfb_sample")
+        reset = self.top if self.top_reset is None else self.top_reset
+        da_sample = self.da if self.da_sample is None else self.da_sample
+        dfb_sample = self.dfb if self.dfb_sample is None else self.dfb_sample
+        first = Integrator(
+            self.c1, self.cin + self.cb, self.vg[0], self.ca, self.load[0], self.c_ota,
+            r_switch=drive1 + self.r_top + self._wire("top1") + self._wire("vg1"), r_drive=drive1,
+            r_next=to_ca + self.r_top + self._wire("top2_reset"), r_next_drive=to_ca,
+            c_top=self.top[0], c_drive=self.din + self.dfb, c_next_top=reset[1], c_next_drive=da_sample)
+        second = Integrator(
+            self.c2, self.ca, self.vg[1], self.cb, self.load[1], self.c_ota,
+            r_switch=drive2 + self.r_top + self._wire("top2") + self._wire("vg2"), r_drive=drive2,
+            r_next=to_cb + self.r_top + self._wire("top1_reset"), r_next_drive=to_cb,
+            c_top=self.top[1], c_drive=self.da, c_next_top=reset[0] + self.cin, c_next_drive=dfb_sample)
+        return first, second
+
+    @property
+    def shares(self) -> tuple[tuple[float, float], tuple[float, float]]:
+        """S_i of each integrator and the part of it that the virtual ground keeps."""
+        s1 = (self.cin + self.cb + self.vg[0] + self.top[0]) / self.c1
+        s2 = (self.ca + self.vg[1] + self.top[1]) / self.c2
+        return (s1, s2), (self.vg[0] / self.c1, self.vg[1] / self.c2)
+
+
+def loop_resonance(loop: Loop, amplifiers: tuple[Amplifier, Amplifier], gains: tuple[float, float],
+                   available: float, hold: float) -> tuple[Resonance, tuple[Transfer, Transfer]]:
+    """f0 and Q with finite gain and each integrator's incomplete transfer, and the transfers."""
+    transfers = tuple(transfer(integrator, amplifier, available, hold)
+                      for integrator, amplifier in zip(loop.integrators(), amplifiers))
+    (s1, s2), held = loop.shares
+    return resonance(loop.ca / loop.c2, loop.cb / loop.c1, gains, s1, s2, transfers, held), transfers

@@ -168,6 +168,7 @@ class Figures:
     c_in: float = 0.0  # each input
     c_out: float = 0.0  # each output, the OTA's own
     thermal_v_rthz: float = 0.0  # the white part of noise_v_rthz
+    c_in_miller: float = 0.0  # each input, with the pair's Cgd times its gain to the folding node
 
 
 def _parallel(*values: float) -> float:
@@ -211,6 +212,7 @@ def figures(op: OperatingPoint, load: Load, temp: float, frequency: float = 5e6)
         idd=2 * source.id, gate_area_um2=op.gate_area_um2, margins=op.margins(),
         gm=pair.gm, i_tail=p["M0"].id, i_source=source.id, c_in=pair.cgg, c_out=pcas.cdd + ncas.cdd,
         thermal_v_rthz=math.sqrt(2 * thermal) / pair.gm,
+        c_in_miller=pair.cgg + pair.cgd * pair.gm / (pcas.gm + pcas.gmb),
     )
 
 

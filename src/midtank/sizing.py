@@ -159,9 +159,10 @@ def least_gain(spec: Spec, ratio: design.Ratio, caps: dict, c_parasitic: float) 
     target = max(spec.q_min, spec.q_margin * design.q_criterion(spec.f0, spec.bandwidth))
     s1 = (caps["cin"] + caps["cb"] + c_parasitic) / caps["c1"]
     s2 = (caps["ca"] + c_parasitic) / caps["c2"]
+    held = (c_parasitic / caps["c1"], c_parasitic / caps["c2"])
 
     def meets(gain: float) -> bool:
-        result = design.resonance(float(ratio.a1), float(ratio.a2), gain, s1, s2)
+        result = design.resonance(float(ratio.a1), float(ratio.a2), gain, s1, s2, held=held)
         return result.q >= target and abs(result.f0_error_pct) <= spec.f0_margin * spec.f0_error_pct
 
     if not meets(GAIN_LARGEST):
@@ -381,7 +382,8 @@ def plan(spec: Spec, corners: list[Corner], candidates: list[design.Ratio]) -> P
         settles[corner.name] = [result.error * 100 for result in _settle_errors(
             spec, caps, amplifier, sense, resistance, channel_capacitance(switches), mim_for(corner.name))]
         own = design.resonance(float(ratio.a1), float(ratio.a2), 10 ** (amplifier.gain_db / 20),
-                               (caps["cin"] + caps["cb"] + parasitic) / caps["c1"], (caps["ca"] + parasitic) / caps["c2"])
+                               (caps["cin"] + caps["cb"] + parasitic) / caps["c1"], (caps["ca"] + parasitic) / caps["c2"],
+                               held=(parasitic / caps["c1"], parasitic / caps["c2"]))
         resonances[corner.name] = (own.f0_error_pct, own.q)
     worst = {
         "gain": max(gains.items(), key=lambda item: item[1]),
@@ -407,7 +409,22 @@ def _size_line(name: str, size: cells.Size) -> str:
     return f"{name} = {{ w = {size.w}, l = {size.l}, fingers = {size.fingers} }}"
 
 
-def design_text(plan_: Plan, corners: list[Corner], spec_path: str, design_file: str) -> str:
+def drawn(plan_: Plan, corners: list[Corner], spec: Spec, sized: cells.Design, view_path: Path) -> dict:
+    """f0, Q and settling at each sizing corner with the drawn parasitics of a layout's view."""
+    from . import parasitics, predict
+
+    view = parasitics.load(view_path)
+    channel = channel_capacitance(plan_.switches)
+    found = {}
+    for corner in corners:
+        loop = predict.drawn_loop(sized, corner.amplifier, view, spec, mim_for(corner.name),
+                                  plan_.resistance[corner.name], channel, corner.nodes["VCMI"])
+        found[corner.name] = predict.drawn_prediction(loop, corner.amplifier, spec, (spec.settle_step,) * 2)
+    return found
+
+
+def design_text(plan_: Plan, corners: list[Corner], spec_path: str, design_file: str,
+                drawn_: dict | None = None, view_path: str | None = None) -> str:
     from . import capbank
 
     if set(plan_.switches) != set(SWITCH_KINDS):
@@ -416,7 +433,8 @@ def design_text(plan_: Plan, corners: list[Corner], spec_path: str, design_file:
     ratio = plan_.ratio
     members = {"pair": "M1", "tail": "M0", "source": "M3", "pcascode": "M5", "ncascode": "M7", "sink": "M9"}
     lines = [
-        f"# written by midtank size {spec_path}, with the OTA of {design_file}",
+        f"# written by midtank size {spec_path}, with the OTA of {design_file}"
+        + (f" and the drawn parasitics of {view_path}" if drawn_ else ""),
         "",
         "[ota]",
         *(_size_line(group, hand.ota.device(name).size) for group, name in members.items()),
@@ -464,11 +482,25 @@ def design_text(plan_: Plan, corners: list[Corner], spec_path: str, design_file:
         lines.append(f'{corner.name} = {{ f0_error_pct = {f0:.3f}, q = {q:.1f}, '
                      f'settle1_pct = {settle[0]:.2e}, settle2_pct = {settle[1]:.2e}'
                      + "".join(f", ron_{kind}_kohm = {value / 1e3:.3f}" for kind, value in ron.items()) + " }")
+    if drawn_:
+        lines += [
+            "",
+            "[drawn]",
+            "# the loop with the drawn parasitics and each integrator's incomplete transfer: settling at the 400 mV",
+            "# step from minus half of it, and the part of each transfer missing at the phase end and arriving late",
+        ]
+        for corner in corners:
+            found = drawn_[corner.name]
+            parts = "".join(f", missing{stage}_pct = {part.missing * 100:.3f}, late{stage}_pct = {part.late * 100:.3f}"
+                            for stage, part in enumerate(found.transfers, start=1))
+            lines.append(f'{corner.name} = {{ f0_error_pct = {found.f0_error_pct:.3f}, q = {found.q:.1f}, '
+                         f'settle1_pct = {found.settle_pct[0]:.2e}, settle2_pct = {found.settle_pct[1]:.2e}{parts} }}')
     return "\n".join(lines) + "\n"
 
 
-def write(plan_: Plan, corners: list[Corner], spec_path: str, design_file: str, path: Path) -> Path:
-    text = design_text(plan_, corners, spec_path, design_file)
+def write(plan_: Plan, corners: list[Corner], spec_path: str, design_file: str, path: Path,
+          drawn_: dict | None = None, view_path: str | None = None) -> Path:
+    text = design_text(plan_, corners, spec_path, design_file, drawn_, view_path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

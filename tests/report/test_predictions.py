@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from midtank import predict
+from midtank import parasitics, predict
 from midtank.errors import MidtankError
 from midtank.spec import Spec
 
@@ -21,21 +21,26 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 # the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer (resonator note, Benches).
 FLOOR_PCT = 1e-5
 
-# Every figure is now measured on the resonator extracted with wire resistance, while the model has no
-# wiring or junction capacitance; the dev runs before the CI run are named in the resonator note.
-EXTRACTED = "the model has no layout parasitics"
+VIEW = ROOT / "views" / "if5m" / "parasitics.toml"
+
+# The model with the drawn parasitics of the view against the figures of the extracted resonator. The
+# one-off runs that split each gap are in the resonator note (Prediction after extraction).
+INJECTION = "the model has no charge injection of the switches"
 MISSES = {
-    "f0": f"{EXTRACTED}: after extraction f0 reads -1.34% (tt), -2.75% (ss_hot) and -0.52% (ff_cold) against "
-          "about -0.15% predicted, because the OTA settles too slowly under the extracted loads",
-    "q-tt": f"{EXTRACTED}: after extraction the ring grows at tt (Q -508) against 630 predicted",
-    "q-ss_hot": f"{EXTRACTED}: after extraction the ring grows at ss_hot (Q -145) against 655 predicted",
-    "settle1": f"{EXTRACTED}: after extraction integrator 1 reads 1.29% (tt) and 0.60% (ff_cold), hundreds of times "
-               "the model, and at ss_hot the bench gives no figure (integrator 2's transfer is 386 mV, under 400 mV)",
-    "settle2": f"{EXTRACTED}: after extraction integrator 2 reads 0.69% (tt) and 0.26% (ff_cold), thousands of times "
-               "the model, and at ss_hot the bench gives no figure (its transfer is 386 mV, under 400 mV)",
+    "f0-ss_hot": f"{INJECTION}: f0 reads -2.75% at ss_hot against -2.44% predicted, 0.32 point apart; without "
+                 "the wiring of the virtual grounds and top plates the extracted resonator reads 0.40 point above the "
+                 "model at tt",
+    "q-tt": f"{INJECTION}: the ring grows at tt as predicted, but Q reads -508 against -276 (a growth of 0.0015 "
+            "a sample against 0.0028); with ideal switches the extracted ring grows by 0.0001 +- 0.0005 a sample",
+    "q-ss_hot": f"{INJECTION}: the ring grows at ss_hot as predicted, but Q reads -145 against -112",
+    "q-ff_cold": f"{INJECTION}: at ff_cold the ring decays (Q 574) where the model has it grow slowly (Q -3247); "
+                 "on the schematic the switches' charge damps the ring from Q 704 with ideal switches to 303",
+    "settle1-ss_hot": "at ss_hot the settle bench gives no figure: integrator 2's transfer is 386 mV, under the "
+                      "400 mV it must give; the model has integrator 1 1.75% short",
+    "settle2-ss_hot": "at ss_hot the settle bench gives no figure (integrator 2's transfer is 386 mV, under 400 mV); "
+                      "the model has integrator 2 1.02% short",
     "tail_halved": "the tail_halved fault runs q_corners, at a third of the CPU of settle1, so its copy has no settle "
-                   "run to read; the clean resonator's settle figures after extraction (0.26% to 1.29%) lie far above "
-                   "the bench's floor",
+                   "run to read",
     "kick": "after extraction f0 depends on the ring's amplitude: -1.34% at the 100 mV kick and -1.58% at 200 mV",
 }
 
@@ -63,7 +68,7 @@ def predictions(values):
             steps = tuple(predict.figure(values, f"settle{stage}_transfer", corner) / 1e3 for stage in (1, 2))
         except MidtankError:
             steps = None
-        found[corner] = (predict.predict(DESIGN, TABLES, corner, steps or (spec.settle_step,) * 2, spec), steps)
+        found[corner] = (predict.predict(DESIGN, TABLES, corner, steps or (spec.settle_step,) * 2, spec, view=VIEW), steps)
     return found
 
 
@@ -83,7 +88,7 @@ def test_f0_within_its_band(values, predictions, corner):
 @pytest.mark.parametrize("corner", [_case(f"q-{corner}", corner) for corner in CORNERS])
 def test_q_within_its_band(values, predictions, corner):
     measured = predict.figure(values, "q_corners", corner)
-    assert predict.ratio_within(measured, _model(predictions, corner).q, predict.Q_RATIO), (measured, _model(predictions, corner).q)
+    assert predict.q_within(measured, _model(predictions, corner).q), (measured, _model(predictions, corner).q)
 
 
 @pytest.mark.parametrize("corner", [_case(f"idd-{corner}", corner) for corner in CORNERS])
@@ -142,6 +147,7 @@ def test_tail_halved_settling_within_its_band(halved_design, corner):
     printed = _printed(REPORT / "faults" / "tail_halved" / "run" / "spec" / "settle" / corner / "post.log",
                        ("int1_error_pct", "int1_transfer_mv", "int2_transfer_mv"))
     steps = (printed["int1_transfer_mv"] / 1e3, printed["int2_transfer_mv"] / 1e3)
-    predicted = predict.predict(halved_design, TABLES, corner, steps, Spec()).settle_pct[0]
+    view = parasitics.read(REPORT / "faults" / "tail_halved" / "run" / "netlists" / "resonator.spice")
+    predicted = predict.predict(halved_design, TABLES, corner, steps, Spec(), view=view).settle_pct[0]
     assert predicted >= predict.FLOOR_TIMES * FLOOR_PCT
     assert predict.settle_within(printed["int1_error_pct"], predicted, FLOOR_PCT), (printed["int1_error_pct"], predicted)

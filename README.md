@@ -24,6 +24,12 @@ Every resonator bench starts from the resonator at rest at its corner, held by .
 
 which runs the startup bench on the extracted resonator at each corner; a bench whose state is stale fails its start-up check.
 
+The model predicts the extracted resonator from the parasitics of its layout: the wiring capacitance and wire resistance of every loop net and the diffusion of every transistor on it, which `midtank parasitics` reads from the netlist that signoff extracted and writes to views/if5m/parasitics.toml (design equations note, Drawn parasitics). `midtank size` and the report tests read that view. After a change of the layout and a `signoff run` it is written again with
+
+    make parasitics
+
+and the report tests fail a view that differs from the fresh extraction by more than 10% on any net.
+
 The OTA model and the switch sizing read gm/ID tables of the nfet and pfet, and of their low-threshold flavours that the switches use, at the five sizing corners. `make check` builds them first with ngspice under build/tables/sky130, one run per device and corner, and they are never committed. The tables are per um of width of a 5 um finger, so devices are drawn from 5 um fingers. A single finger of another width falls elsewhere in the width dependence of the SKY130 models. For example, the pfet gds per um of a 6 um finger differs from the table by up to 23%. `midtank model designs/hand.toml` prints the model's OTA figures at the five sizing corners.
 
 ## Tools

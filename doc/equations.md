@@ -25,7 +25,9 @@ a1 a2 = 2 puts the poles at z = +-j. `design.ratios` lists every unit choice (Ca
 
 ## Finite gain
 
-Integrator i with DC gain A has the pole p_i = (1 + 1/A)/(1 + (1 + S_i)/A) and the gain factor g_i = 1/(1 + (1 + S_i)/A), where S_i is every capacitance on its virtual ground over C_i. `design.resonance` solves z^2 - (p1 + p2 - g1 g2 a1 a2) z + p1 p2 = 0 numerically and takes f0 from the pole angle and Q = theta/(2 ln(1/r)) from its radius. The hand check b = 1, a1 = a2 = sqrt(2), A = 300 gives f0 0.82% low and Q = 123.
+Integrator i with DC gain A has the pole p_i = (1 + (1 + P_i)/A)/(1 + (1 + S_i)/A) and the gain factor g_i = 1/(1 + (1 + S_i)/A), where S_i is every capacitance on its virtual ground in the integration phase over C_i and P_i the part of it that the virtual ground keeps through the hold (its wiring and the OTA's input). The sampling capacitors and the top-plate net are reset to VCMI every period and lose their charge at -x/A, while the virtual ground's own capacitance keeps it, so only S_i - P_i leaks. The architecture's pole, (1 + 1/A) over the same denominator, takes P_i = 0 and overstates the leak. On the resonator with ideal elements and the drawn capacitances (second simulation below, gm of 20 mS so that nothing is missing) ngspice reads f0 -0.2661% and Q 524.6, the pole with P_i gives the same to the digits shown, and the pole without it -0.2133% and 337.1.
+
+`design.resonance` takes the loop's poles from its state matrix (section Settling in the loop) and Q = theta/(2 ln(1/r)) from the radius of the upper pole, negative for a ring that grows. With every transfer complete the matrix gives the roots of z^2 - (p1 + p2 - g1 g2 a1 a2) z + p1 p2 = 0 (tests/test_design.py). The hand check b = 1, a1 = a2 = sqrt(2), A = 300 without parasitics gives f0 0.82% low and Q = 123.
 
 ## Settling
 
@@ -64,6 +66,41 @@ The run `midtank size specs/if5m.toml` with the OTA of designs/hand.toml writes 
 
 The two OTAs carry about half the noise power, so the budget is set by the OTA's load as much as by the sampling capacitors. The faster pair of the OTA design note lowered the OTA noise, so the unit fell from 204.5 fF to 183.3 fF. These figures come from the run `midtank size specs/if5m.toml` on the commit of step 4b.
 
+## Settling in the loop
+
+An integrator that has not settled at the end of its phase passes only part of its charge to the next stage then. `design.transfer` follows the nodal equations of the integration phase and then of the hold, and splits a unit transfer into these parts (`design.Transfer`):
+
+- missing, the part not yet at the output at the end of the phase, and missing_next, the part not yet on the next stage's capacitor, which is the sample the next integrator takes;
+- late, the part that reaches the output in the hold, where the OTA goes on working on the charge held by the virtual ground's capacitance and C1;
+- lost, missing less late, which stays on the sampling capacitors and the top-plate net behind the opened top switch and is reset to VCMI in the next phase.
+
+The next stage's capacitor also starts each sampling phase empty, because it has just been discharged into its own integrator, and must charge to the output's value x at the start of the phase. behind is the part of x it still lacks at the end, disturbance the output's own deviation then, and shift the change of the held output that the disturbance leaves. The sample counts the charge of the capacitor's top-plate net as well, because that net joins the capacitor's top plate on the next stage's virtual ground.
+
+The loop is a state matrix over one period on (x1, x2, v1), each integrator's output after its hold and the sample of integrator 1 that integrator 2 took (`design.loop_matrix`). Each integrator's step is (p - 1) x + g a v. Of it, 1 - missing_next reaches the next stage, and 1 - missing + late stays at the output, next to (1 - behind) x and (1 + shift) x of the output's own value. The upper pole pair gives f0 and Q.
+
+Hand checks (tests/test_design.py):
+
+- With infinite gain and every missing part of integrator 1 arriving late (missing = late = e), the characteristic polynomial is (1 + 2e) w^2 - 2e w + 1 in w = 1/z. Its z roots have the product 1 + 2e, so e = 1% puts the poles at a radius of sqrt(1.02) and Q at -78.8.
+- With every missing part lost (late = 0) the poles stay on the unit circle, and f0 is low by 0.64 e, a gain error.
+- A late part just under the damping of finite gain leaves a decaying ring, and one just over it a growing one.
+- With ideal switches the late part is what the virtual ground's island holds: late/missing = (Cp + C1)/(Cp + C1 + Cs). Behind a switch much slower than the OTA the missing part is exp(-t/(R Cs)) and all of it is lost. An empty next capacitor behind R lacks exp(-t/(R C)) of the output's value.
+
+The loop is taken at the available time of the settling equation, 22 ns, with the rest of the period as the hold.
+
+## Drawn parasitics
+
+`midtank parasitics NETLIST` reads the netlist that signoff extracted with wire resistance and writes views/if5m/parasitics.toml. For each virtual ground, top plate, driven plate, output and common-mode node it gives the wiring capacitance to VSS and to every other net, summed over the net's pieces, the wire resistance between each switch and each other terminal group on the net (switches, MIM plates, OTA gates and drains) from the net's resistor network, the diffusion area, perimeter and width of every transistor terminal on it, and the parasitic across each integrating capacitor. `midtank size` and `midtank.predict` read it when it exists, and a report test holds it against the fresh extraction of every CI run within 10% a net (tests/report/test_parasitics.py).
+
+`midtank.predict.drawn_loop` turns the view into the loop model (`design.Loop`) at one corner:
+
+- Each node is taken in the differential half circuit, the mean of the P and N sides. A coupling to a net that carries the opposite signal in the phase that matters counts twice, once more than in the net's total, because that net moves the other way. The crossed feedback joins OUT2P to DFBN, so DFBN carries OUT2P's signal while it samples. The coupling between the two plates of a MIM capacitor is part of that capacitor, and the coupling between two nets that a switch joins in the phase is internal to the node.
+- Every transistor terminal on the node adds its junction at the node's voltage (VCMI on the virtual grounds and top plates, VCM elsewhere), from its drawn area, perimeter and width and the kit's junction parameters of its model (`midtank.kits.junction`, zero-bias capacitance, grading and built-in voltage of the bottom, sidewall and gate-edge sidewall, read from the model cards under PDK_ROOT).
+- The OTA's input counts the pair's Cgd times the pair's gain to the folding node, gm_pair/(gm + gmb) of the PMOS cascode, 98.8 fF at tt against 66.1 fF of Cgg alone. An AC run of the OTA bench at tt on the schematic gave 95.4 fF a side at 10 MHz to 30 MHz.
+- The array's capacitors take their drawn value from the view's across table (190.6 fF for a unit of 183.3 fF nominal, the plates' met4 included).
+- The wire resistance of each switch path is in series with the switch's worst on-resistance, and each top-plate net sits between the sampling capacitors and its switch.
+
+Ahead of a layout the model keeps its estimate, 10 fF of wiring on each virtual ground and nothing else, and sizing uses only that estimate. With a view, `midtank size` writes the loop with the drawn parasitics at the five sizing corners as the [drawn] table of the design file, beside the estimate's [predicted] table.
+
 ## Ring fit
 
 The ring bench fits its samples with `midtank.measure.recursion_fit`. Integrator 1's output, sampled once a period in the p1 where it holds, and integrator 2's, in the following p2, are the state x(n) of the loop, and after the kick the loop is the recursion x(n+1) = A x(n) + c, where c takes the offsets. Least squares gives each row of A with its constant from the ten samples of each output. The pole pair of A, r e^(+-j theta) with r^2 = det A, gives f0 = theta fs/(2 pi) and Q = theta/(2 ln(1/r)), so a ring that grows (r > 1) gives its f0 and a negative Q. The fit fails with fewer than six samples of each output (three unknowns a row leave two degrees of freedom), with outputs that do not ring (a rank below three, or real poles), and with a decay smaller than three standard errors of ln r, which come from the covariance of each row through ln r = ln(det A)/2. Synthetic resonators with Q = 20 and 300 and a growing ring come back within 1%, also with 3 mV offsets, and the recursion and the long form below agree within 0.1% of Q on the same ring (tests/test_measure.py). On the resonator the two agree on the same samples and differ in Q where the long form takes a longer record (resonator note, Ring fit, short form and long form).
@@ -79,3 +116,13 @@ tests/cases/ideal_resonator.sp is the resonator of ideal elements: VCVS amplifie
 | A = 300 | -0.8223% | -0.8220% | 122.90 | 122.90 |
 | A = 3000 | -0.0833% | -0.0830% | 1230.7 | 1230.7 |
 | A = 300, one more unit in a Cb of 10 | +5.4522% | +5.4526% | 126.04 | 126.04 |
+
+tests/cases/drawn_resonator.sp has the topology of the resonator top cell (Cin and Cb on one top plate, driven plates on the delayed phases) with transconductors of finite gm, an output resistance for a gain of 1938 and an output capacitance, and resistive switches. Its capacitances and resistances are those of the first layout's loop model at tt: 283 fF and 332 fF on the virtual grounds, 173 fF and 170 fF on the top-plate nets, 170 fF to 190 fF on the driven plates, about 495 fF on each output, and each switch's worst on-resistance with its wire (582 Ohm from a top plate to its virtual ground, 500 Ohm to VCMI, 341 Ohm to VCM and 484 Ohm from an output). tests/test_drawn_resonator.py finds the gm at which integrator 1 leaves 0.1%, 1% and 5% of its transfer missing, runs the ring for 40 periods and fits it as a two-state recursion from the fourth period:
+
+| Missing | gm | f0 error, ngspice | f0 error, model | Q, ngspice | Q, model |
+|---|---|---|---|---|---|
+| 0.1% | 2.192 mS | -0.3612% | -0.3629% | 708.1 | 711.7 |
+| 1% | 1.402 mS | -1.2533% | -1.2650% | -349.1 | -345.0 |
+| 5% | 0.889 mS | -5.2549% | -5.2878% | -47.2 | -47.4 |
+
+The bands are 0.05 point of f0 and 10% of Q, of the same sign. At 1% the model splits integrator 1's transfer into 0.44% late and 0.56% lost. Taken as all late, as 10 Ohm switches would make it, the same case would read Q -72.8 against -349.1 in ngspice, so the check fails on a wrong split (design review, row R5b-3). Two terms were found by this check and are now in the model: the next stage's capacitor starting empty (without it a first set of values, 180 fF on each virtual ground and 60 fF on each top plate, read Q -70 in the model against -247 in ngspice at 1.9% missing), and the top-plate net's charge in the sample (without it Q was 11% off at 1%). Each figure is from a run of tests/test_drawn_resonator.py on the commit of step 5b-2.

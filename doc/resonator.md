@@ -281,7 +281,7 @@ The first ring runs read f0 0.6% high at tt, against -0.15% predicted, and showe
 
 ## Results on the schematic
 
-Figures of `signoff run signoff/resonator.toml` in `.ci/run` on clean clones of commits ad518f4 and f03101f, which gave the same figures, on the schematic netlist, beside the predictions of `midtank.predict` (the model of `midtank size` at the same corner, each integrator at the transfer the bench gave it, MIM capacitors at signoff's pairing). The f0 and q rows' 20 mismatch samples run at tt; the rows f0_corners and q_corners give the three corners without mismatch. tests/report/test_predictions.py holds each pair to the architecture's bands and lists every miss.
+Figures of `signoff run signoff/resonator.toml` in `.ci/run` on clean clones of commits ad518f4 and f03101f, which gave the same figures, on the schematic netlist, beside the predictions of `midtank.predict` of that step (the model of `midtank size` at the same corner, each integrator at the transfer the bench gave it, MIM capacitors at signoff's pairing, and the finite-gain pole without the virtual ground's kept share, design equations note, section Finite gain). The f0 and q rows' 20 mismatch samples run at tt; the rows f0_corners and q_corners give the three corners without mismatch. tests/report/test_predictions.py holds each pair to the architecture's bands and lists every miss.
 
 | Figure | Corner | Bench | Predicted | Band | Within |
 |---|---|---|---|---|---|
@@ -309,7 +309,7 @@ Figures of `signoff run signoff/resonator.toml` in `.ci/run` on clean clones of 
 
 ## Results after extraction
 
-signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 539 devices, 4,386 capacitors and 11,660 resistors, 9,089 of them on VDD and VSS (signoff 1.6c, which counts 2,571 resistors on the other nets where step 5 counted 992 with the same layout). Every resonator bench runs on that netlist. Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit dcde8d2, pinned to two cores (section Bench times and CI time), beside those of step 5 from the CI run of commit 5cc25a5, whose benches started with eight periods from a guessed state (section Start-up state), and the predictions of `midtank.predict` at the transfers the settle bench gave:
+signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 539 devices, 4,386 capacitors and 11,660 resistors, 9,089 of them on VDD and VSS (signoff 1.6c, which counts 2,571 resistors on the other nets where step 5 counted 992 with the same layout). Every resonator bench runs on that netlist. Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit dcde8d2, pinned to two cores (section Bench times and CI time), beside those of step 5 from the CI run of commit 5cc25a5, whose benches started with eight periods from a guessed state (section Start-up state), and the predictions of `midtank.predict` of step 5b-1, without layout parasitics, at the transfers the settle bench gave (the model with the drawn parasitics is in section Prediction after extraction):
 
 | Figure | Corner | Extracted, step 5 | Extracted, from rest | Predicted | Row |
 |---|---|---|---|---|---|
@@ -361,6 +361,48 @@ The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so 
 - With 50% more current in every branch of the OTAs and the bias cell (IBIAS 15 uA, outside the specification) the same netlist reads -0.40% and Q 503 at tt. The OTA needs more gm and bandwidth for the drawn loads. Its own supply row (200 uA) leaves about 6% of headroom, so that is a redesign of the OTA and its budget, with the parasitics above counted in the settling equation, and not a change of bias alone.
 - The clock lines carry 70 fF to 122 fF of wiring, against the 30 fF the clock generator was sized for. The clkgen bench with 120 fF a line still meets every clock row at the three corners (order 0.364 ns, non-overlap 1.15 ns at ff_cold, `signoff sim signoff/resonator.toml clkgen --at cwire=120f`), so the phase order holds.
 - In step 5 the resonator rang from its start-up at every corner, so the settle bench's first transfers missed their 400 mV floor and it gave no figure; from rest it gives figures at tt and ff_cold (above).
+
+## Prediction after extraction
+
+The model with the drawn parasitics (design equations note, sections Settling in the loop and Drawn parasitics) reads views/if5m/parasitics.toml, which `midtank parasitics` wrote from the netlist that a `signoff run` of step 5b-1 extracted from this layout in the working tree; tests/report/test_parasitics.py holds it against each CI run's own extraction. Its predictions at the transfers the settle bench gave, beside the extracted figures of the CI run of dcde8d2 (section Results after extraction), held by tests/report/test_predictions.py:
+
+| Figure | Corner | Extracted | Predicted | Band | Within |
+|---|---|---|---|---|---|
+| f0 error (%) | tt | -1.340 | -1.387 | +-0.3 point | yes |
+| f0 error (%) | ss_hot | -2.753 | -2.435 | +-0.3 point | no (listed miss) |
+| f0 error (%) | ff_cold | -0.521 | -0.795 | +-0.3 point | yes |
+| Q | tt | -508 | -276 | 25%, same sign | no (listed miss) |
+| Q | ss_hot | -145 | -112 | 25%, same sign | no (listed miss) |
+| Q | ff_cold | 574 | -3247 | 25%, same sign | no (listed miss) |
+| settle1 (%) | tt, 432 mV | 1.285 | 0.924 | x1.5 | yes |
+| settle1 (%) | ff_cold, 444 mV | 0.601 | 0.419 | x1.5 | yes |
+| settle2 (%) | tt, 416 mV | 0.688 | 0.504 | x1.5 | yes |
+| settle2 (%) | ff_cold, 437 mV | 0.265 | 0.213 | x1.5 | yes |
+| settle1, settle2 | ss_hot | no figure | 1.75, 1.02 | x1.5 | no (listed miss) |
+
+- The model has the ring grow at tt and ss_hot, as the extracted resonator does, and the growth comes from settling. At tt 1.17% of integrator 1's transfer is missing at the end of its phase, 0.51% of it arrives late in the hold and 0.66% is lost with the top plates; integrator 2 misses 0.59%, of which 0.27% comes late. The late parts, and the next stage's capacitor that starts each phase empty, outweigh the damping of finite gain.
+- The settling figures are within the band at tt and ff_cold. At ss_hot the bench gives none, because integrator 2's transfer is under the 400 mV it must give.
+- The model's Q at tt is about half the extracted one (a growth of 0.0028 a sample against 0.0015), and at ff_cold, where the extracted ring decays with Q 574, the model has it grow slowly. Something damps the extracted ring that the model does not have.
+
+A held run of the settle bench (integrator 1's phase held for 250 ns, one-off, at tt) shows the linear settling itself. After 2 ns of slewing the output settles with one time constant, 5.33 ns extracted against 2.66 ns on the schematic, and the virtual ground's deviation over the output's gives the feedback factor, 0.176 extracted and 0.246 on the schematic. The model's slowest time constant at tt is 4.86 ns with a feedback factor of 0.223 after extraction.
+
+One-off ring runs at tt split what is left. Each ran the ring deck of the CI run (`ngspice -b` in a copy of signoff's run folder, from the start-up state of tt) on an edited netlist, and the model ran on the view edited the same way:
+
+| Run | f0 error (%), ngspice | f0 error (%), model | Q, ngspice | Q, model |
+|---|---|---|---|---|
+| schematic (model without wiring or junctions) | +0.496 | -0.189 | 303 | 772 |
+| schematic, ideal switches | -0.288 | -0.189 | 704 | 772 |
+| extracted | -1.340 | -1.387 | -505 | -276 |
+| extracted, ideal switches | -0.755 | -0.841 | grows, ln r = 0.0001 +- 0.0005 | -1264 |
+| extracted, couplings between the two sides moved to ground | -0.867 | -0.786 | -1382 | -1142 |
+| extracted, no wiring capacitance on the virtual grounds and top plates | +0.041 | -0.356 | 491 | 1809 |
+| extracted, no wiring capacitance on the outputs and driven plates | -0.080 | -0.451 | 474 | 1004 |
+| extracted, wire resistance of the loop's nets shorted | -1.069 | -1.249 | -2167 | -366 |
+
+- Ideal switches are resistive switches of the same worst on-resistance at tt, with no gate, channel charge or junction; the model drops the switches' gate and junction capacitance for them. With ideal switches the model holds on the schematic (0.10 point of f0 and 9% of Q). After extraction it is 0.09 point of f0 off and has the ring grow by 0.0006 a sample, where the ring reads 0.0001 +- 0.0005.
+- The couplings between the P and N sides of the loop's nets (27 fF to 47 fF between the two virtual grounds, top plates and outputs of an integrator) count twice in the differential half circuit. Moved to ground, f0 rises by 0.47 point and the growth falls to 0.37 of itself in ngspice, and by 0.60 point and to 0.24 in the model.
+- Where the switches are real, the extracted resonator reads 0.37 to 0.40 point of f0 above the model once either group of wiring is gone, and it is damped to a Q near 480 where the model has 1,000 to 1,800. On the schematic the switches' channel charge moves f0 by +0.78 point and damps the ring from Q 704 to 303. We take the charge injection of the switches, which the model has not got, to be the main part of what is left.
+- Shorting the wire resistance of the loop's nets lowers the growth four times in ngspice and by a quarter in the model, so the model also takes the wire resistance too lightly.
 
 ## Slow and cold
 
