@@ -126,7 +126,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The check of the settling-in-the-loop model could pass while the model is six times off: with 10 Ohm switches in the ideal-element resonator the whole missing part comes back in the hold, while in the extracted resonator most of it was lost.
      - medium
      - The ideal-element resonator gets the drawn switch resistances and top-plate capacitances, and the model is held against the first layout's extracted figures before any sizing uses it.
-     - Step 5b-2: tests/cases/drawn_resonator.sp carries the drawn switch resistances with their wires (500 Ohm to 582 Ohm at the top plates) and the top-plate nets' 170 fF, and the model agrees with it within the bands at 0.1%, 1% and 5% missing; at 1% the same case with every missing part taken as late reads Q -72.8 against -349.1, so the check fails on a wrong split (tests/test_drawn_resonator.py::test_the_check_fails_if_every_missing_part_came_late). The model with the parasitics view is held against the first layout's extracted figures in tests/report/test_predictions.py: at tt it has 1.17% of integrator 1's transfer missing at the phase end (the settle bench reads 1.29% short), 0.51% of it late and 0.66% lost, and the ring growing (Q -276 against -508). The Q gaps and f0 at ss_hot are listed misses, and the one-off runs of the resonator note give the switches' charge injection, which the model does not have, as the part left.
+     - Step 5b-2: tests/cases/drawn_resonator.sp carries the drawn switch resistances with their wires (500 Ohm to 582 Ohm at the top plates) and the top-plate nets' 170 fF, and the model agrees with it within the bands at 0.1%, 1% and 5% missing; at 1% the same case with every missing part taken as late reads Q -72.8 against -349.1, so the check fails on a wrong split (tests/test_drawn_resonator.py::test_the_check_fails_if_every_missing_part_came_late). The model with the parasitics view is held against the first layout's extracted figures in tests/report/test_predictions.py: at tt it has 1.17% of integrator 1's transfer missing at the phase end (the settle bench reads 1.29% short), 0.51% of it late and 0.66% lost, and the ring growing (Q -276 against -505). The Q gaps and f0 at ss_hot are listed misses, and the one-off runs of the resonator note give the switches' charge injection, which the model does not have, as the part left.
    * - R5b-4
      - The noise short form reads about 20% high in power, because each sampled output carries the OTA's own closed-loop noise, which is not part of the state.
      - medium

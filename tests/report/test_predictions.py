@@ -30,10 +30,10 @@ MISSES = {
     "f0-ss_hot": f"{INJECTION}: f0 reads -2.75% at ss_hot against -2.44% predicted, 0.32 point apart; without "
                  "the wiring of the virtual grounds and top plates the extracted resonator reads 0.40 point above the "
                  "model at tt",
-    "q-tt": f"{INJECTION}: the ring grows at tt as predicted, but Q reads -508 against -276 (a growth of 0.0015 "
+    "q-tt": f"{INJECTION}: the ring grows at tt as predicted, but Q reads -505 against -276 (a growth of 0.0015 "
             "a sample against 0.0028); with ideal switches the extracted ring grows by 0.0001 +- 0.0005 a sample",
     "q-ss_hot": f"{INJECTION}: the ring grows at ss_hot as predicted, but Q reads -145 against -112",
-    "q-ff_cold": f"{INJECTION}: at ff_cold the ring decays (Q 574) where the model has it grow slowly (Q -3247); "
+    "q-ff_cold": f"{INJECTION}: at ff_cold the ring decays (Q 567) where the model has it grow slowly (Q -3247); "
                  "on the schematic the switches' charge damps the ring from Q 704 with ideal switches to 303",
     "settle1-ss_hot": "at ss_hot the settle bench gives no figure: integrator 2's transfer is 386 mV, under the "
                       "400 mV it must give; the model has integrator 1 1.75% short",
@@ -56,6 +56,20 @@ def values():
     return predict.read_values(REPORT / "spec" / "values.csv")
 
 
+SETTLE_ROWS = {"int1_error_pct": "settle1", "int1_transfer_mv": "settle1_transfer",
+               "int2_error_pct": "settle2", "int2_transfer_mv": "settle2_transfer"}
+
+
+def _settle(values, corner: str) -> dict[str, float]:
+    """The settle bench's figures at a corner: signoff's rows where it recorded them, else what the bench
+    printed in its run folder. signoff records none of the bench's rows when one corner gives no value, so
+    the other corners' figures then stand only in their own folders."""
+    try:
+        return {name: predict.figure(values, row, corner) for name, row in SETTLE_ROWS.items()}
+    except MidtankError:
+        return _printed(REPORT / "spec" / "settle" / corner / "command.log", tuple(SETTLE_ROWS))
+
+
 @pytest.fixture(scope="module")
 def predictions(values):
     """The model at each corner, each integrator at the transfer the settle bench gave it. Where that
@@ -65,8 +79,9 @@ def predictions(values):
     found = {}
     for corner in CORNERS:
         try:
-            steps = tuple(predict.figure(values, f"settle{stage}_transfer", corner) / 1e3 for stage in (1, 2))
-        except MidtankError:
+            printed = _settle(values, corner)
+            steps = tuple(printed[f"int{stage}_transfer_mv"] / 1e3 for stage in (1, 2))
+        except AssertionError:
             steps = None
         found[corner] = (predict.predict(DESIGN, TABLES, corner, steps or (spec.settle_step,) * 2, spec, view=VIEW), steps)
     return found
@@ -100,7 +115,7 @@ def test_supply_current_within_its_band(values, predictions, corner):
 @pytest.mark.parametrize("corner, stage", [_case(f"settle{stage}-{corner}", corner, stage)
                                            for corner in CORNERS for stage in (1, 2)])
 def test_settling_within_its_band(values, predictions, corner, stage):
-    measured = predict.figure(values, f"settle{stage}", corner)
+    measured = _settle(values, corner)[f"int{stage}_error_pct"]
     predicted = _model(predictions, corner, settling=True).settle_pct[stage - 1]
     assert predict.settle_within(measured, predicted, FLOOR_PCT), (measured, predicted)
 
@@ -123,7 +138,10 @@ def _printed(path: Path, names: tuple[str, ...]) -> dict[str, float]:
     for line in lines:
         name, _, value = line.partition(" = ")
         if name in names:
-            found[name] = float(value)
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise AssertionError(f"{path}: {name} is not a number: {value!r}") from None
     missing = [name for name in names if name not in found]
     assert not missing, f"{path} prints no {', '.join(missing)}"
     return found

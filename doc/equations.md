@@ -95,7 +95,7 @@ The loop is taken at the available time of the settling equation, 22 ns, with th
 
 - Each node is taken in the differential half circuit, the mean of the P and N sides. A coupling to a net that carries the opposite signal in the phase that matters counts twice, once more than in the net's total, because that net moves the other way. The crossed feedback joins OUT2P to DFBN, so DFBN carries OUT2P's signal while it samples. The coupling between the two plates of a MIM capacitor is part of that capacitor, and the coupling between two nets that a switch joins in the phase is internal to the node.
 - Every transistor terminal on the node adds its junction at the node's voltage (VCMI on the virtual grounds and top plates, VCM elsewhere), from its drawn area, perimeter and width and the kit's junction parameters of its model (`midtank.kits.junction`, zero-bias capacitance, grading and built-in voltage of the bottom, sidewall and gate-edge sidewall, read from the model cards under PDK_ROOT).
-- The OTA's input counts the pair's Cgd times the pair's gain to the folding node, gm_pair/(gm + gmb) of the PMOS cascode, 98.8 fF at tt against 66.1 fF of Cgg alone. An AC run of the OTA bench at tt on the schematic gave 95.4 fF a side at 10 MHz to 30 MHz.
+- The OTA's input counts the pair's Cgd times the pair's gain to the folding node, gm_pair/(gm + gmb) of the PMOS cascode, 98.8 fF at tt against 66.1 fF of Cgg alone. A one-off AC run of the OTA bench at tt on the schematic gave 95.4 fF a side at 10 MHz to 30 MHz.
 - The array's capacitors take their drawn value from the view's across table (190.6 fF for a unit of 183.3 fF nominal, the plates' met4 included).
 - The wire resistance of each switch path is in series with the switch's worst on-resistance, and each top-plate net sits between the sampling capacitors and its switch.
 

@@ -364,25 +364,25 @@ The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so 
 
 ## Prediction after extraction
 
-The model with the drawn parasitics (design equations note, sections Settling in the loop and Drawn parasitics) reads views/if5m/parasitics.toml, which `midtank parasitics` wrote from the netlist that a `signoff run` of step 5b-1 extracted from this layout in the working tree; tests/report/test_parasitics.py holds it against each CI run's own extraction. Its predictions at the transfers the settle bench gave, beside the extracted figures of the CI run of dcde8d2 (section Results after extraction), held by tests/report/test_predictions.py:
+The model with the drawn parasitics (design equations note, sections Settling in the loop and Drawn parasitics) reads views/if5m/parasitics.toml, which `midtank parasitics` wrote from the netlist that a `signoff run` of step 5b-1 extracted from this layout in the working tree; tests/report/test_parasitics.py holds it against each CI run's own extraction. Its predictions, beside the extracted figures of `.ci/run` on a clean clone of commit b85fe5f, are held by tests/report/test_predictions.py. That run extracted the same layout as dcde8d2 (section Results after extraction) and read Q -505 at tt and 567 at ff_cold against -508 and 574 there, within the run-to-run spread of the extraction. f0 and Q are those of the [drawn] table that `midtank size` writes into views/if5m/design.toml, and the settling figures come from `midtank.predict` at the transfers the settle bench gave, both at commit b85fe5f:
 
 | Figure | Corner | Extracted | Predicted | Band | Within |
 |---|---|---|---|---|---|
 | f0 error (%) | tt | -1.340 | -1.387 | +-0.3 point | yes |
 | f0 error (%) | ss_hot | -2.753 | -2.435 | +-0.3 point | no (listed miss) |
 | f0 error (%) | ff_cold | -0.521 | -0.795 | +-0.3 point | yes |
-| Q | tt | -508 | -276 | 25%, same sign | no (listed miss) |
+| Q | tt | -505 | -276 | 25%, same sign | no (listed miss) |
 | Q | ss_hot | -145 | -112 | 25%, same sign | no (listed miss) |
-| Q | ff_cold | 574 | -3247 | 25%, same sign | no (listed miss) |
-| settle1 (%) | tt, 432 mV | 1.285 | 0.924 | x1.5 | yes |
-| settle1 (%) | ff_cold, 444 mV | 0.601 | 0.419 | x1.5 | yes |
-| settle2 (%) | tt, 416 mV | 0.688 | 0.504 | x1.5 | yes |
-| settle2 (%) | ff_cold, 437 mV | 0.265 | 0.213 | x1.5 | yes |
+| Q | ff_cold | 567 | -3247 | 25%, same sign | no (listed miss) |
+| settle1 (%) | tt, 432 mV | 1.286 | 0.924 | x1.5 | yes |
+| settle1 (%) | ff_cold, 444 mV | 0.602 | 0.419 | x1.5 | yes |
+| settle2 (%) | tt, 416 mV | 0.690 | 0.504 | x1.5 | yes |
+| settle2 (%) | ff_cold, 437 mV | 0.267 | 0.213 | x1.5 | yes |
 | settle1, settle2 | ss_hot | no figure | 1.75, 1.02 | x1.5 | no (listed miss) |
 
 - The model has the ring grow at tt and ss_hot, as the extracted resonator does, and the growth comes from settling. At tt 1.17% of integrator 1's transfer is missing at the end of its phase, 0.51% of it arrives late in the hold and 0.66% is lost with the top plates; integrator 2 misses 0.59%, of which 0.27% comes late. The late parts, and the next stage's capacitor that starts each phase empty, outweigh the damping of finite gain.
-- The settling figures are within the band at tt and ff_cold. At ss_hot the bench gives none, because integrator 2's transfer is under the 400 mV it must give.
-- The model's Q at tt is about half the extracted one (a growth of 0.0028 a sample against 0.0015), and at ff_cold, where the extracted ring decays with Q 574, the model has it grow slowly. Something damps the extracted ring that the model does not have.
+- The settling figures are within the band at tt and ff_cold. At ss_hot the bench gives none, because integrator 2's transfer is under the 400 mV it must give. signoff then records no settle row at any corner, so the report test reads the figures of tt and ff_cold that the bench printed in its run folders.
+- The model's Q at tt is about half the extracted one (a growth of 0.0028 a sample against 0.0015), and at ff_cold, where the extracted ring decays with Q 567, the model has it grow slowly. Something damps the extracted ring that the model does not have.
 
 A held run of the settle bench (integrator 1's phase held for 250 ns, one-off, at tt) shows the linear settling itself. After 2 ns of slewing the output settles with one time constant, 5.33 ns extracted against 2.66 ns on the schematic, and the virtual ground's deviation over the output's gives the feedback factor, 0.176 extracted and 0.246 on the schematic. The model's slowest time constant at tt is 4.86 ns with a feedback factor of 0.223 after extraction.
 
