@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from midtank import cells, design, ota, spec
+from midtank import cells, design, ota, spec, spice
 from midtank import sizing as size
 from midtank.errors import MidtankError
 
@@ -93,13 +93,29 @@ def test_size_command_writes_the_design_file(tmp_path, capsys):
 
     root = Path(__file__).resolve().parents[1]
     out = tmp_path / "design.toml"
+    view = root / "views" / "if5m" / "parasitics.toml"
     code = cli.main(["size", str(root / "specs" / "if5m.toml"), "--design", str(root / "designs" / "hand.toml"),
-                     "--tables", str(root / "build" / "tables"), "--out", str(out)])
+                     "--tables", str(root / "build" / "tables"), "--out", str(out), "--parasitics", str(view)])
     assert code == 0
     lines = out.read_text().splitlines()
-    assert lines[0].startswith("# written by midtank size")
+    assert lines[0].startswith("# written by midtank size") and lines[0].endswith(f"the drawn parasitics of {view}")
     assert any(line.startswith("unit_ff = ") for line in lines)
+    drawn = lines[lines.index("[drawn]"):]
+    assert [line.split()[0] for line in drawn if "f0_error_pct" in line] == [corner.name for corner in spice.corners()]
     assert "criterion sqrt(3) f0/BW = 8.66" in capsys.readouterr().out
+
+
+def test_size_command_stops_at_once_on_a_missing_view(tmp_path, capsys):
+    from pathlib import Path
+
+    from midtank import cli
+
+    root = Path(__file__).resolve().parents[1]
+    code = cli.main(["size", str(root / "specs" / "if5m.toml"), "--parasitics", str(tmp_path / "parasitics.toml"),
+                     "--out", str(tmp_path / "design.toml")])
+    assert code == 2
+    assert "parasitics view" in capsys.readouterr().err
+    assert not (tmp_path / "design.toml").exists()
 
 
 # SWITCHES

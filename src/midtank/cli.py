@@ -108,11 +108,13 @@ def _size(args) -> int:
     from . import design, sizing as size, spec
 
     requirements = spec.load(args.spec)
+    name = Path(args.spec).stem
+    view = Path(args.parasitics) if args.parasitics else Path("views") / name / "parasitics.toml"
+    if args.parasitics and not view.is_file():
+        raise MidtankError(f"parasitics view {view} does not exist")
     corners = size.corners_from_tables(Path(args.design), Path(args.tables), args.kit)
     result = size.plan(requirements, corners, design.ratios())
-    name = Path(args.spec).stem
     out = Path(args.out) if args.out else Path("build") / name / "design.toml"
-    view = Path(args.parasitics) if args.parasitics else Path("views") / name / "parasitics.toml"
     drawn = None
     if args.parasitics or view.exists():
         sized = cells.parse(size.design_text(result, corners, args.spec, args.design), out)

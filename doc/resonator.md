@@ -256,8 +256,9 @@ A ring run took 41 s to 59 s, with some 5 s of it loading the netlist, a settle 
 | commit ab15eef, before this step | two (`taskset -c 6,7`) | 3,506 s (58.4 min) | virtual environment 24, views 23, guard 0, tables 126, size 59, unit tests 241, signoff 3,017 (spec 2,132, faults 883), report tests 16 |
 | commit dcde8d2 | two (`taskset -c 0,1`) | 2,023 s (33.7 min), 57.7 CPU minutes | virtual environment 28, views 25 (25), guard 1 (0), tables 91 (179), size 42 (44), unit tests 178 (184), signoff 1,649 (2,993; spec 1,035, faults 614), report tests 9 (9) |
 | commit 4059014 (notes and comments after dcde8d2) | eight, unpinned | 1,072 s (17.9 min), 66.9 CPU minutes | virtual environment 26, views 25 (24), guard 0 (0), tables 31 (213), size 51 (59), unit tests 219 (253), signoff 707 (3,419; spec 397, faults 309), report tests 13 (15) |
+| commit cf62463, step 5b-2 (the loop model with the drawn parasitics) | two (`taskset -c 0,1`) | 1,347 s (22.5 min), 37.9 CPU minutes | virtual environment 15, views 15 (14), guard 0 (0), tables 64 (127), size 29 (31), unit tests 136 (143), signoff 1,081 (1,935; spec 666, faults 414), report tests 7 (7) |
 
-The run on ab15eef shared the machine with other one-off runs on the other six cores. Unpinned, the same work took 66.9 CPU minutes against 57.7 on two cores; we did not trace the difference. Every run ended SIGNOFF OPEN, with every failing item on signoff/pending. The CI service took 5,528 s for commit ab15eef, so its cores are about 1.6 times slower than these, and the run of dcde8d2 would take about 54 minutes on two of them.
+The run on ab15eef shared the machine with other one-off runs on the other six cores, and so did the run on cf62463, whose total is 11 minutes under that of dcde8d2 with the same benches; we did not trace the difference. Unpinned, the same work took 66.9 CPU minutes against 57.7 on two cores; we did not trace the difference. Every run ended SIGNOFF OPEN, with every failing item on signoff/pending. The CI service took 5,528 s for commit ab15eef, so its cores are about 1.6 times slower than these, and the run of dcde8d2 would take about 54 minutes on two of them.
 
 A period of the extracted ring costs 3.3 CPU s here. A one-off run with `rusage` (the step 5 deck at tt, 23 periods) spent 77 s of its 98 s of transient in factoring the matrix and 20 s in loading the devices: 4,929 equations, with 108,000 non-zeroes of fill-in against 50,000 of the circuit. The supply networks make most of that fill-in and time. One-off runs of four ring periods at tt with the netlist edited:
 
