@@ -147,3 +147,11 @@ def test_junction_grows_as_the_reverse_bias_falls():
     low, high = (predict.junction(view, "TOP1P", volts, 1.8) for volts in (0.9, 0.1))
     # an nfet's bulk is at VSS, so its node voltage is its reverse bias
     assert high > low > 0
+
+
+def test_the_drawn_loop_needs_the_otas_miller_input():
+    from midtank import ota
+
+    with pytest.raises(MidtankError, match="Miller"):
+        predict.drawn_loop(None, ota.Figures(66, 3e8, 9e8, 65, 1e-8, 4e-8, 1e-4, 600, c_in=66e-15), _view(), None,
+                           1.0, {}, {}, 1.39)

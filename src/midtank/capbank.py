@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import kits
 from .cells import GRID
-from .errors import MidtankError
+from .errors import MidtankError, read_text
 
 # CAPACITORS
 # Map name -> (top plate net stem, bottom plate net stem). The top plate (capm) faces the
@@ -795,14 +795,7 @@ def read_extraction(text: str, kit: str = "sky130") -> Extraction:
 
 
 def read_extraction_file(path: str | Path, kit: str = "sky130") -> Extraction:
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MidtankError(f"extracted netlist {path} does not exist") from None
-    except UnicodeDecodeError:
-        raise MidtankError(f"extracted netlist {path} is not text") from None
-    return read_extraction(text, kit)
+    return read_extraction(read_text(path, "extracted netlist"), kit)
 
 
 def across(extraction: Extraction) -> dict[str, tuple[float, float]]:

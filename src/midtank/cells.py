@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import MidtankError
+from .errors import MidtankError, read_text
 
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
@@ -266,12 +266,7 @@ SECTIONS = ("ota", "bias", "switches", "capbank", "requirements", "predicted", "
 
 
 def load(path: str | Path) -> Design:
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MidtankError(f"design file {path} does not exist") from None
-    return parse(text, path)
+    return parse(read_text(path, "design file"), path)
 
 
 def parse(text: str, path: str | Path) -> Design:

@@ -13,7 +13,7 @@ from scipy import sparse
 from scipy.sparse import csgraph
 from scipy.sparse.linalg import spsolve
 
-from . import capbank
+from . import capbank, errors
 from .errors import MidtankError
 
 # NETS
@@ -73,22 +73,6 @@ def table(path: Path) -> list[tuple[str, float, float, float]]:
 
 
 # NETLIST
-
-def _text(path: Path) -> str:
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise MidtankError(f"extracted netlist {path} does not exist") from None
-    except IsADirectoryError:
-        raise MidtankError(f"extracted netlist {path} is a folder") from None
-    try:
-        text = data.decode()
-    except UnicodeDecodeError:
-        raise MidtankError(f"extracted netlist {path} is not text") from None
-    if "\x00" in text:
-        raise MidtankError(f"extracted netlist {path} is not text")
-    return text
-
 
 def _cards(text: str) -> list[str]:
     cards = capbank.cards(text)
@@ -303,7 +287,7 @@ def read_text(text: str, kit: str = "sky130") -> Parasitics:
 
 
 def read(path: str | Path, kit: str = "sky130") -> Parasitics:
-    return read_text(_text(Path(path)), kit)
+    return read_text(errors.read_text(path, "extracted netlist"), kit)
 
 
 # VIEW
@@ -374,12 +358,7 @@ def _fields(table: dict, known: tuple, where: str):
 
 def load(path: str | Path) -> Parasitics:
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MidtankError(f"parasitics view {path} does not exist") from None
-    except UnicodeDecodeError:
-        raise MidtankError(f"parasitics view {path} is not text") from None
+    text = errors.read_text(path, "parasitics view")
     if not text.startswith(GENERATOR):
         raise MidtankError(f"{path}: the first line does not read '{GENERATOR}NETLIST'")
     try:

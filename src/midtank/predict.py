@@ -244,6 +244,8 @@ def drawn_loop(sized: cells.Design, figures: ota.Figures, view, spec: Spec, mim:
     the array's capacitors at their drawn value (the MIM devices with their plates' met4, as extracted)."""
     from . import sizing
 
+    if not figures.c_in_miller > 0:
+        raise MidtankError("the OTA figures hold no input capacitance with its Miller part")
     ratio = _ratio(sized)
     nominal = sized.bank.unit_ff * 1e-15 * ratio.c1
     drawn = sum(view.across[name].value_ff for name in ("c1+", "c1-")) / 2 * 1e-15
@@ -260,7 +262,7 @@ def drawn_loop(sized: cells.Design, figures: ota.Figures, view, spec: Spec, mim:
     node = {name: wiring[name] + junctions.get(name.removesuffix("_sample").removesuffix("_reset"), 0.0)
             for name in wiring}
 
-    c_in = figures.c_in_miller or figures.c_in
+    c_in = figures.c_in_miller
     loads = tuple(spec.output_load + sense + channel["output"] / 2 + node[out] for out in ("out1", "out2"))
     return design.Loop(
         caps["c1"], caps["c2"], caps["cin"], caps["cb"], caps["ca"], loads, figures.c_out,
