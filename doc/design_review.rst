@@ -111,12 +111,12 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The resonator met f0 and Q on the schematic but, extracted with wire resistance, misses f0 at tt (-1.48%) and ss_hot (-3.45%) and rings up there: the layout's capacitance on the virtual grounds, top plates, outputs and driven plates slows the OTA's settling, and the wiring resistance takes the last of the damping.
      - high
      - Open for the design: more gm and bandwidth in the OTA, within its supply row (step 5b-4), and a floorplan with less capacitance on the loop's nets and less coupling between their two sides (step 5b-3). The model now predicts the failure: each integrator's incomplete transfer is split into a part that arrives late and a part that is lost, the next stage's capacitor starts each phase empty, and every node carries the drawn wiring of the parasitics view in the differential half circuit, the junctions of its transistors and the OTA's input with its Miller part (design equations note, sections Settling in the loop and Drawn parasitics).
-     - Step 5: the rows f0, q, f0_corners, q_corners, settle1 and settle2 after extraction (on signoff/pending with their figures), and the one-off ring runs of the resonator note (section Results after extraction), among them -0.40% and Q 503 at tt with IBIAS at 15 uA. Step 5b-2: the hand checks of the loop's poles and of the transfer's parts (tests/test_design.py); the second simulation, the resonator of ideal elements with finite gm and the drawn capacitances and switch resistances, within 0.033 point of f0 and 1.2% of Q at 0.1%, 1% and 5% missing (tests/test_drawn_resonator.py); and the model with the parasitics view against the extracted figures at tt, ss_hot and ff_cold (tests/report/test_predictions.py; resonator note, section Prediction after extraction), which predicts the growing ring at tt and ss_hot, f0 within 0.3 point at tt and ff_cold and settling within its band at tt and ff_cold, and misses Q at every corner and f0 at ss_hot by 0.32 point, listed with their gaps.
+     - Step 5: the rows f0, q, f0_corners, q_corners, settle1 and settle2 after extraction (on signoff/pending with their figures), and the one-off ring runs of the resonator note (section Results after extraction), among them -0.40% and Q 503 at tt with IBIAS at 15 uA. Step 5b-2: the hand checks of the loop's poles and of the transfer's parts (tests/test_design.py); the second simulation, the resonator of ideal elements with finite gm and the drawn capacitances and switch resistances, within 0.033 point of f0 and 1.2% of Q at 0.1%, 1% and 5% missing (tests/test_drawn_resonator.py); and the model with the parasitics view against the extracted figures at tt, ss_hot and ff_cold (tests/report/test_predictions.py; resonator note, section Prediction after extraction), which predicts the growing ring at tt and ss_hot, f0 within 0.3 point at tt and ff_cold and settling within its band at tt and ff_cold, and misses Q at every corner and f0 at ss_hot by 0.32 point, listed with their gaps. Step 5b-3: a VSS shield between the P and N nets in every channel and trunk of the array took the coupling between the two sides of each virtual ground from 28 fF to 47 fF to 7 fF to 19 fF; after extraction f0 is -0.68% at tt, -1.62% at ss_hot and -0.21% at ff_cold and Q -721, -217 and 1589, as the model said before the run within 0.25 point of f0 (resonator note, Compact floorplan). The ring still grows at tt and ss_hot.
    * - R5b-1
      - The CPU budget did not close on two cores: the plan's table added to 120 CPU minutes while it allowed 6 CPU s a period where the repair of the benches reached 10, counted each settle transient at seven periods, and left out the fault copies' own rebuild and extraction.
      - high
      - The table recounted at 5 CPU s a period, with the settle periods and the fault copies, 116 CPU minutes in all; the bench repair to reach 8 CPU s a period and 160 CPU minutes, and the compact floorplan 5.
-     - Step 5b-1: the benches start at rest after two periods, the ring samples ten periods (13 a run), the settle transients run 26.1 periods in all and the supply bench 12; each fault names its cheapest row; ``make`` prints the CPU time of each stage. In `.ci/run` on a clean clone of commit dcde8d2 pinned to two cores (``taskset -c 0,1``) the whole run took 2,023 s and 57.7 CPU minutes against the 120 of the architecture, with 3.3 CPU s a period of the extracted ring; the table of the resonator note, section Bench times and CI time, gives each item. The extracted resonator still holds 11,660 resistors, not the 4,000 asked for: one-off runs show the loops of the supply networks set the cost, and contacting the tap rings sparsely, which cut the resistors to 7,157, made the settle deck's time step collapse (same section).
+     - Step 5b-1: the benches start at rest after two periods, the ring samples ten periods (13 a run), the settle transients run 26.1 periods in all and the supply bench 12; each fault names its cheapest row; ``make`` prints the CPU time of each stage. In `.ci/run` on a clean clone of commit dcde8d2 pinned to two cores (``taskset -c 0,1``) the whole run took 2,023 s and 57.7 CPU minutes against the 120 of the architecture, with 3.3 CPU s a period of the extracted ring; the table of the resonator note, section Bench times and CI time, gives each item. The extracted resonator still holds 11,660 resistors, not the 4,000 asked for: one-off runs show the loops of the supply networks set the cost, and contacting the tap rings sparsely, which cut the resistors to 7,157, made the settle deck's time step collapse (same section). Step 5b-3: the extraction of the layout with the shields between the sides holds 539 devices, 4,398 capacitors and 11,858 resistors, 9,298 of them on VDD and VSS, and a period of the ring at tt cost 10.4 CPU s in a one-off run of the ring deck, against 11.0 for the first layout's netlist run beside it on the same day (resonator note, Compact floorplan); the supply networks are drawn as before, and the compact floorplan that was to cut them is not built.
    * - R5b-2
      - Two start-up periods with .ic on the plate nets alone do not reach a steady state: the outputs are left where the open-loop OTA puts them, the charges on C1 and the sense capacitors start arbitrary, and the settle figure moved from 0.0340% to 0.0385% between four and eight periods at ss_hot.
      - high

@@ -296,6 +296,32 @@ def test_no_channel_holds_both_an_output_and_its_virtual_ground(first_rows):
         assert channel.tracks[0][0] == channel.tracks[-1][0] == "VSS"
 
 
+def side(name: str) -> str:
+    return name[-1] if name not in capbank.SHARED and name != "VSS" else ""
+
+
+def test_no_p_track_runs_beside_an_n_track(first_rows):
+    bank = capbank.load(table(first_rows), "capbank")
+    for channel in capbank._geometry(bank)[6]:
+        names = [name for name, _, _ in channel.tracks]
+        for first, second in zip(names, names[1:]):
+            assert {side(first), side(second)} != {"P", "N"}, f"channel under row {channel.upper + 1}: {names}"
+        assert "P" in map(side, names) and "N" in map(side, names)
+
+
+def test_p_and_n_trunks_lie_either_side_of_a_shield_and_end_at_their_deepest_track(first_rows):
+    bank = capbank.load(table(first_rows), "capbank")
+    *_, channels, total = capbank._geometry(bank)
+    for trunks in capbank._trunks(channels, 0):
+        names = [name for name, _, _ in trunks]
+        sides = [side(name) for name in names]
+        last_p, first_n = max(i for i, s in enumerate(sides) if s == "P"), min(i for i, s in enumerate(sides) if s == "N")
+        assert names[0] == "VSS" and last_p < first_n and "VSS" in names[last_p + 1:first_n]
+    pins = {name: shape for name, _, shape in capbank._draw(bank)[2]}
+    # VG2 lies only in the channels of the middle rows, so its trunk stops well short of the array's foot
+    assert -pins["VG2P"][1] < 0.7 * total and -pins["VSS"][1] == total
+
+
 def test_write_layout_checks_the_map_first(small_bank, tmp_path):
     broken = capbank.Bank(small_bank.unit_ff, small_bank.split, small_bank.side, ("-- --", "-- --"))
     with pytest.raises(MidtankError, match="2 x 2"):

@@ -535,13 +535,19 @@ def _order(nets: set[str]) -> list[str]:
     return sorted(nets, key=PORTS.index)
 
 
+def _polarity(name: str) -> str:
+    return name[-1] if name not in SHARED and name != "VSS" and name[-1] in ("P", "N") else ""
+
+
 def _channel(kind: str, upper: int, above: set[str], below: set[str]) -> _Channel:
+    # The P tracks, a VSS shield, then the shared and N tracks: no P track runs beside an N track. Within
+    # a side the tracks of the row above come first, then those of both rows, then those of the row below.
     shared = above & below
-    plan = [("VSS", "above")]
-    plan += [(name, "above") for name in _order(above - shared)]
-    plan += [(name, "both") for name in _order(shared)]
-    plan += [(name, "below") for name in _order(below - shared)]
-    plan += [("VSS", "below")]
+    served = [(name, "above") for name in _order(above - shared)] + \
+        [(name, "both") for name in _order(shared)] + [(name, "below") for name in _order(below - shared)]
+    plus = [track for track in served if _polarity(track[0]) == "P"]
+    rest = [track for track in served if _polarity(track[0]) != "P"]
+    plan = [("VSS", "above"), *plus, *([("VSS", "shield")] if plus and rest else []), *rest, ("VSS", "below")]
 
     margin = _units(SPACE - STRIP_END) if kind == "bottom" else _units(PLATE_GAP)
     # A jumper from the row below ends 0.02 um past its track, and must stay CAPM_CLEAR from the capm above.
@@ -584,28 +590,38 @@ def _geometry(bank: Bank):
     return grid, plates, unit, pitch, array_width, tops, channels, total
 
 
-def _trunks(channels: list[_Channel], array_width: int) -> tuple[dict, dict]:
+def _trunks(channels: list[_Channel], array_width: int) -> tuple[list, list]:
     """Vertical trunks: met4 on the left for top-plate nets, met3 on the right for bottom-plate nets.
 
-    A VSS trunk is the innermost on each side, so no track end of one group faces a trunk of the other.
+    Each side holds a VSS trunk innermost, so no track end of one group faces a trunk of the other, then
+    its P nets, a VSS shield, and its N nets and shared nets: no trunk runs beside its partner on the
+    other side. Entries are (net, x1, x2), innermost first.
     """
-    top_nets = _order({name for channel in channels if channel.kind == "top"
-                       for name, _, _ in channel.tracks if name != "VSS"})
-    bottom_nets = _order({name for channel in channels if channel.kind == "bottom"
-                          for name, _, _ in channel.tracks if name != "VSS"})
     pitch, track = _units(PITCH), _units(TRACK)
-    left = {name: (-_units(SPACE) - index * pitch - track, -_units(SPACE) - index * pitch)
-            for index, name in enumerate(["VSS", *top_nets])}
+
+    def ordered(kind: str) -> list[str]:
+        nets = {name for channel in channels if channel.kind == kind for name, _, _ in channel.tracks
+                if name != "VSS"}
+        plus = [name for name in _order(nets) if _polarity(name) == "P"]
+        rest = [name for name in _order(nets) if _polarity(name) != "P"]
+        return ["VSS", *plus, "VSS", *rest] if plus and rest else ["VSS", *plus, *rest]
+
+    left = [(name, -_units(SPACE) - index * pitch - track, -_units(SPACE) - index * pitch)
+            for index, name in enumerate(ordered("top"))]
     start = array_width + _units(WIDE_SPACE)
-    right = {name: (start + index * pitch, start + index * pitch + track)
-             for index, name in enumerate(["VSS", *bottom_nets])}
+    right = [(name, start + index * pitch, start + index * pitch + track)
+             for index, name in enumerate(ordered("bottom"))]
     return left, right
-
-
 def _draw(bank: Bank) -> tuple[list, _Drawing, list, tuple[int, int, int, int]]:
     grid, plates, unit, pitch, array_width, tops, channels, total = _geometry(bank)
     drawing = _Drawing()
-    left, right = _trunks(channels, array_width)
+    left_trunks, right_trunks = _trunks(channels, array_width)
+    # a net's own trunk; for VSS the innermost of its side
+    left = {name: (x1, x2) for name, x1, x2 in reversed(left_trunks)}
+    right = {name: (x1, x2) for name, x1, x2 in reversed(right_trunks)}
+    shields = {"left": [(x1, x2) for name, x1, x2 in left_trunks if name == "VSS"],
+               "right": [(x1, x2) for name, x1, x2 in right_trunks if name == "VSS"]}
+    deepest: dict[str, int] = {}
     missing = [port for port in PORTS if port not in left and port not in right]
     if missing:
         raise MidtankError(f"capbank: ports {', '.join(missing)} reach no sub-unit, so they have nothing to be labelled on")
@@ -668,16 +684,20 @@ def _draw(bank: Bank) -> tuple[list, _Drawing, list, tuple[int, int, int, int]]:
 
         for name, depth, served in channel.tracks:
             depth += start
+            # met3 reaches past the via3 by its overhang in one direction, met4 covers it
+            deepest[name] = max(deepest.get(name, 0), depth + track - edge + (overhang if bottom else edge))
             xs = landings.get(depth, [])
+            # a VSS guard reaches every VSS trunk of the side its layer may cross
+            trunks = shields["right" if bottom else "left"] if name == "VSS" else \
+                [right[name] if bottom else left[name]]
             if bottom:
-                trunk = right[name]
                 begin = left["VSS"][0] if name == "VSS" else min(xs) - edge
-                drawing.rect("metal4", begin, depth, trunk[1], depth + track)
+                drawing.rect("metal4", begin, depth, max(x2 for _, x2 in trunks), depth + track)
             else:
-                trunk = left[name]
                 stop = right["VSS"][1] if name == "VSS" else max(xs) - edge + overhang
-                drawing.rect("metal3", trunk[0] + edge - overhang, depth, stop, depth + track)
-            drawing.rect("via3", trunk[0] + edge, depth + edge, trunk[1] - edge, depth + track - edge)
+                drawing.rect("metal3", min(x1 for x1, _ in trunks) + edge - overhang, depth, stop, depth + track)
+            for trunk in trunks:
+                drawing.rect("via3", trunk[0] + edge, depth + edge, trunk[1] - edge, depth + track - edge)
 
     # SHIELDS
     # A met4 VSS wall stands in each gap between plates and joins the bottom channel's guard, so no
@@ -697,18 +717,19 @@ def _draw(bank: Bank) -> tuple[list, _Drawing, list, tuple[int, int, int, int]]:
             drawing.rect("metal4", x + unit.shield[0], first, x + unit.shield[1], last)
 
     # TRUNKS
+    # A net's trunk ends at its deepest track; the VSS trunks run the whole height.
     pins = []
-    for name, (x1, x2) in left.items():
-        drawing.rect("metal4", x1, 0, x2, total)
-        if name != "VSS":  # VSS is labelled once, on the right
-            pins.append((name, "metal4", (x1, -total, x2, 0)))
-    for name, (x1, x2) in right.items():
-        drawing.rect("metal3", x1, 0, x2, total)
-        pins.append((name, "metal3", (x1, -total, x2, 0)))
+    for layer, trunks, inner in (("metal4", left_trunks, left), ("metal3", right_trunks, right)):
+        for name, x1, x2 in trunks:
+            depth = total if name == "VSS" else deepest[name]
+            drawing.rect(layer, x1, 0, x2, depth)
+            # VSS is labelled once, on the right's innermost trunk
+            if name != "VSS" or (layer == "metal3" and (x1, x2) == inner["VSS"]):
+                pins.append((name, layer, (x1, -depth, x2, 0)))
     pins.sort(key=lambda pin: PORTS.index(pin[0]))
 
-    low = min(x1 for x1, _ in left.values()) - edge - overhang
-    high = max(x2 for _, x2 in right.values())
+    low = min(x1 for _, x1, _ in left_trunks) - edge - overhang
+    high = max(x2 for _, _, x2 in right_trunks)
     return units, drawing, pins, (low, -total, high, 0)
 
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import capbank, layout, resonator
+from . import capbank, floorplan, layout, resonator
 from .cells import GRID, Design
 from .errors import MidtankError
 
@@ -22,56 +22,29 @@ VIA4 = 1.18
 PAD = 1.34  # met4 under a via4
 PIN_END = 0.19  # via2 centre to the end of the pin's met2 track
 TRACK_INSET = 0.20  # a switch's drawn-on pin track to the cell's box
-CELL_GAP = 1.40  # between the boxes of two cells, past the n-well spacing
+CELL_GAP = floorplan.CELL_GAP
 CHANNEL_MARGIN = 0.60  # cell box to the nearest track
 TRUNK_RISE = 1.40  # the array's met4 trunks rise this far before they turn to met3, clear of the MIM plates
 TRACK_LENGTH = 0.80  # at least, for the met4 area rule
-GROUP_GAP = 8.0  # between the two switch groups, for the bias lines
-STRAP = 1.60  # met5 and met4 supply straps
-STRAP_SPACE = 1.60
-RING_MARGIN = 1.00  # core to the inner strap
+GROUP_GAP = floorplan.GROUP_GAP
+STRAP = floorplan.STRAP
+STRAP_SPACE = floorplan.STRAP_SPACE
+RING_MARGIN = floorplan.RING_MARGIN
 JUNCTION_ROUNDS = 4
 APART = 4.0  # least distance between columns of an OTA output and its own virtual ground
 CANDIDATE_STEP = 0.02
 SEARCH_LIMIT = 200000
 
-# Switches of each integrator from the middle outwards; integrator 2's group is the mirror image. The
-# top-plate switches go at the outer ends, beyond the reach of the output lines in the channel below.
-GROUPS = (
-    ("XSDINN", "XSINN", "XSDINP", "XSINP", "XSDFBN", "XSFBN", "XSDFBP", "XSFBP",
-     "XSR1MN", "XSR1VN", "XSR1BN", "XSR1TN", "XSR1MP", "XSR1VP", "XSR1BP", "XSR1TP",
-     "XST1RN", "XST1GN", "XST1RP", "XST1GP"),
-    ("XSDAN", "XSAN", "XSDAP", "XSAP",
-     "XSR2MN", "XSR2VN", "XSR2BN", "XSR2TN", "XSR2MP", "XSR2VP", "XSR2BP", "XSR2TP",
-     "XST2RN", "XST2GN", "XST2RP", "XST2GP"),
-)
+GROUPS = floorplan.GROUPS
 HIGH_GROUNDS = ("VG2P", "VG2N")
 BIAS_LINES = ("IBIAS", "VBP", "VCP", "VCN", "VCMI")
 CLOCKS = ("P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB")
 
 
 @dataclass
-class _Instance:
-    name: str
-    cell: str
-    x: int
-    y: int
-    flip_x: bool
-    flip_y: bool
-    box: tuple[int, int, int, int]  # in the cell's own frame
-    pins: dict  # port -> met2 (or trunk) shape in the cell's own frame
-    nets: dict  # port -> top net
-
-    def point(self, x: int, y: int) -> tuple[int, int]:
-        return self.x + (-x if self.flip_x else x), self.y + (-y if self.flip_y else y)
-
-    def shape(self, rect) -> tuple[int, int, int, int]:
-        (x1, y1), (x2, y2) = self.point(rect[0], rect[1]), self.point(rect[2], rect[3])
-        return min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
-
-    @property
-    def placed(self) -> tuple[int, int, int, int]:
-        return self.shape(self.box)
+class _Instance(floorplan.Spot):
+    pins: dict = None  # port -> met2 (or trunk) shape in the cell's own frame
+    nets: dict = None  # port -> top net
 
     @property
     def orientation(self) -> str:
@@ -125,58 +98,28 @@ def _cell_geometry(design: Design) -> dict[str, tuple[tuple, dict, tuple]]:
 # PLACEMENT
 
 def _place(design: Design):
+    """The instances where the floorplan puts them, with their pins and nets."""
     instances = _instances_of(design)
     geometry = _cell_geometry(design)
-    known = {name for group in GROUPS for name in group} | {"Xbias", "Xota1", "Xota2", "Xclk", "Xcap"}
     for name, (cell, _) in instances.items():
-        if name not in known:
+        if name not in floorplan.INSTANCES:
             raise MidtankError(f"resonator layout: instance {name} of {cell} has no place in the floorplan")
         if cell not in geometry:
             raise MidtankError(f"resonator layout: instance {name} names cell '{cell}', which the design does not draw")
-    for name in known:
+    for name in floorplan.INSTANCES:
         if name not in instances:
             raise MidtankError(f"resonator layout: the floorplan places {name}, which the netlist does not hold")
-
-    def make(name: str, x: int, y: int, flip_x=False, flip_y=False) -> _Instance:
+    lines = [shape for port, shape in geometry["bias"][1].items() if port in BIAS_LINES]
+    window = (max(shape[0] for shape in lines), min(shape[2] for shape in lines))
+    spots = floorplan.place({name: cell for name, (cell, _) in instances.items()},
+                            {cell: box for cell, (box, _, _) in geometry.items()}, window)
+    placed = {}
+    for name, spot in spots.items():
         cell, nets = instances[name]
         box, pins, ports = geometry[cell]
-        return _Instance(name, cell, x, y, flip_x, flip_y, box, pins, dict(zip(ports, nets)))
-
-    gap = _units(CELL_GAP)
-
-    # ROW OF THE ARRAY AND THE OTAS
-    cap = make("Xcap", 0, 0)
-    left, _, right, top = cap.placed
-    ota_box = geometry["ota"][0]
-    # Flipped in y, the OTA's input tracks lie above its output tracks, so no column of a virtual ground
-    # crosses an output track on its way up.
-    ota1 = make("Xota1", left - gap - ota_box[2], top + ota_box[1], flip_y=True)
-    ota2 = make("Xota2", right + gap + ota_box[2], top + ota_box[1], flip_x=True, flip_y=True)
-    lower = [ota1, cap, ota2]
-    return instances, geometry, make, lower
-
-
-def _switch_row(make, geometry, centre: int, bottom: int) -> tuple[list[_Instance], tuple[int, int]]:
-    """The switches, flipped so their gate lines face the clock channel above, each group mirrored."""
-    gap = _units(CELL_GAP)
-    placed = []
-    half = _units(GROUP_GAP) // 2
-    for group, sense in ((GROUPS[0], -1), (GROUPS[1], 1)):
-        edge = centre + sense * half
-        for name in group:
-            cell = make(name, 0, 0).cell
-            box = geometry[cell][0]
-            width = box[2] - box[0]
-            # flipped in y, so the cell's top becomes its bottom
-            y = bottom + box[3]
-            if sense > 0:
-                x = edge - box[0]
-                edge += width + gap
-            else:
-                x = edge - box[2]
-                edge -= width + gap
-            placed.append(make(name, x, y, flip_y=True))
-    return placed, (centre - half, centre + half)
+        placed[name] = _Instance(name, cell, spot.x, spot.y, spot.flip_x, spot.flip_y, box, dict(pins),
+                                 dict(zip(ports, nets)))
+    return placed
 
 
 # ROUTING
@@ -420,25 +363,19 @@ class _Request:
     start_y: int = 0  # trunk columns: where the met3 begins
 
 
-def plan(design: Design) -> _Plan:
-    instances, geometry, make, lower = _place(design)
-    cap = lower[1]
-    half_column = _units(COLUMN) // 2
-    half_track = _units(TRACK) // 2
-    half_via2, half_via3 = _units(VIA2) // 2, _units(VIA3) // 2
-    gap = _units(CELL_GAP)
-    margin = gap // 2
+def _requests(design: Design, spots: dict) -> tuple[dict, list, tuple[int, int], list]:
+    """The nets of each channel half, and a request of each pin and trunk for a column to its net's track.
 
-    # ROWS, PLACED IN X; THEIR HEIGHTS FOLLOW THE CHANNELS
+    Also gives the window of the bias lines between the switch groups and the array's trunks.
+    """
+    lower = [spots[name] for name in floorplan.LOWER]
+    switches = [spots[name] for group in GROUPS for name in group]
+    upper = [spots[name] for name in floorplan.UPPER]
+    cap = spots["Xcap"]
+    margin = _units(CELL_GAP) // 2
     centre = (cap.placed[0] + cap.placed[2]) // 2
-    switches, gap_span = _switch_row(make, geometry, centre, 0)
-    bias_box, clk_box = geometry["bias"][0], geometry["clkgen"][0]
-    lines = [shape for port, shape in geometry["bias"][1].items() if port in BIAS_LINES]
-    window = (max(shape[0] for shape in lines), min(shape[2] for shape in lines))
-    bias = make("Xbias", centre - (window[0] + window[1]) // 2, bias_box[3], flip_y=True)
-    clk = make("Xclk", bias.placed[0] - gap - clk_box[2], clk_box[3], flip_y=True)
-    upper = [clk, bias]
-    middle = (gap_span[0] + margin, gap_span[1] - margin)
+    half = _units(GROUP_GAP) // 2
+    middle = (centre - half + margin, centre + half - margin)
 
     # a switch's pins are short, so each is drawn on across the cell
     inset = _units(TRACK_INSET)
@@ -485,11 +422,76 @@ def plan(design: Design) -> _Plan:
                 ask(instance, port, bias_half[net], within=middle)
             else:
                 ask(instance, port, "C_upper")
+    return halves, requests, middle, trunks
+
+
+def _stack(spots: dict, halves: dict, requests: list) -> dict:
+    """Packs the tracks of both channels and lifts the rows above each; gives the tracks of each half."""
+    cap = spots["Xcap"]
+    switches = [spots[name] for group in GROUPS for name in group]
+    spans: dict[tuple[str, str], tuple[int, int]] = {}
+    for request in requests:
+        key = (request.half, request.net)
+        low, high = spans.get(key, (request.low, request.high))
+        spans[key] = (min(low, request.low), max(high, request.high))
+    groups = {name: _net_groups(name, nets) for name, nets in halves.items()}
+    rise = _units(TRUNK_RISE + VIA3 / 2 + VIA3_OVERHANG + 0.30 - CHANNEL_MARGIN)
+    tracks, s_top = _tracks([("S_lower", groups["S_lower"]), ("S_upper", groups["S_upper"])], spans,
+                            cap.placed[3] + rise)
+    floorplan.lift(spots, [switch.name for switch in switches], s_top)
+    row_top = max(instance.placed[3] for instance in switches)
+    more, c_top = _tracks([("C_lower", groups["C_lower"]), ("C_upper", groups["C_upper"])], spans, row_top)
+    tracks.update(more)
+    floorplan.lift(spots, floorplan.UPPER, c_top)
+    return tracks
+
+
+def _rails(switches: list) -> tuple[int, int]:
+    """Left and right ends of the switch row's met2 supply rails."""
+    pitch = _units(PITCH)
+    return (min(instance.placed[0] for instance in switches) - 2 * pitch,
+            max(instance.placed[2] for instance in switches) + 2 * pitch)
+
+
+def estimate(design: Design) -> tuple[tuple[int, int, int, int], dict]:
+    """The core box of the top cell and the placed instances, from the floorplan with each channel's
+    tracks packed from the reach of its pins alone: no junction, rail joint or column is placed (the
+    area model of midtank.floorplan)."""
+    spots = _place(design)
+    halves, requests, _, _ = _requests(design, spots)
+    # a net in both halves of a channel is joined by a junction, which the router places near the middle
+    # of its pins' reach: the track in each half is taken to reach that middle
+    for channel in ("S", "C"):
+        low_half, high_half = f"{channel}_lower", f"{channel}_upper"
+        for net in halves[low_half] & halves[high_half] - set(SUPPLIES):
+            mine = [request for request in requests if request.net == net]
+            middle = (min(request.low for request in mine) + max(request.high for request in mine)) // 2
+            for half in (low_half, high_half):
+                requests.append(_Request(net, f"reach.{net}", half, middle, middle, None))
+    _stack(spots, halves, requests)
+    boxes = [spot.placed for spot in spots.values()]
+    left, right = _rails([spots[name] for group in GROUPS for name in group])
+    core = (min(min(box[0] for box in boxes), left), min(box[1] for box in boxes),
+            max(max(box[2] for box in boxes), right), max(box[3] for box in boxes))
+    return core, spots
+
+
+def plan(design: Design) -> _Plan:
+    at = _place(design)
+    lower = [at[name] for name in floorplan.LOWER]
+    switches = [at[name] for group in GROUPS for name in group]
+    upper = [at[name] for name in floorplan.UPPER]
+    cap = at["Xcap"]
+    half_column = _units(COLUMN) // 2
+    half_track = _units(TRACK) // 2
+    half_via2, half_via3 = _units(VIA2) // 2, _units(VIA3) // 2
+    gap = _units(CELL_GAP)
+
+    halves, requests, middle, trunks = _requests(design, at)
 
     # switch supply rails on met2, joined at both ends and in the middle gap
     pitch = _units(PITCH)
-    rail_left = min(instance.placed[0] for instance in switches) - 2 * pitch
-    rail_right = max(instance.placed[2] for instance in switches) + 2 * pitch
+    rail_left, rail_right = _rails(switches)
     rail_halves = {"VSS": "C_lower", "VDD": "S_upper"}
     for port, half in rail_halves.items():
         for low, high in ((rail_left + pitch // 2, rail_left + pitch), (rail_right - pitch, rail_right - pitch // 2),
@@ -519,22 +521,8 @@ def plan(design: Design) -> _Plan:
                 requests.append(_Request(net, f"junction.{net}", half, x, x, None))
 
     # CHANNELS
-    spans: dict[tuple[str, str], tuple[int, int]] = {}
-    for request in requests:
-        key = (request.half, request.net)
-        low, high = spans.get(key, (request.low, request.high))
-        spans[key] = (min(low, request.low), max(high, request.high))
-    groups = {name: _net_groups(name, nets) for name, nets in halves.items()}
-    rise = _units(TRUNK_RISE + VIA3 / 2 + VIA3_OVERHANG + 0.30 - CHANNEL_MARGIN)
-    tracks, s_top = _tracks([("S_lower", groups["S_lower"]), ("S_upper", groups["S_upper"])], spans,
-                            cap.placed[3] + rise)
-    for switch in switches:
-        switch.y += s_top
+    tracks = _stack(at, halves, requests)
     row_top = max(instance.placed[3] for instance in switches)
-    more, c_top = _tracks([("C_lower", groups["C_lower"]), ("C_upper", groups["C_upper"])], spans, row_top)
-    tracks.update(more)
-    for instance in upper:
-        instance.y += c_top
 
     # COLUMNS
     rects = []
@@ -593,6 +581,8 @@ def plan(design: Design) -> _Plan:
                           column.x + half_via3, column.start_y + half_via3))
         rects.append(("via3", column.x - half_via3, column.track_y - half_via3,
                       column.x + half_via3, column.track_y + half_via3))
+
+    floorplan.check({instance.name: instance for instance in [*lower, *switches, *upper]})
 
     # core box before the straps
     boxes = [instance.placed for instance in [*lower, *switches, *upper]]

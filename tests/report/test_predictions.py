@@ -26,22 +26,22 @@ VIEW = ROOT / "views" / "if5m" / "parasitics.toml"
 # The model with the drawn parasitics of the view against the figures of the extracted resonator. The
 # one-off runs that split each gap are in the resonator note (Prediction after extraction).
 INJECTION = "the model has no charge injection of the switches"
+SETTLING = ("the model reads 1.7 to 2.2 times low at every corner of the shielded layout (within x1.5 on the "
+            "first layout, where the coupling between the sides was most of the error); the slow settling tail "
+            "that the settle bench showed on the schematic is not in the model")
 MISSES = {
-    "f0-ss_hot": f"{INJECTION}: f0 reads -2.75% at ss_hot against -2.44% predicted, 0.32 point apart; without "
-                 "the wiring of the virtual grounds and top plates the extracted resonator reads 0.40 point above the "
-                 "model at tt",
-    "q-tt": f"{INJECTION}: the ring grows at tt as predicted, but Q reads -505 against -276 (a growth of 0.0015 "
-            "a sample against 0.0028); with ideal switches the extracted ring grows by 0.0001 +- 0.0005 a sample",
-    "q-ss_hot": f"{INJECTION}: the ring grows at ss_hot as predicted, but Q reads -145 against -112",
-    "q-ff_cold": f"{INJECTION}: at ff_cold the ring decays (Q 567) where the model has it grow slowly (Q -3247); "
-                 "on the schematic the switches' charge damps the ring from Q 704 with ideal switches to 303",
-    "settle1-ss_hot": "at ss_hot the settle bench gives no figure: integrator 2's transfer is 386 mV, under the "
-                      "400 mV it must give; the model has integrator 1 1.75% short",
-    "settle2-ss_hot": "at ss_hot the settle bench gives no figure (integrator 2's transfer is 386 mV, under 400 mV); "
-                      "the model has integrator 2 1.02% short",
+    "q-tt": f"{INJECTION}: the ring grows at tt as predicted, but Q reads -721 against -1232",
+    "q-ff_cold": f"{INJECTION}: at ff_cold the ring decays as predicted, but Q reads 1589 against 996; on the "
+                 "schematic the switches' charge damps the ring from Q 704 with ideal switches to 303",
+    "settle1-tt": f"{SETTLING}: integrator 1 ends 0.729% short at 439 mV against 0.396% predicted",
+    "settle2-tt": f"{SETTLING}: integrator 2 ends 0.410% short at 431 mV against 0.228% predicted",
+    "settle1-ss_hot": f"{SETTLING}: integrator 1 ends 1.504% short at 427 mV against 0.890% predicted",
+    "settle2-ss_hot": f"{SETTLING}: integrator 2 ends 0.938% short at 409 mV against 0.541% predicted",
+    "settle1-ff_cold": f"{SETTLING}: integrator 1 ends 0.319% short at 446 mV against 0.146% predicted",
+    "settle2-ff_cold": f"{SETTLING}: integrator 2 ends 0.145% short at 444 mV against 0.080% predicted",
     "tail_halved": "the tail_halved fault runs q_corners, at a third of the CPU of settle1, so its copy has no settle "
                    "run to read",
-    "kick": "after extraction f0 depends on the ring's amplitude: -1.34% at the 100 mV kick and -1.58% at 200 mV",
+    "kick": "after extraction f0 depends on the ring's amplitude: -0.68% at the 100 mV kick and -0.84% at 200 mV",
 }
 
 

@@ -30,6 +30,8 @@ The model predicts the extracted resonator from the parasitics of its layout: th
 
 and the report tests fail a view that differs from the fresh extraction by more than 10% on any net.
 
+The top cell's area comes from the floorplan before anything is routed: `midtank.floorplan.estimate(design)` gives the outer box and the area of each part from the cell sizes and the nets each channel carries, and the layout writer places from the same plan (resonator note, Area and parasitics). The unit tests hold it within 5% of the drawn box for the sized design and two other sizings, and the report tests within 5% of signoff's figure.
+
 The OTA model and the switch sizing read gm/ID tables of the nfet and pfet, and of their low-threshold flavours that the switches use, at the five sizing corners. `make check` builds them first with ngspice under build/tables/sky130, one run per device and corner, and they are never committed. The tables are per um of width of a 5 um finger, so devices are drawn from 5 um fingers. A single finger of another width falls elsewhere in the width dependence of the SKY130 models. For example, the pfet gds per um of a 6 um finger differs from the table by up to 23%. `midtank model designs/hand.toml` prints the model's OTA figures at the five sizing corners.
 
 ## Tools

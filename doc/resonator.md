@@ -47,7 +47,7 @@ The common-mode reference of each refresh capacitor is VBN, the gate line of the
 
 The picture is written by KLayout from the GDS with `python -m midtank.picture build/if5m/layout/resonator.gds doc/resonator_layout.png`.
 
-- **Floorplan.** From the bottom: the capacitor array, with OTA 1 on its left and OTA 2 on its right as mirror images; the signal channel; one row of the 36 switches, integrator 1's on the left and integrator 2's on the right, each group with its top-plate switches at the outer end; the clock channel; the clock generator and the bias cell on the top edge. Each OTA is flipped so that its input tracks lie above its output tracks, and the bias cell sits over the gap between the two switch groups, where its lines drop to the signal channel.
+- **Floorplan.** `midtank.floorplan` places the rows from the drawn size of each cell, and `midtank.top` places from it and routes the two channels. From the bottom: the capacitor array, with OTA 1 on its left and OTA 2 on its right as mirror images; the signal channel; one row of the 36 switches, integrator 1's on the left and integrator 2's on the right, each group with its top-plate switches at the outer end; the clock channel; the clock generator and the bias cell on the top edge. Each OTA is flipped so that its input tracks lie above its output tracks, and the bias cell sits over the gap between the two switch groups, where its lines drop to the signal channel.
 - **Routing.** Every net runs on one met4 track a channel half, and every pin reaches its track on a met3 column (a via2 onto the pin's met2 track, a via3 onto the track). Pins below a channel use the tracks of its lower half and pins above it those of its upper half, so columns from below and from above never meet, and a net with tracks in both halves is joined by a column in a gap between two switches. Nets that keep clear of each other share a track. The array's met4 trunks rise 1.4 um before they turn to met3, clear of the MIM plates. A switch's short pin tracks are drawn on across the cell, and the switches' supply ties join on two met2 rails.
 - **Shields.** In the signal channel the virtual grounds, the top-plate nets and the other lines are separate groups with a VSS track between each. The clock channel's eight lines lie between two VSS tracks, above the switch row, and no virtual-ground wire reaches it.
 - **Outputs and virtual grounds.** No wire of an OTA output runs beside or over a virtual ground of its own integrator: their columns keep 4 um apart, integrator 2's virtual grounds run above the output lines in the lower half, where the array's output trunks end, and the junctions are placed for the fewest crossings of the two nets, one or two columns across a track for each pair (tests/test_top.py).
@@ -55,16 +55,53 @@ The picture is written by KLayout from the GDS with `python -m midtank.picture b
 
 ### Area and parasitics
 
-The cell is 215.6 um by 244.3 um, 52,679 um2 (signoff's resonator.area_um2), against the area row's 30,000 um2, which it misses. Its cells take 21,502 um2 of it. The rest is the signal channel (about 7,600 um2), the clock channel (3,200 um2), the space beside the OTAs down the sides of the array (9,500 um2), the space beside and over the clock generator and bias cell, and the supply straps. A denser floorplan would put switches beside the array under the OTAs and the bias cell beside the clock generator's narrow part; the channel router of `midtank.top` serves one row a channel side and does not do that yet.
+The cell is 216.3 um by 250.7 um, 54,220 um2 (signoff's resonator.area_um2), against the area row's 30,000 um2, which it misses; the first layout was 215.6 um by 244.3 um, 52,679 um2. The array grew by 5.8 um with its shields (section Capacitor array). Area of each part, from the plan of `midtank.top` for views/if5m/design.toml:
 
-The parasitic capacitance across each integrating capacitor is read from the netlist that signoff extracts with wire resistance, with the pieces of each net summed (`python -m midtank.parasitics build/signoff/resonator/netlists/resonator.spice`; tests/report/test_parasitics.py holds the worst under 0.2%). It counts the coupling between the capacitor's two nets beyond the top plate's met4 over the bottom plate that every sub-unit carries alike (2.32 fF a sub-unit), and the coupling of the virtual ground to the other side's output. Figures from the netlist that `signoff run` extracted in `.ci/run` on a clean clone of commit 1015084:
+| Part | um2 |
+|---|---|
+| capacitor array | 11,619 |
+| clock generator | 3,948 |
+| OTAs, two | 2,551 |
+| switches, 36 | 2,348 |
+| bias cell | 1,734 |
+| cells in all | 22,200 |
+| supply ring (5.8 um a side) | 5,282 |
+| channels, and the space beside the OTAs and the bias cell | 26,737 |
+| total | 54,220 |
 
-| Capacitor | Value (fF) | Across it (fF) | Share (%) | Limit (%) |
-|---|---|---|---|---|
-| C1, P side | 190.6 | 0.099 | 0.052 | 0.2 |
-| C1, N side | 190.6 | 0.260 | 0.137 | 0.2 |
-| C2, P side | 190.6 | 0.171 | 0.090 | 0.2 |
-| C2, N side | 190.7 | 0.224 | 0.117 | 0.2 |
+The row is out of reach with these cells in any floorplan. With the ring, a square cell of 30,000 um2 has a core of 161.6 um a side, 26,100 um2, so the cells would have to fill 85% of it. A placement with no routing space at all, the array with the two OTAs and three rows of twelve switches beside it and the clock generator and bias cell above, already needs about 164.7 um by 169.5 um of core, 31,900 um2 with the ring. The design target of 15,000 um2 is less than the cells alone. The area row needs smaller cells first: the array is 5.5 times the area of its plates (2,125 um2 for 100 sub-units of 4.61 um), most of it in its routing channels and trunks, and the clock generator takes 3,948 um2.
+
+Tried and left: the clock generator's pins lie 26 um up in it, so it can sit on the switch row with the clock channel's tracks, clocks and supplies only, over its lower part. That cell was 51,283 um2 and clean in DRC and LVS, but the settle deck, at reltol 1e-5, found no operating point on its extracted netlist, and neither did it with the clock generator sunk over the channel's upper half only (52,392 um2); without the sink the same deck starts (one-off runs of the settle deck's first 20 ns, with and without the start-up state, on each extraction). Raising every resistor under 1 Ohm to 1 Ohm let the operating point through, but the transient then crawled (12 CPU minutes without reaching 20 ns). We did not find the cause in the extraction.
+
+**Area model.** `midtank.floorplan.estimate` gives the top cell's outer box from the cell sizes and the nets each channel carries, before anything is routed: the same plan, with each channel's tracks packed from the reach of the pins alone and each junction taken at the middle of its net's reach, with no column placed. tests/test_floorplan.py holds it within 5% of the plan for the sized design and for two sizings with the unit capacitor 30% smaller and larger (tests/cases/unit_small.toml and unit_large.toml, written by tests/cases/unit_sizings.py), and within 5% of the GDS box that `midtank build` draws for those two; tests/report/test_area.py holds it within 5% of signoff's figure. Figures of those tests at this layout:
+
+| Design | Model (um2) | Drawn (um2) | Model against drawn |
+|---|---|---|---|
+| sized, unit 183.3 fF | 54,912 | 54,220 | +1.28% |
+| unit 128.3 fF (30% smaller) | 52,232 | 51,281 | +1.85% |
+| unit 238.3 fF (30% larger) | 57,437 | 57,014 | +0.74% |
+
+The model reads high because the router's lanes share more than the pins' reach alone shows.
+
+**Wiring of the virtual grounds.** From views/if5m/parasitics.toml (`midtank parasitics` on the netlist that signoff extracted from this layout), in fF: each net's extracted capacitance outside the device models, which holds the 9.3 fF of the top plates' met4 over their own sub-units' bottom plates and the OTA's own wiring on its input, against that of the first layout:
+
+| Net | This layout | First layout | Of it, to the same net of the other side: this layout, first layout |
+|---|---|---|---|
+| VG1P | 101.8 | 103.7 | 7.4, 27.6 |
+| VG1N | 102.2 | 104.6 | 7.4, 27.6 |
+| VG2P | 125.1 | 136.1 | 18.6, 46.6 |
+| VG2N | 129.6 | 136.7 | 18.6, 46.6 |
+
+The 40 fF of the architecture's compact floorplan is not reached: the virtual grounds still run the array's trunks (96 um for VG1, 72 um for VG2) and a signal channel 216 um wide. What this layout mends is the coupling between the two sides of each loop net, which counts twice in the differential half circuit: summed over the loop nets of the other side, it fell from 33 fF to 53 fF to 8.9 fF on VG1, from 62 fF to 67 fF to 20 fF to 21 fF on VG2, and from 54 fF to 66 fF to 3 fF to 25 fF on the top plates. The driven plates of Cb and the outputs of integrator 2 keep 29 fF to 39 fF, most of it between nets that carry the same signal through the cross-coupled feedback switches.
+
+The parasitic capacitance across each integrating capacitor is read from the netlist that signoff extracts with wire resistance, with the pieces of each net summed (`python -m midtank.parasitics build/signoff/resonator/netlists/resonator.spice`; tests/report/test_parasitics.py holds the worst under 0.2%). It counts the coupling between the capacitor's two nets beyond the top plate's met4 over the bottom plate that every sub-unit carries alike (2.32 fF a sub-unit), and the coupling of the virtual ground to the other side's output. Figures from the netlist that a `signoff run` of this layout extracted (the run of section Compact floorplan), with those of the first layout from `.ci/run` on commit 1015084:
+
+| Capacitor | Value (fF) | Across it (fF) | Share (%) | First layout (%) | Limit (%) |
+|---|---|---|---|---|---|
+| C1, P side | 190.6 | 0.101 | 0.053 | 0.052 | 0.2 |
+| C1, N side | 190.6 | 0.203 | 0.107 | 0.137 | 0.2 |
+| C2, P side | 190.6 | 0.174 | 0.091 | 0.090 | 0.2 |
+| C2, N side | 190.7 | 0.229 | 0.120 | 0.117 | 0.2 |
 
 The array alone, extracted as its own cell, gives under 0.003% for each. Most of what the top cell adds is one or two crossings of a column of one net with a track of the other, about 0.05 fF to 0.2 fF each. Earlier versions of the router, which ran the virtual-ground group below the outputs in both halves and placed the junctions without counting crossings, gave 0.22% to 0.32%.
 
@@ -105,7 +142,7 @@ The tables read 3% to 10% low against this bench at both ends of each range at t
 | Cs1, Cs2 (sense) | 2 | CM1, CM2 | OUT1, OUT2 |
 | Cr1, Cr2 (refresh) | 2 | RT1, RT2 | RB1, RB2 |
 
-The writer draws the array from the placement map in the sized design. `midtank.capbank.check` refuses a map in which any sub-unit lacks a partner of the same capacitor and side at its point reflection through the centre, in which the P and N copies do not mirror about the vertical centre line, or whose dummy ring is not closed; `capbank.write_layout` runs it before drawing. The test is exact, not a centroid tolerance (tests/test_capbank.py moves one of eight sub-units of Ca by one pitch). The routing channels between rows alternate between bottom-plate nets on metal4 and top-plate nets on metal3, with a VSS guard track beside each row, so no OTA output runs beside or over a virtual-ground net. The array is 94.3 um by 115.8 um, 10,918 um2, as signoff's LVS reports it. With step 4a's 6.59 um sub-units Magic's extraction counted 2.48 fF between the plates of every sub-unit beyond the kit's model, the same on every sub-unit, so ratios held while every capacitor read about 3% large; the 4.61 um sub-units have not been measured that way yet.
+The writer draws the array from the placement map in the sized design. `midtank.capbank.check` refuses a map in which any sub-unit lacks a partner of the same capacitor and side at its point reflection through the centre, in which the P and N copies do not mirror about the vertical centre line, or whose dummy ring is not closed; `capbank.write_layout` runs it before drawing. The test is exact, not a centroid tolerance (tests/test_capbank.py moves one of eight sub-units of Ca by one pitch). The routing channels between rows alternate between bottom-plate nets on metal4 and top-plate nets on metal3, with a VSS guard track beside each row, so no OTA output runs beside or over a virtual-ground net. In each channel the P nets' tracks come first, then a VSS shield track across the whole array, then the common-mode and N nets' tracks, so no P track runs beside an N track. The trunks at the array's sides are grouped the same way, the P nets' trunks, a VSS shield trunk, then the N and common-mode nets', and each net's trunk ends at its deepest track; the shields join the VSS guards of every channel. In the first layout P and N lay side by side, and the two sides of a virtual ground, top plate or output coupled by 27 fF to 47 fF, which counts twice in the differential half circuit (section Prediction after extraction). The array is 95.6 um by 121.6 um, 11,616 um2 in signoff's LVS, against 94.3 um by 115.8 um before the shields. With step 4a's 6.59 um sub-units Magic's extraction counted 2.48 fF between the plates of every sub-unit beyond the kit's model, the same on every sub-unit, so ratios held while every capacitor read about 3% large; the 4.61 um sub-units have not been measured that way yet.
 
 ## Clock generator
 
@@ -310,6 +347,8 @@ Figures of `signoff run signoff/resonator.toml` in `.ci/run` on clean clones of 
 
 ## Results after extraction
 
+This section holds the first layout's figures; those of the layout with the shields between the two sides are in section Compact floorplan.
+
 signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 539 devices, 4,386 capacitors and 11,660 resistors, 9,089 of them on VDD and VSS (signoff 1.6c, which counts 2,571 resistors on the other nets where step 5 counted 992 with the same layout). Every resonator bench runs on that netlist. Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit dcde8d2, pinned to two cores (section Bench times and CI time), beside those of step 5 from the CI run of commit 5cc25a5, whose benches started with eight periods from a guessed state (section Start-up state), and the predictions of `midtank.predict` of step 5b-1, without layout parasitics, at the transfers the settle bench gave (the model with the drawn parasitics is in section Prediction after extraction):
 
 | Figure | Corner | Extracted, step 5 | Extracted, from rest | Predicted | Row |
@@ -365,6 +404,8 @@ The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so 
 
 ## Prediction after extraction
 
+This section holds the model against the first layout; against the layout with the shields see section Compact floorplan.
+
 The model with the drawn parasitics (design equations note, sections Settling in the loop and Drawn parasitics) reads views/if5m/parasitics.toml, which `midtank parasitics` wrote from the netlist that a `signoff run` of step 5b-1 extracted from this layout in the working tree; tests/report/test_parasitics.py holds it against each CI run's own extraction. Its predictions, beside the extracted figures of `.ci/run` on a clean clone of commit b85fe5f, are held by tests/report/test_predictions.py. That run extracted the same layout as dcde8d2 (section Results after extraction) and read Q -505 at tt and 567 at ff_cold against -508 and 574 there, within the run-to-run spread of the extraction. f0 and Q are those of the [drawn] table that `midtank size` writes into views/if5m/design.toml, and the settling figures come from `midtank.predict` at the transfers the settle bench gave, both at commit b85fe5f:
 
 | Figure | Corner | Extracted | Predicted | Band | Within |
@@ -404,6 +445,42 @@ One-off ring runs at tt split what is left. Each ran the ring deck of the CI run
 - The couplings between the P and N sides of the loop's nets (27 fF to 47 fF between the two virtual grounds, top plates and outputs of an integrator) count twice in the differential half circuit. Moved to ground, f0 rises by 0.47 point and the growth falls to 0.37 of itself in ngspice, and by 0.60 point and to 0.24 in the model.
 - Where the switches are real, the extracted resonator reads 0.37 to 0.40 point of f0 above the model once either group of wiring is gone, and it is damped to a Q near 480 where the model has 1,000 to 1,800. On the schematic the switches' channel charge moves f0 by +0.78 point and damps the ring from Q 704 to 303. We take the charge injection of the switches, which the model has not got, to be the main part of what is left.
 - Shorting the wire resistance of the loop's nets lowers the growth four times in ngspice and by a quarter in the model, so the model also takes the wire resistance too lightly.
+
+## Compact floorplan
+
+Step 5b-3 asked for a compact floorplan that meets the area row. This layout does not: it is 54,220 um2, and the row is out of reach with the present cells (section Area and parasitics). What it changes:
+
+- **Floorplan and area model.** `midtank.floorplan` places the rows from the cell sizes, and the layout writer places from it; `floorplan.estimate` is the area model (section Area and parasitics). The floorplan refuses two cells that overlap, a cell with no size or a size without area, and an instance it has no place for (tests/test_floorplan.py). The switches stay in one row above the signal channel, not against the array's edges.
+- **Shields between the two sides.** The array's channels and trunks carry a VSS shield between the P nets and the N nets (section Capacitor array). This is the change that moved the figures below.
+- **Trunks.** Each trunk of the array ends at its net's deepest track: VG1's at 96 um and VG2's at 72 um down the 121.6 um array.
+
+Figures of `signoff run signoff/resonator.toml` on this layout, in the working tree before commit, on eight cores of this machine, beside those of the first layout (`.ci/run` on commit dcde8d2, section Results after extraction) and the predictions of the model with this layout's parasitics view (the [drawn] table of views/if5m/design.toml; settling from `midtank.predict` at the transfers the bench gave):
+
+| Figure | Corner | First layout | This layout | Predicted | Row |
+|---|---|---|---|---|---|
+| f0 error (%) | tt | -1.340 | -0.678 | -0.731 | +-1 |
+| f0 error (%) | ss_hot | -2.753 | -1.616 | -1.371 | +-1 |
+| f0 error (%) | ff_cold | -0.521 | -0.215 | -0.442 | +-1 |
+| f0 error (%), 20 mismatch samples | tt | -1.506 to -1.165 | -0.734 to -0.494 in 13; 7 give no value | | +-1 |
+| f0 error (%), 200 mV kick | tt | -1.580 | -0.835 | | +-1 |
+| Q | tt | -508 | -721 | -1232 | >= 20 |
+| Q | ss_hot | -145 | -217 | -241 | >= 20 |
+| Q | ff_cold | 574 | 1589 | 996 | >= 20 |
+| Q, 20 mismatch samples | tt | -693 to -357 | -1109 to -455 in 13; 7 give no value | | >= 20 |
+| settle1 (%) | tt | 1.285 at 432 mV | 0.729 at 439 mV | 0.396 | <= 0.1 |
+| settle1 (%) | ss_hot | no figure | 1.504 at 427 mV | 0.890 | <= 0.1 |
+| settle1 (%) | ff_cold | 0.601 at 444 mV | 0.319 at 446 mV | 0.146 | <= 0.1 |
+| settle2 (%) | tt | 0.688 at 416 mV | 0.410 at 431 mV | 0.228 | <= 0.1 |
+| settle2 (%) | ss_hot | no figure: 386 mV | 0.938 at 409 mV | 0.541 | <= 0.1 |
+| settle2 (%) | ff_cold | 0.265 at 437 mV | 0.145 at 444 mV | 0.080 | <= 0.1 |
+| supply (uA) | tt, ss_hot, ff_cold | 569.4, 573.4, 563.4 | 569.1, 573.1, 563.0 | | <= 800 |
+| area (um2) | | 52,679 | 54,220 | 54,912 | <= 30,000 |
+
+- The shields halved the f0 error at every corner and the growth of the ring at tt, as the model said before the run (its [drawn] f0 moved from -1.387% to -0.731% at tt on the new view alone). f0 now meets its row at tt in every sample that gives a figure, and with the 200 mV kick; the rows f0_kick2, settle1_transfer and settle2_transfer are met and have left signoff/pending. At ss_hot f0 still misses, and the ring still grows at tt and ss_hot.
+- Seven of the 20 mismatch samples at tt give no value: their rings grow by 0.0007 to 0.0012 a sample (ln r), within three standard errors of zero over the ten samples, so the ring fit gives neither f0 nor Q, and the f0 and q rows fail on the missing values.
+- The model now holds f0 at all three corners (within 0.25 point) and Q at ss_hot, and misses Q at tt and ff_cold, where it sits on the right side of zero. Its settling reads 1.7 to 2.2 times low at every corner, where it was within its x1.5 band on the first layout: with the coupling between the sides mostly gone, what the model has not got weighs more (tests/report/test_predictions.py lists each case with its figures).
+
+**Extracted elements and the cost of a period.** signoff extracts 539 devices, 4,398 capacitors and 11,858 resistors, 9,298 of them on VDD and VSS (first layout 539, 4,386 and 11,660, of them 9,089). The supply network is drawn as before: the merged contacts and fewer rail pieces of the architecture's compact floorplan are not done. A ring run at tt (the deck of the signoff run above, `ngspice -b run.sp` in a copy of its run folder, 13 periods, both runs at once on an otherwise idle machine) took 136 CPU s, 10.4 CPU s a period, and 143 CPU s with the first layout's extraction and start-up state, 11.0 a period. So this layout costs no more a period than the first, but both cost three times the 3.3 CPU s a period of the pinned CI run of dcde8d2 on the first layout, and twice the 5 of the architecture; the ring runs of the signoff run above took 170 s to 209 s each, eight at once. We did not trace why the same netlist runs three times slower today; the schematic ring ran in 6.5 s, as before. The pinned CI run of this step (section Bench times and CI time) gives the cost that counts against the budget.
 
 ## Slow and cold
 
