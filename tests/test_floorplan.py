@@ -52,14 +52,14 @@ def test_a_cell_inside_a_wider_one_is_refused_whichever_starts_first():
 
 
 @pytest.mark.parametrize("heights", [(24.59, 115.8), (115.8, 24.59)])
-def test_a_row_takes_the_taller_cell_in_both_orders(heights):
-    row = [spot("first", 0, -heights[0], 10, 0), spot("second", 11, -heights[1], 20, 0)]
-    assert floorplan.row_height(row) == units(115.8)
-
-
-def test_a_row_with_no_cells_fails():
-    with pytest.raises(MidtankError, match="no cells"):
-        floorplan.row_height([])
+def test_the_lower_row_takes_the_taller_cell_in_both_orders(sized, heights):
+    # the OTAs and the array with unequal heights either way round, tops level
+    names, boxes = sized
+    ota, array = heights
+    boxes = {**boxes, "ota": (0, -units(ota), units(50), 0), "capbank": (0, -units(array), units(90), 0)}
+    spots = floorplan.place(names, boxes, (0, 10))
+    lower = [spots[name].placed for name in floorplan.LOWER]
+    assert max(box[3] for box in lower) - min(box[1] for box in lower) == units(115.8)
 
 
 def test_a_missing_cell_size_fails(sized):

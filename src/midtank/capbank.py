@@ -612,6 +612,8 @@ def _trunks(channels: list[_Channel], array_width: int) -> tuple[list, list]:
     right = [(name, start + index * pitch, start + index * pitch + track)
              for index, name in enumerate(ordered("bottom"))]
     return left, right
+
+
 def _draw(bank: Bank) -> tuple[list, _Drawing, list, tuple[int, int, int, int]]:
     grid, plates, unit, pitch, array_width, tops, channels, total = _geometry(bank)
     drawing = _Drawing()

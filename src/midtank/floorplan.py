@@ -124,13 +124,6 @@ def place(cells: dict[str, str], boxes: dict, window: tuple[int, int]) -> dict[s
     return spots
 
 
-def switch_span(spots: dict[str, Spot]) -> tuple[int, int]:
-    """The gap between the two switch groups, for the bias lines."""
-    first = min(spots[name].placed[0] for name in GROUPS[1])
-    last = max(spots[name].placed[2] for name in GROUPS[0])
-    return last, first
-
-
 def lift(spots: dict[str, Spot], names, by: int) -> None:
     for name in names:
         spots[name].y += by
@@ -147,13 +140,6 @@ def check(spots: dict[str, Spot]) -> None:
                 break
             if b[1] < a[3] and a[1] < b[3]:
                 raise MidtankError(f"floorplan: {first.name} and {second.name} overlap")
-
-
-def row_height(spots: list[Spot]) -> int:
-    """A row's height: from its lowest bottom to its highest top, so the taller cell sets it."""
-    if not spots:
-        raise MidtankError("floorplan: a row with no cells has no height")
-    return max(spot.placed[3] for spot in spots) - min(spot.placed[1] for spot in spots)
 
 
 def ring(core: tuple[int, int, int, int]) -> tuple[int, int, int, int]:

@@ -43,8 +43,8 @@ CLOCKS = ("P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB")
 
 @dataclass
 class _Instance(floorplan.Spot):
-    pins: dict = None  # port -> met2 (or trunk) shape in the cell's own frame
-    nets: dict = None  # port -> top net
+    pins: dict  # port -> met2 (or trunk) shape in the cell's own frame
+    nets: dict  # port -> top net
 
     @property
     def orientation(self) -> str:
