@@ -84,7 +84,7 @@ def test_a_missing_or_unknown_instance_fails(sized):
         floorplan.place({**names, "XSEXTRA": "tgate_top"}, boxes, (0, 10))
 
 
-def test_the_supply_ring_by_hand():
+def test_the_supply_ring_from_its_widths():
     # a 100 um by 50 um core with 5.8 um of ring on each side: 111.6 um by 61.6 um
     outer = floorplan.ring((0, 0, units(100), units(50)))
     assert floorplan.area_um2(outer) == pytest.approx(111.6 * 61.6)

@@ -297,6 +297,16 @@ A ring run took 41 s to 59 s, with some 5 s of it loading the netlist, a settle 
 
 The run on ab15eef shared the machine with other one-off runs on the other six cores, and so did the run on cf62463, whose total is 11 minutes under that of dcde8d2 with the same benches; we did not trace the difference. Unpinned, the same work took 66.9 CPU minutes against 57.7 on two cores; we did not trace the difference. Every run ended SIGNOFF OPEN, with every failing item on signoff/pending. The CI service took 5,528 s for commit ab15eef, so its cores are about 1.6 times slower than these, and the run of dcde8d2 would take about 54 minutes on two of them.
 
+Step 5b-3 (the shielded layout) on this machine, whose cores ran the same extracted ring three times slower than in the runs above (section Compact floorplan):
+
+| Run | Cores | Result | Total and stages (s; CPU s where printed) |
+|---|---|---|---|
+| `signoff run` in the working tree, before commit ab66a36 | eight | SIGNOFF OPEN | signoff 1,966 s wall, 153.6 CPU minutes; a ring run 164 s to 209 s, a settle run 484 s, a supply run about 250 s |
+| `.ci/run`, clean clone of ab66a36 | two (`taskset -c 0,1`) | stopped after 53 minutes in the spec check, with 13 of the 24 ring runs done | virtual environment 16, views 14, tables 92 (181), size 34 (35), unit tests 215 (224) |
+| `.ci/run`, clean clone of d456adf (second read), at the same time as the run above | six (`taskset -c 2-7`) | would have failed: the three settle runs, sharing the machine with the pinned run, passed signoff's 20-minute time limit, so the met rows settle1_transfer and settle2_transfer gave no value | virtual environment 16, views 16 (16), tables 37 (189), size 31 (40), unit tests 208 (244) |
+
+Run alone, the same settle deck took 484 s. The budget of 120 CPU minutes is not met on this machine today: the signoff run alone took 153.6 CPU minutes. With the first layout's netlist a ring period cost as much the same day, so the layout did not move the budget; the CPU time of the CI service will tell whether its cores slowed as well.
+
 A period of the extracted ring costs 3.3 CPU s here. A one-off run with `rusage` (the step 5 deck at tt, 23 periods) spent 77 s of its 98 s of transient in factoring the matrix and 20 s in loading the devices: 4,929 equations, with 108,000 non-zeroes of fill-in against 50,000 of the circuit. The supply networks make most of that fill-in and time. One-off runs of four ring periods at tt with the netlist edited:
 
 | Netlist | Fill-in non-zeroes | Transient CPU s |
