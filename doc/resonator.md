@@ -304,8 +304,9 @@ Step 5b-3 (the shielded layout) on this machine, whose cores ran the same extrac
 | `signoff run` in the working tree, before commit ab66a36 | eight | SIGNOFF OPEN | signoff 1,966 s wall, 153.6 CPU minutes; a ring run 164 s to 209 s, a settle run 484 s, a supply run about 250 s |
 | `.ci/run`, clean clone of ab66a36 | two (`taskset -c 0,1`) | stopped after 53 minutes in the spec check, with 13 of the 24 ring runs done | virtual environment 16, views 14, tables 92 (181), size 34 (35), unit tests 215 (224) |
 | `.ci/run`, clean clone of d456adf (second read), at the same time as the run above | six (`taskset -c 2-7`) | would have failed: the three settle runs, sharing the machine with the pinned run, passed signoff's 20-minute time limit, so the met rows settle1_transfer and settle2_transfer gave no value | virtual environment 16, views 16 (16), tables 37 (189), size 31 (40), unit tests 208 (244) |
+| `.ci/run`, clean clone of ed06bc4, alone on the machine | eight, unpinned | green, SIGNOFF OPEN, 2,391 s, 176.8 CPU minutes | virtual environment 18, views 16 (16), guard 1 (0), tables 29 (201), size 33 (42), unit tests 227 (269), signoff 2,057 (10,122; spec 1,044, faults 1,012), report tests 11 (13); a ring run 174 s to 185 s, a settle run 463 s to 495 s, a supply run 240 s |
 
-Run alone, the same settle deck took 484 s. The budget of 120 CPU minutes is not met on this machine today: the signoff run alone took 153.6 CPU minutes. With the first layout's netlist a ring period cost as much the same day, so the layout did not move the budget; the CPU time of the CI service will tell whether its cores slowed as well.
+Run alone, the same settle deck took 484 s. The budget of 120 CPU minutes is not met on this machine today: the run of ed06bc4 took 176.8 CPU minutes, 168.7 of them in signoff. With the first layout's netlist a ring period cost as much the same day, so the layout did not move the budget; the CPU time of the CI service will tell whether its cores slowed as well.
 
 A period of the extracted ring costs 3.3 CPU s here. A one-off run with `rusage` (the step 5 deck at tt, 23 periods) spent 77 s of its 98 s of transient in factoring the matrix and 20 s in loading the devices: 4,929 equations, with 108,000 non-zeroes of fill-in against 50,000 of the circuit. The supply networks make most of that fill-in and time. One-off runs of four ring periods at tt with the netlist edited:
 
@@ -490,7 +491,7 @@ Figures of `signoff run signoff/resonator.toml` on this layout, in the working t
 - Seven of the 20 mismatch samples at tt give no value: their rings grow by 0.0007 to 0.0012 a sample (ln r), within three standard errors of zero over the ten samples, so the ring fit gives neither f0 nor Q, and the f0 and q rows fail on the missing values.
 - The model now holds f0 at all three corners (within 0.25 point) and Q at ss_hot, and misses Q at tt and ff_cold, where it sits on the right side of zero. Its settling reads 1.7 to 2.2 times low at every corner, where it was within its x1.5 band on the first layout: with the coupling between the sides mostly gone, what the model has not got weighs more (tests/report/test_predictions.py lists each case with its figures).
 
-**Extracted elements and the cost of a period.** signoff extracts 539 devices, 4,398 capacitors and 11,858 resistors, 9,298 of them on VDD and VSS (first layout 539, 4,386 and 11,660, of them 9,089). The supply network is drawn as before: the merged contacts and fewer rail pieces of the architecture's compact floorplan are not done. A ring run at tt (the deck of the signoff run above, `ngspice -b run.sp` in a copy of its run folder, 13 periods, both runs at once on an otherwise idle machine) took 136 CPU s, 10.4 CPU s a period, and 143 CPU s with the first layout's extraction and start-up state, 11.0 a period. So this layout costs no more a period than the first, but both cost three times the 3.3 CPU s a period of the pinned CI run of dcde8d2 on the first layout, and twice the 5 of the architecture; the ring runs of the signoff run above took 170 s to 209 s each, eight at once. We did not trace why the same netlist runs three times slower today; the schematic ring ran in 6.5 s, as before. The pinned CI run of this step (section Bench times and CI time) gives the cost that counts against the budget.
+**Extracted elements and the cost of a period.** signoff extracts 539 devices, 4,398 capacitors and 11,858 resistors, 9,298 of them on VDD and VSS (first layout 539, 4,386 and 11,660, of them 9,089). The supply network is drawn as before: the merged contacts and fewer rail pieces of the architecture's compact floorplan are not done. A ring run at tt (the deck of the signoff run above, `ngspice -b run.sp` in a copy of its run folder, 13 periods, both runs at once on an otherwise idle machine) took 136 CPU s, 10.4 CPU s a period, and 143 CPU s with the first layout's extraction and start-up state, 11.0 a period. So this layout costs no more a period than the first, but both cost three times the 3.3 CPU s a period of the pinned CI run of dcde8d2 on the first layout, and twice the 5 of the architecture; the ring runs of the signoff run above took 170 s to 209 s each, eight at once. We did not trace why the same netlist runs three times slower today; the schematic ring ran in 6.5 s, as before. No pinned run of this step finished (section Bench times and CI time).
 
 ## Slow and cold
 
@@ -507,4 +508,4 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | tail_halved | OTA tail at 7 of 14 fingers; the copy writes its own start-up state (`make views startup`) | q_corners | Q -46.8 (tt), -29.3 (ss_hot), -93.7 (ff_cold), f0 -8.4% to -12.5% | -508, -145, 574 | no (listed): as feedback_cap |
 | guard_ring | no tap in the P+ ring around the OTA's input quad | `make guard` | "cell ota: 16 input-pair gates not enclosed by a closed P+ tap ring" | every cell passes | yes |
 
-Figures of signoff's faults check in `.ci/run` on commit dcde8d2 pinned to two cores, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 614 s; the copies' figures are read from their run folders. The rows run on the extracted resonator, which misses f0 and Q at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing, although each copy moves its row at ff_cold past the limit where the clean resonator meets it. The feedback_cap copy now carries the fault in its layout as well: in step 5 its layout writer refused the larger sub-units, so its extracted resonator kept the sized Cb. Without its own start-up state the tail_halved copy failed its start-up check in a one-off run (VG2's common mode moved 49 mV in the last start-up period, on the layout with sparse tap contacts tried in this step), because halving the tail moves the OTA's input common mode at rest. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
+Figures of signoff's faults check in `.ci/run` on commit dcde8d2 pinned to two cores, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 614 s; the copies' figures are read from their run folders. The rows run on the extracted resonator, which misses f0 and Q at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing, although each copy moves its row at ff_cold past the limit where the clean resonator meets it. The feedback_cap copy now carries the fault in its layout as well: in step 5 its layout writer refused the larger sub-units, so its extracted resonator kept the sized Cb. Without its own start-up state the tail_halved copy failed its start-up check in a one-off run (VG2's common mode moved 49 mV in the last start-up period, on the layout with sparse tap contacts tried in this step), because halving the tail moves the OTA's input common mode at rest. With the shields between the sides (faults check of `.ci/run` on a clean clone of ed06bc4, which again caught 1 of 4): feedback_cap reads f0 +1.142% (tt), +0.163% (ss_hot) and +1.598% (ff_cold) against -0.677%, -1.616% and -0.215% clean, 1.78 to 1.82 points above; clock_order reads Q -113.5, -105.6 and -86.8 and tail_halved Q -85.3, -43.3 and -259.4 (f0 -3.2% to -9.4%), against -731, -217 and 1588 clean. Each copy moves its row at tt or ff_cold past the limit, and the rows still fail at ss_hot (f0) or at tt and ss_hot (Q) without any fault. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
