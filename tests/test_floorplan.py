@@ -88,6 +88,10 @@ def test_the_supply_ring_from_its_widths():
     # a 100 um by 50 um core with 5.8 um of ring on each side: 111.6 um by 61.6 um
     outer = floorplan.ring((0, 0, units(100), units(50)))
     assert floorplan.area_um2(outer) == pytest.approx(111.6 * 61.6)
+    # VSS inside: 1 um of margin and its 1.6 um strap; VDD outside it, past 1.6 um of space
+    straps = floorplan.straps((0, 0, units(100), units(50)))
+    assert straps["VSS"] == (-units(2.6), -units(2.6), units(102.6), units(52.6))
+    assert straps["VDD"] == outer == (-units(5.8), -units(5.8), units(105.8), units(55.8))
 
 
 def test_the_plan_keeps_the_rows_in_order(sized):

@@ -22,7 +22,6 @@ GROUP_GAP = 8.0  # um, between the two switch groups, for the bias lines
 STRAP = 1.60  # um, met5 and met4 supply straps
 STRAP_SPACE = 1.60
 RING_MARGIN = 1.00  # um, core to the inner strap
-RING = RING_MARGIN + 2 * STRAP + STRAP_SPACE  # um, a side of the core to the outer edge of the ring
 
 # Switches of each integrator from the middle outwards; integrator 2's group is the mirror image. The
 # top-plate switches go at the outer ends, beyond the reach of the output lines in the channel below.
@@ -142,10 +141,17 @@ def check(spots: dict[str, Spot]) -> None:
                 raise MidtankError(f"floorplan: {first.name} and {second.name} overlap")
 
 
+def straps(core: tuple[int, int, int, int]) -> dict[str, tuple[int, int, int, int]]:
+    """The outer edge of each supply strap around a core box: VSS inside, VDD outside."""
+    inner = units(RING_MARGIN) + units(STRAP)
+    outer = inner + units(STRAP_SPACE) + units(STRAP)
+    return {net: (core[0] - reach, core[1] - reach, core[2] + reach, core[3] + reach)
+            for net, reach in (("VSS", inner), ("VDD", outer))}
+
+
 def ring(core: tuple[int, int, int, int]) -> tuple[int, int, int, int]:
     """The outer edge of the supply ring around a core box."""
-    reach = units(RING)
-    return core[0] - reach, core[1] - reach, core[2] + reach, core[3] + reach
+    return straps(core)["VDD"]
 
 
 def area_um2(box: tuple[int, int, int, int]) -> float:

@@ -102,22 +102,25 @@ def _place(design: Design):
     instances = _instances_of(design)
     geometry = _cell_geometry(design)
     for name, (cell, _) in instances.items():
-        if name not in floorplan.INSTANCES:
-            raise MidtankError(f"resonator layout: instance {name} of {cell} has no place in the floorplan")
         if cell not in geometry:
             raise MidtankError(f"resonator layout: instance {name} names cell '{cell}', which the design does not draw")
-    for name in floorplan.INSTANCES:
-        if name not in instances:
-            raise MidtankError(f"resonator layout: the floorplan places {name}, which the netlist does not hold")
     lines = [shape for port, shape in geometry["bias"][1].items() if port in BIAS_LINES]
     window = (max(shape[0] for shape in lines), min(shape[2] for shape in lines))
     spots = floorplan.place({name: cell for name, (cell, _) in instances.items()},
                             {cell: box for cell, (box, _, _) in geometry.items()}, window)
+    # a switch's pins are short, so each is drawn on across the cell
+    inset = _units(TRACK_INSET)
+    switches = {name for group in GROUPS for name in group}
     placed = {}
     for name, spot in spots.items():
         cell, nets = instances[name]
         box, pins, ports = geometry[cell]
-        placed[name] = _Instance(name, cell, spot.x, spot.y, spot.flip_x, spot.flip_y, box, dict(pins),
+        pins = dict(pins)
+        if name in switches:
+            for port in ("A", "B", "G", "GB"):
+                x1, y1, x2, y2 = pins[port]
+                pins[port] = (box[0] + inset, y1, box[2] - inset, y2)
+        placed[name] = _Instance(name, cell, spot.x, spot.y, spot.flip_x, spot.flip_y, box, pins,
                                  dict(zip(ports, nets)))
     return placed
 
@@ -377,13 +380,6 @@ def _requests(design: Design, spots: dict) -> tuple[dict, list, tuple[int, int],
     half = _units(GROUP_GAP) // 2
     middle = (centre - half + margin, centre + half - margin)
 
-    # a switch's pins are short, so each is drawn on across the cell
-    inset = _units(TRACK_INSET)
-    for switch in switches:
-        for port in ("A", "B", "G", "GB"):
-            x1, y1, x2, y2 = switch.pins[port]
-            switch.pins[port] = (switch.box[0] + inset, y1, switch.box[2] - inset, y2)
-
     # REQUESTS: each pin and trunk asks for a column to its net's track in one half of a channel
     halves = {"S_lower": set(SUPPLIES), "S_upper": set(SUPPLIES), "C_lower": {"VSS"}, "C_upper": set(SUPPLIES)}
     for instance in lower:
@@ -591,11 +587,9 @@ def plan(design: Design) -> _Plan:
     core[2] = max(core[2], rail_right, max(column.x for column in columns) + half_column)
 
     # STRAPS
-    ring = _units(RING_MARGIN)
     strap, space = _units(STRAP), _units(STRAP_SPACE)
-    inner = (core[0] - ring - strap, core[1] - ring - strap, core[2] + ring + strap, core[3] + ring + strap)
-    outer = (inner[0] - space - strap, inner[1] - space - strap, inner[2] + space + strap, inner[3] + space + strap)
-    straps = {"VSS": inner, "VDD": outer}
+    straps = floorplan.straps(tuple(core))
+    inner, outer = straps["VSS"], straps["VDD"]
     via4 = _units(VIA4)
 
     def via4_at(x: int, y: int):

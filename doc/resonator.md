@@ -305,8 +305,13 @@ Step 5b-3 (the shielded layout) on this machine, whose cores ran the same extrac
 | `.ci/run`, clean clone of ab66a36 | two (`taskset -c 0,1`) | stopped after 53 minutes in the spec check, with 13 of the 24 ring runs done | virtual environment 16, views 14, tables 92 (181), size 34 (35), unit tests 215 (224) |
 | `.ci/run`, clean clone of d456adf (second read), at the same time as the run above | six (`taskset -c 2-7`) | would have failed: the three settle runs, sharing the machine with the pinned run, passed signoff's 20-minute time limit, so the met rows settle1_transfer and settle2_transfer gave no value | virtual environment 16, views 16 (16), tables 37 (189), size 31 (40), unit tests 208 (244) |
 | `.ci/run`, clean clone of ed06bc4, alone on the machine | eight, unpinned | green, SIGNOFF OPEN, 2,391 s, 176.8 CPU minutes | virtual environment 18, views 16 (16), guard 1 (0), tables 29 (201), size 33 (42), unit tests 227 (269), signoff 2,057 (10,122; spec 1,044, faults 1,012), report tests 11 (13); a ring run 174 s to 185 s, a settle run 463 s to 495 s, a supply run 240 s |
+| `.ci/run`, clean clone of 1b4e8f5, alone on the machine | eight, unpinned | green, SIGNOFF OPEN, 2,232 s, 167.4 CPU minutes | virtual environment 16, views 13 (13), guard 0 (0), tables 28 (188), size 33 (43), unit tests 188 (226), signoff 1,944 (9,624; spec 1,048, faults 895), report tests 10 (13) |
+| `.ci/run`, clean clone of 9c0f1f9, alone on the machine | eight, unpinned | red: the three settle runs passed the 20-minute time limit, so the met rows settle1_transfer and settle2_transfer gave no value (SIGNOFF FAIL); stopped in the faults check | virtual environment 17, views 15 (15), guard 1 (0), tables 29 (193), size 33 (42), unit tests 188 (226) |
+| the CI service on 9c0f1f9 | its own | red after 3,076 s: the settle runs at all three corners passed the 20-minute time limit (SIGNOFF FAIL) | signoff 2,766 s, 8,958 CPU s; faults 1,001 s |
 
-Run alone, the same settle deck took 484 s. The budget of 120 CPU minutes is not met on this machine today: the run of ed06bc4 took 176.8 CPU minutes, 168.7 of them in signoff. With the first layout's netlist a ring period cost as much the same day, so the layout did not move the budget; the CPU time of the CI service will tell whether its cores slowed as well.
+Run alone, the same settle deck took 484 s. The budget of 120 CPU minutes is not met on this machine today: the run of ed06bc4 took 176.8 CPU minutes, 168.7 of them in signoff. With the first layout's netlist a ring period cost as much the same day, so the layout did not move the budget. The CI service slowed as well: it passed commit e6f5da0 of step 5b-2 in 1,829 s, and on 9c0f1f9 its settle runs took more than 20 minutes, at least 2.4 times the 495 s of this machine.
+
+**Time limits.** The limits of the resonator benches in signoff/resonator.toml are now at least three times the slowest run of the ed06bc4 run above: ring 10 minutes (185 s), settle 30 (495 s) and supply 15 (240 s), where they were six times the runs of dcde8d2 (10, 20 and 10 minutes). The limit only stops a run that hangs; no figure changes with it. The 60 minutes of CI stay the binding limit, and the CPU budget is still missed (signoff/pending has no row for it; the closing notes of the step list it).
 
 A period of the extracted ring costs 3.3 CPU s here. A one-off run with `rusage` (the step 5 deck at tt, 23 periods) spent 77 s of its 98 s of transient in factoring the matrix and 20 s in loading the devices: 4,929 equations, with 108,000 non-zeroes of fill-in against 50,000 of the circuit. The supply networks make most of that fill-in and time. One-off runs of four ring periods at tt with the netlist edited:
 
@@ -492,6 +497,30 @@ Figures of `signoff run signoff/resonator.toml` on this layout, in the working t
 - The model now holds f0 at all three corners (within 0.25 point) and Q at ss_hot, and misses Q at tt and ff_cold, where it sits on the right side of zero. Its settling reads 1.7 to 2.2 times low at every corner, where it was within its x1.5 band on the first layout: with the coupling between the sides mostly gone, what the model has not got weighs more (tests/report/test_predictions.py lists each case with its figures).
 
 **Extracted elements and the cost of a period.** signoff extracts 539 devices, 4,398 capacitors and 11,858 resistors, 9,298 of them on VDD and VSS (first layout 539, 4,386 and 11,660, of them 9,089). The supply network is drawn as before: the merged contacts and fewer rail pieces of the architecture's compact floorplan are not done. A ring run at tt (the deck of the signoff run above, `ngspice -b run.sp` in a copy of its run folder, 13 periods, both runs at once on an otherwise idle machine) took 136 CPU s, 10.4 CPU s a period, and 143 CPU s with the first layout's extraction and start-up state, 11.0 a period. So this layout costs no more a period than the first, but both cost three times the 3.3 CPU s a period of the pinned CI run of dcde8d2 on the first layout, and twice the 5 of the architecture; the ring runs of the signoff run above took 170 s to 209 s each, eight at once. We did not trace why the same netlist runs three times slower today; the schematic ring ran in 6.5 s, as before. No pinned run of this step finished (section Bench times and CI time).
+
+**Where a period goes.** One-off runs of the ring deck at tt (13 periods, `rusage all`, each in a copy of its run folder on this machine), with the extracted netlist as signoff wrote it and edited:
+
+| Netlist | Equations | Fill-in non-zeroes | Iterations | CPU s: all, load, factor |
+|---|---|---|---|---|
+| schematic | 958 | | 17,017 | 6.3, 3.9, 0.8 |
+| extracted, tap contacts at most 1.7 um apart (below) | 4,876 | 95,502 | 16,777 | 115, 34.7, 64.5 |
+| the same, resistors over 100 kOhm taken out | 4,876 | 96,550 | 16,820 | 113, 32.9, 66.1 |
+| the same, VDD and VSS shorted in the switch row (36 switches, 72 tap rings) | 4,693 | 70,947 | 16,789 | 91, 33.5, 45.7 |
+| the same, VDD and VSS shorted everywhere | 3,816 | 33,022 | 16,956 | 65, 27.4, 25.4 |
+
+- The extracted ring takes as many Newton iterations as the schematic; each costs about 18 times more.
+- The supply networks take 43% of a period, and the tap rings of the switch row alone about a fifth: each switch has a P+ and an N+ ring of its own (architecture, Layout: every NMOS region and PMOS n-well has its own ring), and each contact of a ring joins its diffusion and its local interconnect, a loop of the network.
+- Even with ideal supplies a period costs 5.0 CPU s here, the whole of the architecture's target.
+
+Tried and left, on this layout: tap contacts spread along every ring side at most a given pitch apart, in place of a full contact row (`layout._ring`), each run through DRC, LVS and extraction (`signoff run --only drc,lvs,pex`):
+
+| Pitch | Resistors (VSS, VDD) | Ring at tt, 13 periods | Settle deck at tt |
+|---|---|---|---|
+| full row, 0.34 um (this layout) | 11,858 (6,241, 3,057) | 127 CPU s | 484 s alone (above); first 30 ns 20.1 s |
+| 1.7 um | 10,044 (5,190, 2,294) | 117 CPU s | 515 s; first 30 ns 22.9 s |
+| 3.4 um | 8,562 (4,270, 1,732) | 110 CPU s | first 30 ns: at 70 ps after 3 minutes, stopped |
+
+At 3.4 um a bulk terminal reaches its contact through up to 1.7 um of tap diffusion, about 2 kOhm, and the settle deck's time step collapses, as with the 10 um contacts of step 5b-1. At 1.7 um the ring saves 8% and the settle deck loses 6%, so the rings keep their full rows. Shared rings, one P+ and one N+ ring around a group of switches, would cut both the loops and the switch row's width; they are not built.
 
 ## Slow and cold
 
