@@ -116,7 +116,7 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - The CPU budget did not close on two cores: the plan's table added to 120 CPU minutes while it allowed 6 CPU s a period where the repair of the benches reached 10, counted each settle transient at seven periods, and left out the fault copies' own rebuild and extraction.
      - high
      - The table recounted at 5 CPU s a period, with the settle periods and the fault copies, 116 CPU minutes in all; the bench repair to reach 8 CPU s a period and 160 CPU minutes, and the compact floorplan 5.
-     - Step 5b-1: the benches start at rest after two periods, the ring samples ten periods (13 a run), the settle transients run 26.1 periods in all and the supply bench 12; each fault names its cheapest row; ``make`` prints the CPU time of each stage. In `.ci/run` on a clean clone of commit dcde8d2 pinned to two cores (``taskset -c 0,1``) the whole run took 2,023 s and 57.7 CPU minutes against the 120 of the architecture, with 3.3 CPU s a period of the extracted ring; the table of the resonator note, section Bench times and CI time, gives each item. The extracted resonator still holds 11,660 resistors, not the 4,000 asked for: one-off runs show the loops of the supply networks set the cost, and contacting the tap rings sparsely, which cut the resistors to 7,157, made the settle deck's time step collapse (same section). Step 5b-3: the extraction of the layout with the shields between the sides holds 539 devices, 4,398 capacitors and 11,858 resistors, 9,298 of them on VDD and VSS, and a period of the ring at tt cost 10.4 CPU s in a one-off run of the ring deck, against 11.0 for the first layout's netlist run beside it on the same day (resonator note, Compact floorplan); the supply networks are drawn as before, and the compact floorplan that was to cut them is not built. One-off rusage runs of the ring deck put 43% of a period in the supply networks and about a fifth in the 72 tap rings of the switch row; with ideal supplies a period would still cost 5.0 CPU s on this machine. Tap contacts at most 1.7 um apart saved 8% of a ring period and cost 6% of a settle run, and at 3.4 um the settle deck's time step collapsed again, so the rings keep full contact rows (resonator note, Compact floorplan). The CI service ran the settle deck past its 20-minute limit on commit 9c0f1f9; the bench time limits are now three times the slowest runs of commit ed06bc4 (resonator note, Bench times and CI time).
+     - Step 5b-1: the benches start at rest after two periods, the ring samples ten periods (13 a run), the settle transients run 26.1 periods in all and the supply bench 12; each fault names its cheapest row; ``make`` prints the CPU time of each stage. In `.ci/run` on a clean clone of commit dcde8d2 pinned to two cores (``taskset -c 0,1``) the whole run took 2,023 s and 57.7 CPU minutes against the 120 of the architecture, with 3.3 CPU s a period of the extracted ring; the table of the resonator note, section Bench times and CI time, gives each item. The extracted resonator still holds 11,660 resistors, not the 4,000 asked for: one-off runs show the loops of the supply networks set the cost, and contacting the tap rings sparsely, which cut the resistors to 7,157, made the settle deck's time step collapse (same section). Step 5b-3: the extraction of the layout with the shields between the sides holds 539 devices, 4,398 capacitors and 11,858 resistors, 9,298 of them on VDD and VSS, and a period of the ring at tt cost 10.4 CPU s in a one-off run of the ring deck, against 11.0 for the first layout's netlist run beside it on the same day (resonator note, Compact floorplan); the supply networks are drawn as before, and the compact floorplan that was to cut them is not built. One-off rusage runs of the ring deck put 43% of a period in the supply networks and about a fifth in the 72 tap rings of the switch row; with ideal supplies a period would still cost 5.0 CPU s on this machine. Tap contacts at most 1.7 um apart saved 8% of a ring period and cost 6% of a settle run, and at 3.4 um the settle deck's time step collapsed again, so the rings keep full contact rows (resonator note, Compact floorplan). The CI service ran the settle deck past its 20-minute limit on commit 9c0f1f9; the bench time limits are now at least three times the slowest runs of commit 7d8ef81 (resonator note, Bench times and CI time).
    * - R5b-2
      - Two start-up periods with .ic on the plate nets alone do not reach a steady state: the outputs are left where the open-loop OTA puts them, the charges on C1 and the sense capacitors start arbitrary, and the settle figure moved from 0.0340% to 0.0385% between four and eight periods at ss_hot.
      - high

@@ -29,7 +29,6 @@ TRACK_LENGTH = 0.80  # at least, for the met4 area rule
 GROUP_GAP = floorplan.GROUP_GAP
 STRAP = floorplan.STRAP
 STRAP_SPACE = floorplan.STRAP_SPACE
-RING_MARGIN = floorplan.RING_MARGIN
 JUNCTION_ROUNDS = 4
 APART = 4.0  # least distance between columns of an OTA output and its own virtual ground
 CANDIDATE_STEP = 0.02

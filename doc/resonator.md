@@ -308,10 +308,11 @@ Step 5b-3 (the shielded layout) on this machine, whose cores ran the same extrac
 | `.ci/run`, clean clone of 1b4e8f5, alone on the machine | eight, unpinned | green, SIGNOFF OPEN, 2,232 s, 167.4 CPU minutes | virtual environment 16, views 13 (13), guard 0 (0), tables 28 (188), size 33 (43), unit tests 188 (226), signoff 1,944 (9,624; spec 1,048, faults 895), report tests 10 (13) |
 | `.ci/run`, clean clone of 9c0f1f9, alone on the machine | eight, unpinned | red: the three settle runs passed the 20-minute time limit, so the met rows settle1_transfer and settle2_transfer gave no value (SIGNOFF FAIL); stopped in the faults check | virtual environment 17, views 15 (15), guard 1 (0), tables 29 (193), size 33 (42), unit tests 188 (226) |
 | the CI service on 9c0f1f9 | its own | red after 3,076 s: the settle runs at all three corners passed the 20-minute time limit (SIGNOFF FAIL) | signoff 2,766 s, 8,958 CPU s; faults 1,001 s |
+| `.ci/run`, clean clone of 7d8ef81 (settle limit 30 minutes, supply 15), alone on the machine | eight, unpinned | green, SIGNOFF OPEN, 2,466 s, 190.5 CPU minutes | virtual environment 23, views 19 (18), guard 1 (0), tables 36 (229), size 36 (46), unit tests 218 (258), signoff 2,123 (10,838; spec 1,164, faults 958), report tests 10 (13); a ring run 189 s to 232 s, a settle run 485 s to 529 s, a supply run 263 s to 271 s |
 
 Run alone, the same settle deck took 484 s. The budget of 120 CPU minutes is not met on this machine today: the run of ed06bc4 took 176.8 CPU minutes, 168.7 of them in signoff. With the first layout's netlist a ring period cost as much the same day, so the layout did not move the budget. The CI service slowed as well: it passed commit e6f5da0 of step 5b-2 in 1,829 s, and on 9c0f1f9 its settle runs took more than 20 minutes, at least 2.4 times the 495 s of this machine.
 
-**Time limits.** The limits of the resonator benches in signoff/resonator.toml are now at least three times the slowest run of the ed06bc4 run above: ring 10 minutes (185 s), settle 30 (495 s) and supply 15 (240 s), where they were six times the runs of dcde8d2 (10, 20 and 10 minutes). The limit only stops a run that hangs; no figure changes with it. The 60 minutes of CI stay the binding limit, and the CPU budget is still missed (signoff/pending has no row for it; the closing notes of the step list it).
+**Time limits.** The limits of the resonator benches in signoff/resonator.toml are now at least three times the slowest run of the 7d8ef81 run above: ring 15 minutes (232 s), settle 30 (529 s) and supply 15 (271 s), where they were six times the runs of dcde8d2 (10, 20 and 10 minutes). Commit 7d8ef81 kept the ring at 10 minutes, 2.6 times its slowest run there. The limit only stops a run that hangs; no figure changes with it. The 60 minutes of CI stay the binding limit, and the CPU budget is still missed (signoff/pending has no row for it; the closing notes of the step list it).
 
 A period of the extracted ring costs 3.3 CPU s here. A one-off run with `rusage` (the step 5 deck at tt, 23 periods) spent 77 s of its 98 s of transient in factoring the matrix and 20 s in loading the devices: 4,929 equations, with 108,000 non-zeroes of fill-in against 50,000 of the circuit. The supply networks make most of that fill-in and time. One-off runs of four ring periods at tt with the netlist edited:
 
