@@ -312,7 +312,7 @@ Step 5b-3 (the shielded layout) on this machine, whose cores ran the same extrac
 
 Run alone, the same settle deck took 484 s. The budget of 120 CPU minutes is not met on this machine today: the run of ed06bc4 took 176.8 CPU minutes, 168.7 of them in signoff. With the first layout's netlist a ring period cost as much the same day, so the layout did not move the budget. The CI service slowed as well: it passed commit e6f5da0 of step 5b-2 in 1,829 s, and on 9c0f1f9 its settle runs took more than 20 minutes, at least 2.4 times the 495 s of this machine.
 
-**Time limits.** The limits of the resonator benches in signoff/resonator.toml are now at least three times the slowest run of the 7d8ef81 run above: ring 15 minutes (232 s), settle 30 (529 s) and supply 15 (271 s), where they were six times the runs of dcde8d2 (10, 20 and 10 minutes). Commit 7d8ef81 kept the ring at 10 minutes, 2.6 times its slowest run there. The limit only stops a run that hangs; no figure changes with it. The 60 minutes of CI stay the binding limit, and the CPU budget is still missed (signoff/pending has no row for it; the closing notes of the step list it).
+**Time limits.** The limits of the resonator benches in signoff/resonator.toml are now at least three times the slowest run of the 7d8ef81 run above: ring 15 minutes (232 s), settle 30 (529 s) and supply 15 (271 s), where they were six times the runs of dcde8d2 (10, 20 and 10 minutes). Commit 7d8ef81 kept the ring at 10 minutes, 2.6 times its slowest run there. The limit only stops a run that hangs; no figure changes with it. The 60 minutes of CI stay the binding limit, and the CPU budget is still missed (signoff/pending, row midtank:ci_time).
 
 A period of the extracted ring costs 3.3 CPU s here. A one-off run with `rusage` (the step 5 deck at tt, 23 periods) spent 77 s of its 98 s of transient in factoring the matrix and 20 s in loading the devices: 4,929 equations, with 108,000 non-zeroes of fill-in against 50,000 of the circuit. The supply networks make most of that fill-in and time. One-off runs of four ring periods at tt with the netlist edited:
 
