@@ -37,8 +37,7 @@ Cl2n out2n 0 {cout}
 * integrators holds.
 .option interp
 * A tolerance of 1e-4 is needed for the charge that the switches inject: at the default 1e-3 the f0 error
-* of the same run moved by 0.6 percentage point with the largest time step, and at 1e-4 it stays within
-* 0.02 point from a largest step of 0.05 ns to none (resonator note, Benches).
+* moved by 0.6 percentage point with the largest time step (resonator note, Benches).
 .option reltol=1e-4
 * KLU solves the extracted netlist several times faster than the default solver.
 .option klu
@@ -48,7 +47,9 @@ set num_threads=1
 set wr_singlescale
 set numdgt=9
 * The kick reaches integrator 1 in the p1 at 175 ns and integrator 2 at 200 ns; ten samples of each from there.
-tran 25n 650n
+* A largest step of 0.5 ns holds f0 within 0.005 point and Q within 1% of a 0.05 ns step after extraction;
+* without one ngspice steps up to 13 ns across the phase edges (resonator note, Benches).
+tran 25n 650n 0 0.5n
 let one = v(out1p) - v(out1n)
 let two = v(out2p) - v(out2n)
 wrdata ring.data one two
