@@ -1,7 +1,7 @@
 Design review of the resonator plan
 ===================================
 
-Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, rows R3-1 to R3-5 from the review of steps 4a, 4b and 5, rows R5-1 and R5-2 from the build of step 5 itself (R5-2 has no fix of the design yet), and rows R5b-1 to R5b-5 from the review of the step 5b repairs. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
+Each row is a fault found in the plan, the fix taken into the design, and the test or run that covers it. Rows 1 to 11 come from the three reviews of the first plan. Rows R2-1 and R2-2 come from the second review of the plan, rows R3-1 to R3-5 from the review of steps 4a, 4b and 5, rows R5-1 and R5-2 from the build of step 5 itself (R5-2 has no fix of the design yet), rows R5b-1 to R5b-5 from the review of the step 5b repairs, and row R5b-6 from a check of the ring deck's time step. Where the covering test belongs to a later build step, the row names the step and the item stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ Each row is a fault found in the plan, the fix taken into the design, and the te
      - medium
      - Branch and cascode currents rise with the pair's, so the folding pole stays at least three times the unity-gain frequency at every sizing corner; the budget table carries the phase margin.
      - Step 5b-4 (not built yet).
+   * - R5b-6
+     - The ring deck named no largest time step; ngspice stepped up to 13 ns across phase edges, reading f0 0.2 point high and Q 30% large after extraction at tt.
+     - medium
+     - Largest step 0.5 ns.
+     - tests/test_decks.py; resonator note, Benches.

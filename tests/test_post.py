@@ -79,7 +79,7 @@ def test_ring_with_a_sample_fewer_fails(tmp_path):
 def test_ring_deck_writes_the_samples_the_fit_reads():
     """benches/ring.sp writes every half period and stops at integrator 2's last sample."""
     deck = (ROOT / "benches" / "ring.sp").read_text()
-    found = re.search(r"^tran (\d+)n (\d+)n$", deck, re.MULTILINE)
+    found = re.search(r"^tran (\d+)n (\d+)n(?: 0 [\d.]+n)?$", deck, re.MULTILINE)
     assert found, "benches/ring.sp: no tran line"
     step, stop = (int(group) * 1e-9 for group in found.groups())
     assert step == pytest.approx(0.5 / FS)

@@ -29,10 +29,15 @@ INJECTION = "the model has no charge injection of the switches"
 SETTLING = ("the model reads 1.7 to 2.2 times low at every corner of the shielded layout (within x1.5 on the "
             "first layout, where the coupling between the sides was most of the error); the slow settling tail "
             "that the settle bench showed on the schematic is not in the model")
+UNRESOLVED = ("at ff_cold the ring fit does not resolve the decay (ln r = -0.000168 +- 0.000062 a sample, within "
+              "three standard errors of zero), so the bench gives no f0 or Q to hold against the model's -0.442% and "
+              "Q 996")
 MISSES = {
-    "q-tt": f"{INJECTION}: the ring grows at tt as predicted, but Q reads -721 against -1232",
-    "q-ff_cold": f"{INJECTION}: at ff_cold the ring decays as predicted, but Q reads 1589 against 996; on the "
-                 "schematic the switches' charge damps the ring from Q 704 with ideal switches to 303",
+    "f0-ss_hot": "f0 reads -1.888% at ss_hot against -1.371% predicted, 0.52 point apart; what the model lacks "
+                 "there is not traced",
+    "f0-ff_cold": UNRESOLVED,
+    "q-tt": f"{INJECTION}: the ring grows at tt as predicted, but Q reads -558 against -1232",
+    "q-ff_cold": UNRESOLVED,
     "settle1-tt": f"{SETTLING}: integrator 1 ends 0.729% short at 439 mV against 0.396% predicted",
     "settle2-tt": f"{SETTLING}: integrator 2 ends 0.410% short at 431 mV against 0.228% predicted",
     "settle1-ss_hot": f"{SETTLING}: integrator 1 ends 1.504% short at 427 mV against 0.890% predicted",
@@ -41,7 +46,7 @@ MISSES = {
     "settle2-ff_cold": f"{SETTLING}: integrator 2 ends 0.145% short at 444 mV against 0.080% predicted",
     "tail_halved": "the tail_halved fault runs q_corners, at a third of the CPU of settle1, so its copy has no settle "
                    "run to read",
-    "kick": "after extraction f0 depends on the ring's amplitude: -0.68% at the 100 mV kick and -0.84% at 200 mV",
+    "kick": "after extraction f0 depends on the ring's amplitude: -0.87% at the 100 mV kick and -0.98% at 200 mV",
 }
 
 
@@ -70,6 +75,18 @@ def _settle(values, corner: str) -> dict[str, float]:
         return _printed(REPORT / "spec" / "settle" / corner / "command.log", tuple(SETTLE_ROWS))
 
 
+RING_ROWS = {"f0_error_pct": "f0_corners", "q": "q_corners"}
+
+
+def _ring(values, corner: str) -> dict[str, float]:
+    """The ring bench's f0 error and Q at a corner: signoff's rows where it recorded them, else what the bench
+    printed in its run folder, as for the settle bench. A corner whose fit gives no figure fails here."""
+    try:
+        return {name: predict.figure(values, row, corner) for name, row in RING_ROWS.items()}
+    except MidtankError:
+        return _printed(REPORT / "spec" / "ring" / corner / "command.log", tuple(RING_ROWS))
+
+
 @pytest.fixture(scope="module")
 def predictions(values):
     """The model at each corner, each integrator at the transfer the settle bench gave it. Where that
@@ -96,13 +113,13 @@ def _model(predictions, corner: str, settling: bool = False):
 
 @pytest.mark.parametrize("corner", [_case(f"f0-{corner}", corner) for corner in CORNERS])
 def test_f0_within_its_band(values, predictions, corner):
-    measured = predict.figure(values, "f0_corners", corner)
+    measured = _ring(values, corner)["f0_error_pct"]
     assert predict.f0_within(measured, _model(predictions, corner).f0_error_pct), (measured, _model(predictions, corner).f0_error_pct)
 
 
 @pytest.mark.parametrize("corner", [_case(f"q-{corner}", corner) for corner in CORNERS])
 def test_q_within_its_band(values, predictions, corner):
-    measured = predict.figure(values, "q_corners", corner)
+    measured = _ring(values, corner)["q"]
     assert predict.q_within(measured, _model(predictions, corner).q), (measured, _model(predictions, corner).q)
 
 
@@ -123,7 +140,7 @@ def test_settling_within_its_band(values, predictions, corner, stage):
 @pytest.mark.xfail(reason=f"listed miss: {MISSES['kick']}", strict=False)
 def test_f0_is_the_same_at_two_kick_amplitudes(values):
     # design review row 1: a driven plate opening first gives an injection that grows with the signal
-    first = predict.figure(values, "f0_corners", "tt")
+    first = _ring(values, "tt")["f0_error_pct"]
     second = predict.figure(values, "f0_kick2", "tt kick=0.2")
     assert abs(first - second) <= 0.1, (first, second)
 

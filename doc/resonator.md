@@ -195,7 +195,21 @@ The rows on the parts leave the total within 638 uA even where each part sits at
 
 Each bench is an ngspice deck in benches/ that instantiates `resonator`, feeds it from {vdd} with a 10 uA IBIAS from the same supply, a 0.9 V VCM and a 20 MHz CLK, and loads each side of OUT1 and OUT2 with 150 fF. CLK is high, and p1 active, from 12.5 ns to 37.5 ns of each period, so every whole period falls in p2, where integrator 2 holds, and every half period in p1, where integrator 1 holds. Every bench starts from the resonator at rest at its corner (section Start-up state) and gives its stimulus after two periods. signoff runs each deck through benches/corner_run.py, a [[bench]] with `command =`, which puts in the start-up state of the corner that signoff names, runs ngspice with one thread in signoff's run folder, prints the deck's `name = number` lines as signoff does for a plain deck, and then runs the post script. Counts are periods, never seconds.
 
-- **ring** (benches/ring.sp, benches/ring_post.py): two periods at rest, one period of differential kick (100 mV, or 200 mV in the row f0_kick2), then both integrator outputs sampled once a period while each holds, integrator 1 from 175 ns and integrator 2 from 200 ns, ten samples of each (13 periods a run). `midtank.measure.recursion_fit` fits them as the two-state recursion x(n+1) = A x(n) + c; the pole pair of A gives ring.f0_error_pct and ring.q, and a ring that grows gives its f0 and a negative Q (design equations note, Ring fit). The deck runs at reltol = 1e-4: in one-off runs of an earlier form of the deck the f0 error at the default 1e-3 moved by 0.6 percentage point between a largest time step of 0.2 ns and 0.05 ns, while at 1e-4 it stayed within 0.02 point from 0.05 ns to no limit.
+- **ring** (benches/ring.sp, benches/ring_post.py): two periods at rest, one period of differential kick (100 mV, or 200 mV in the row f0_kick2), then both integrator outputs sampled once a period while each holds, integrator 1 from 175 ns and integrator 2 from 200 ns, ten samples of each (13 periods a run). `midtank.measure.recursion_fit` fits them as the two-state recursion x(n+1) = A x(n) + c; the pole pair of A gives ring.f0_error_pct and ring.q, and a ring that grows gives its f0 and a negative Q (design equations note, Ring fit). The deck runs at reltol = 1e-4 (at the default 1e-3, in one-off runs of an earlier form of the deck, the f0 error moved by 0.6 point between a largest time step of 0.2 ns and 0.05 ns) with a largest time step of 0.5 ns (below).
+
+The ring deck's largest time step, one-off runs at tt on the extracted resonator of commit d276fe2, whose layout is the one drawn now: `ngspice -b run.sp` in copies of the run folder of `signoff sim signoff/resonator.toml ring --corner tt --samples 0` with only the `tran` line's largest step changed and `rusage all` added, on an eight-core machine: none, 1 ns, 0.1 ns and 0.05 ns at once, then 2 ns and 0.5 ns, each time beside one settle run. The CPU seconds vary from day to day; the iterations do not. Without a largest step ngspice takes up to 13 ns, a fiftieth of the transient, and steps across the phase edges.
+
+| Largest step | f0 error (%) | Q | Newton iterations | Accepted time points | Transient CPU s |
+|---|---|---|---|---|---|
+| none | -0.678 | -725 | 16,695 | 3,187 | 125 |
+| 2 ns | -0.825 | -619 | 17,020 | 3,296 | 127 |
+| 1 ns | -0.863 | -564 | 17,648 | 3,527 | 136 |
+| 0.5 ns (the deck) | -0.871 | -552 | 19,163 | 4,072 | 144 |
+| 0.1 ns | -0.876 | -557 | 31,610 | 8,520 | 234 |
+| 0.05 ns | -0.876 | -547 | 48,504 | 14,419 | 365 |
+
+- Against the 0.05 ns run, 0.5 ns holds f0 within 0.005 point and Q within 0.9%, and 1 ns within 0.013 point and 3.1%, both inside the 0.02 point and 5% asked of the deck; 2 ns misses f0 by 0.05 point. We take 0.5 ns for the margin, at 15% more iterations than no limit. tests/test_decks.py fails a resonator deck whose transient names no largest step or one over 0.5 ns.
+- All six runs had 4,931 equations and 105,355 fill-in non-zeroes: the step changes the number of solves, not their cost.
 - **settle** (benches/settle.sp, benches/settle_post.py): inputs of +112.5 mV and -112.5 mV differential in periods 2 and 3 bring both outputs to -225 mV; the step of period 4 (+225 mV) moves integrator 1 by about +450 mV, and integrator 2 moves by a1 times that in the next p1. No output leaves +-225 mV, inside the 770 mV differential swing at which the PMOS cascodes leave saturation at ss 85 C. Three transients of the same stimulus, one after the other in one ngspice process: clocked (6 periods), with integrator 1's first integration phase held 250 ns (9.8 periods), and with integrator 2's held 250 ns (10.3 periods). The end of a phase is where the first of its top-plate lines leaves its rail by 5% of VDD; the start is the CLK edge that begins it. The post script prints int1_error_pct and int2_error_pct with each transfer, and fails when a transfer is under 20% of the step, under 400 mV, or leaves the swing (tests/test_post.py). The rows settle1_transfer and settle2_transfer print the transfers at every corner.
 - **supply** (benches/supply.sp, benches/startup_post.py): zero input, the average supply current, IBIAS included, over the ten periods after the two at rest, at reltol = 1e-4 (section Start-up state).
 - **margins** (benches/margins.sp, written by benches/margins_deck.py): zero input, |VDS| - |VDSAT| of every OTA and bias device at the end of each integration phase after the two periods at rest, at reltol = 1e-4 as the supply bench. It reads devices by their schematic names, so it runs with `--schematic` only, and no row uses it. The least margin is 133 mV at tt and 140 mV at ss_hot (xbias.xmp0; `signoff sim signoff/resonator.toml margins --corner tt,ss_hot --schematic --samples 0` on commit 4059014 with this deck).
@@ -223,7 +237,7 @@ Each bench writes, in startup.values, the change of every common-mode node (both
 | outputs 5 mV differential | 0.17 | 19.0 | -1.33 | -0.94 |
 | outputs 20 mV differential | 0.16 | 76.5 | -4.72 | -3.03 |
 
-The ring and supply benches hold the common mode alone. Under mismatch each sample has its own offsets at rest, so it starts with a small ring of its own: in the 20 samples at tt of the CI run below the differential outputs changed by up to 49 mV over the last start-up period, and the common mode by up to 9.1 mV (VG2). The recursion fit takes any ring with its constant, and the supply current and the margins do not depend on the differential start, so a sample is not failed for its own ring. That ring still moves the figures a little, because the extracted resonator's f0 and Q depend on the amplitude (f0 reads -1.34% at a 100 mV kick and -1.58% at 200 mV). One-off ring runs at tt, held values moved as above, show a sample's own ring of some 50 mV may move its f0 by a few hundredths of a point and its Q by about 10%:
+The ring and supply benches hold the common mode alone. Under mismatch each sample has its own offsets at rest, so it starts with a small ring of its own: in the 20 samples at tt of the CI run below the differential outputs changed by up to 49 mV over the last start-up period, and the common mode by up to 9.1 mV (VG2). The recursion fit takes any ring with its constant, and the supply current and the margins do not depend on the differential start, so a sample is not failed for its own ring. That ring still moves the figures a little, because the extracted resonator's f0 and Q depend on the amplitude (on the first layout f0 read -1.34% at a 100 mV kick and -1.58% at 200 mV, with the ring deck without a largest step). One-off ring runs at tt on the first layout, with the ring deck without a largest step and held values moved as above, show a sample's own ring of some 50 mV may move its f0 by a few hundredths of a point and its Q by about 10%:
 
 | Held values moved | Largest common-mode change (mV) | Differential changes (mV) | f0 moved (point) | Q moved (%) |
 |---|---|---|---|---|
@@ -260,7 +274,7 @@ The start-up against the eight periods of step 5, one-off runs of the decks of c
 
 ### Ring fit, short form and long form
 
-The short form needs ten sampled periods where the long form of the architecture needs 120. One-off runs of the ring deck of this step at tt, with the transient made longer, fitted both ways (the long form on integrator 2, `midtank.post.ring_long`):
+The short form needs ten sampled periods where the long form of the architecture needs 120. One-off runs of the ring deck at tt without a largest step, on the first layout, with the transient made longer, fitted both ways (the long form on integrator 2, `midtank.post.ring_long`):
 
 | Netlist | Periods | Short form, first 10 | Long form, all | Long form, first 14 | Recursion, all |
 |---|---|---|---|---|---|
@@ -312,7 +326,7 @@ Step 5b-3 (the shielded layout) on this machine, whose cores ran the same extrac
 
 Run alone, the same settle deck took 484 s. The budget of 120 CPU minutes is not met on this machine today: the run of ed06bc4 took 176.8 CPU minutes, 168.7 of them in signoff. With the first layout's netlist a ring period cost as much the same day, so the layout did not move the budget. The CI service slowed as well: it passed commit e6f5da0 of step 5b-2 in 1,829 s, and on 9c0f1f9 its settle runs took more than 20 minutes, at least 2.4 times the 495 s of this machine.
 
-**Time limits.** The limits of the resonator benches in signoff/resonator.toml are now at least three times the slowest run of the 7d8ef81 run above: ring 15 minutes (232 s), settle 30 (529 s) and supply 15 (271 s), where they were six times the runs of dcde8d2 (10, 20 and 10 minutes). Commit 7d8ef81 kept the ring at 10 minutes, 2.6 times its slowest run there. The limit only stops a run that hangs; no figure changes with it. The 60 minutes of CI stay the binding limit, and the CPU budget is still missed (signoff/pending, row midtank:ci_time).
+**Time limits.** The limits of the resonator benches in signoff/resonator.toml are at least three times the slowest run of `signoff run signoff/resonator.toml` on commit d8f41ba, whose ring deck steps at most 0.5 ns (section Benches), on eight cores with one other ngspice run beside it for a while: ring 15 minutes (runs of 165 s to 226 s), settle 30 (498 s to 537 s) and supply 15 (213 s to 224 s). The limit only stops a run that hangs; no figure changes with it. The 60 minutes of CI stay the binding limit, and the CPU budget is still missed (signoff/pending, row midtank:ci_time).
 
 A period of the extracted ring costs 3.3 CPU s here. A one-off run with `rusage` (the step 5 deck at tt, 23 periods) spent 77 s of its 98 s of transient in factoring the matrix and 20 s in loading the devices: 4,929 equations, with 108,000 non-zeroes of fill-in against 50,000 of the circuit. The supply networks make most of that fill-in and time. One-off runs of four ring periods at tt with the netlist edited:
 
@@ -364,7 +378,7 @@ Figures of `signoff run signoff/resonator.toml` in `.ci/run` on clean clones of 
 
 ## Results after extraction
 
-This section holds the first layout's figures; those of the layout with the shields between the two sides are in section Compact floorplan.
+This section holds the first layout's figures; those of the layout with the shields between the two sides are in section Compact floorplan. Its f0 and Q figures came from the ring deck without a largest step, which on the present layout at tt reads f0 0.19 point higher and Q 31% larger in size than the deck's 0.5 ns step (section Benches); the first layout is no longer drawn, and they were not run again.
 
 signoff extracts the drawn resonator with wire resistance (parasitics = "rc"): 539 devices, 4,386 capacitors and 11,660 resistors, 9,089 of them on VDD and VSS (signoff 1.6c, which counts 2,571 resistors on the other nets where step 5 counted 992 with the same layout). Every resonator bench runs on that netlist. Figures of `signoff run signoff/resonator.toml` in `.ci/run` on a clean clone of commit dcde8d2, pinned to two cores (section Bench times and CI time), beside those of step 5 from the CI run of commit 5cc25a5, whose benches started with eight periods from a guessed state (section Start-up state), and the predictions of `midtank.predict` of step 5b-1, without layout parasitics, at the transfers the settle bench gave (the model with the drawn parasitics is in section Prediction after extraction):
 
@@ -421,7 +435,7 @@ The extracted resonator misses f0 at tt and ss_hot and its ring grows there, so 
 
 ## Prediction after extraction
 
-This section holds the model against the first layout; against the layout with the shields see section Compact floorplan.
+This section holds the model against the first layout; against the layout with the shields see section Compact floorplan. Its ring figures came from the ring deck without a largest step (section Results after extraction).
 
 The model with the drawn parasitics (design equations note, sections Settling in the loop and Drawn parasitics) reads views/if5m/parasitics.toml, which `midtank parasitics` wrote from the netlist that a `signoff run` of step 5b-1 extracted from this layout in the working tree; tests/report/test_parasitics.py holds it against each CI run's own extraction. Its predictions, beside the extracted figures of `.ci/run` on a clean clone of commit b85fe5f, are held by tests/report/test_predictions.py. That run extracted the same layout as dcde8d2 (section Results after extraction) and read Q -505 at tt and 567 at ff_cold against -508 and 574 there, within the run-to-run spread of the extraction. f0 and Q are those of the [drawn] table that `midtank size` writes into views/if5m/design.toml, and the settling figures come from `midtank.predict` at the transfers the settle bench gave, both at commit b85fe5f:
 
@@ -471,35 +485,36 @@ Step 5b-3 asked for a compact floorplan that meets the area row. This layout doe
 - **Shields between the two sides.** The array's channels and trunks carry a VSS shield between the P nets and the N nets (section Capacitor array). This is the change that moved the figures below.
 - **Trunks.** Each trunk of the array ends at its net's deepest track: VG1's at 96 um and VG2's at 72 um down the 121.6 um array.
 
-Figures of `signoff run signoff/resonator.toml` on this layout, in the working tree before commit, on eight cores of this machine, beside those of the first layout (`.ci/run` on commit dcde8d2, section Results after extraction) and the predictions of the model with this layout's parasitics view (the [drawn] table of views/if5m/design.toml; settling from `midtank.predict` at the transfers the bench gave):
+Figures of `signoff run signoff/resonator.toml` on commit d8f41ba, whose ring deck steps at most 0.5 ns (section Benches), on eight cores of this machine, beside the predictions of the model with this layout's parasitics view (the [drawn] table of views/if5m/design.toml; settling from `midtank.predict` at the transfers the bench gave):
 
-| Figure | Corner | First layout | This layout | Predicted | Row |
-|---|---|---|---|---|---|
-| f0 error (%) | tt | -1.340 | -0.678 | -0.731 | +-1 |
-| f0 error (%) | ss_hot | -2.753 | -1.616 | -1.371 | +-1 |
-| f0 error (%) | ff_cold | -0.521 | -0.215 | -0.442 | +-1 |
-| f0 error (%), 20 mismatch samples | tt | -1.506 to -1.165 | -0.734 to -0.494 in 13; 7 give no value | | +-1 |
-| f0 error (%), 200 mV kick | tt | -1.580 | -0.835 | | +-1 |
-| Q | tt | -508 | -721 | -1232 | >= 20 |
-| Q | ss_hot | -145 | -217 | -241 | >= 20 |
-| Q | ff_cold | 574 | 1589 | 996 | >= 20 |
-| Q, 20 mismatch samples | tt | -693 to -357 | -1109 to -455 in 13; 7 give no value | | >= 20 |
-| settle1 (%) | tt | 1.285 at 432 mV | 0.729 at 439 mV | 0.396 | <= 0.1 |
-| settle1 (%) | ss_hot | no figure | 1.504 at 427 mV | 0.890 | <= 0.1 |
-| settle1 (%) | ff_cold | 0.601 at 444 mV | 0.319 at 446 mV | 0.146 | <= 0.1 |
-| settle2 (%) | tt | 0.688 at 416 mV | 0.410 at 431 mV | 0.228 | <= 0.1 |
-| settle2 (%) | ss_hot | no figure: 386 mV | 0.938 at 409 mV | 0.541 | <= 0.1 |
-| settle2 (%) | ff_cold | 0.265 at 437 mV | 0.145 at 444 mV | 0.080 | <= 0.1 |
-| supply (uA) | tt, ss_hot, ff_cold | 569.4, 573.4, 563.4 | 569.1, 573.1, 563.0 | | <= 800 |
-| area (um2) | | 52,679 | 54,220 | 54,912 | <= 30,000 |
+| Figure | Corner | Extracted | Predicted | Row |
+|---|---|---|---|---|
+| f0 error (%) | tt | -0.872 | -0.731 | +-1 |
+| f0 error (%) | ss_hot | -1.888 | -1.371 | +-1 |
+| f0 error (%) | ff_cold | no value: decay not resolved | -0.442 | +-1 |
+| f0 error (%), 20 mismatch samples | tt | -0.972 to -0.698 in 16; 4 give no value | | +-1 |
+| f0 error (%), 200 mV kick | tt | -0.976 | | +-1 |
+| Q | tt | -558 | -1232 | >= 20 |
+| Q | ss_hot | -188 | -241 | >= 20 |
+| Q | ff_cold | no value: decay not resolved | 996 | >= 20 |
+| Q, 20 mismatch samples | tt | -663 to -402 in 16; 4 give no value | | >= 20 |
+| settle1 (%) | tt | 0.729 at 439 mV | 0.396 | <= 0.1 |
+| settle1 (%) | ss_hot | 1.504 at 427 mV | 0.890 | <= 0.1 |
+| settle1 (%) | ff_cold | 0.319 at 446 mV | 0.146 | <= 0.1 |
+| settle2 (%) | tt | 0.410 at 431 mV | 0.228 | <= 0.1 |
+| settle2 (%) | ss_hot | 0.938 at 409 mV | 0.541 | <= 0.1 |
+| settle2 (%) | ff_cold | 0.145 at 444 mV | 0.080 | <= 0.1 |
+| supply (uA) | tt, ss_hot, ff_cold | 569.1, 573.1, 563.0 | | <= 800 |
+| area (um2) | | 54,220 | 54,912 | <= 30,000 |
 
-- The shields halved the f0 error at every corner and the growth of the ring at tt, as the model said before the run (its [drawn] f0 moved from -1.387% to -0.731% at tt on the new view alone). f0 now meets its row at tt in every sample that gives a figure, and with the 200 mV kick; the rows f0_kick2, settle1_transfer and settle2_transfer are met and have left signoff/pending. At ss_hot f0 still misses, and the ring still grows at tt and ss_hot.
-- Seven of the 20 mismatch samples at tt give no value: their rings grow by 0.0007 to 0.0012 a sample (ln r), within three standard errors of zero over the ten samples, so the ring fit gives neither f0 nor Q, and the f0 and q rows fail on the missing values.
-- The model now holds f0 at all three corners (within 0.25 point) and Q at ss_hot, and misses Q at tt and ff_cold, where it sits on the right side of zero. Its settling reads 1.7 to 2.2 times low at every corner, where it was within its x1.5 band on the first layout: with the coupling between the sides mostly gone, what the model has not got weighs more (tests/report/test_predictions.py lists each case with its figures).
+- The ring grows at tt and ss_hot. f0 misses its row at ss_hot and meets it at tt, in each of the 16 mismatch samples that give a figure and with the 200 mV kick, the last by 0.024 point.
+- At ff_cold the fit reads a decay of ln r = -0.000168 +- 0.000062 a sample, under three standard errors, so the bench gives neither f0 nor Q and the rows f0_corners and q_corners fail there on the missing value. Four of the 20 mismatch samples at tt give no value the same way: their rings grow by 0.0013 to 0.0015 a sample, with standard errors of 0.00043 to 0.00071.
+- The shields between the sides halved the f0 error at every corner and the growth of the ring at tt against the first layout, in runs of both layouts with the ring deck's earlier step (section Results after extraction); the model said so before those runs (its [drawn] f0 moved from -1.387% to -0.731% at tt on the new view alone).
+- The model holds f0 at tt (0.14 point) and Q at ss_hot (22%), and misses f0 at ss_hot by 0.52 point and Q at tt, where it sits on the right side of zero. Its settling reads 1.7 to 2.2 times low at every corner, where it was within its x1.5 band on the first layout: with the coupling between the sides mostly gone, what the model has not got weighs more (tests/report/test_predictions.py lists each case with its figures).
 
-**Extracted elements and the cost of a period.** signoff extracts 539 devices, 4,398 capacitors and 11,858 resistors, 9,298 of them on VDD and VSS (first layout 539, 4,386 and 11,660, of them 9,089). The supply network is drawn as before: the merged contacts and fewer rail pieces of the architecture's compact floorplan are not done. A ring run at tt (the deck of the signoff run above, `ngspice -b run.sp` in a copy of its run folder, 13 periods, both runs at once on an otherwise idle machine) took 136 CPU s, 10.4 CPU s a period, and 143 CPU s with the first layout's extraction and start-up state, 11.0 a period. So this layout costs no more a period than the first, but both cost three times the 3.3 CPU s a period of the pinned CI run of dcde8d2 on the first layout, and twice the 5 of the architecture; the ring runs of the signoff run above took 170 s to 209 s each, eight at once. We did not trace why the same netlist runs three times slower today; the schematic ring ran in 6.5 s, as before. No pinned run of this step finished (section Bench times and CI time).
+**Extracted elements and the cost of a period.** signoff extracts 539 devices, 4,398 capacitors and 11,858 resistors, 9,298 of them on VDD and VSS (first layout 539, 4,386 and 11,660, of them 9,089). The supply network is drawn as before: the merged contacts and fewer rail pieces of the architecture's compact floorplan are not done. A ring run at tt (the ring deck without a largest step, `ngspice -b run.sp` in a copy of a run folder of step 5b-3's signoff run, 13 periods, both runs at once on an otherwise idle machine) took 136 CPU s, 10.4 CPU s a period, and 143 CPU s with the first layout's extraction and start-up state, 11.0 a period. So this layout costs no more a period than the first, but both cost three times the 3.3 CPU s a period of the pinned CI run of dcde8d2 on the first layout, and twice the 5 of the architecture; the ring runs of that signoff run took 170 s to 209 s each, eight at once. We did not trace why the same netlist runs three times slower today; the schematic ring ran in 6.5 s, as before. No pinned run of this step finished (section Bench times and CI time).
 
-**Where a period goes.** One-off runs of the ring deck at tt (13 periods, `rusage all`, each in a copy of its run folder on this machine), with the extracted netlist as signoff wrote it and edited:
+**Where a period goes.** One-off runs of the ring deck at tt without a largest step (13 periods, `rusage all`, each in a copy of its run folder on this machine), with the extracted netlist as signoff wrote it and edited:
 
 | Netlist | Equations | Fill-in non-zeroes | Iterations | CPU s: all, load, factor |
 |---|---|---|---|---|
@@ -533,9 +548,9 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Fault | Patch | Must fail | Figure in the copy | Clean figure | Caught |
 |---|---|---|---|---|---|
-| feedback_cap | every sub-unit of Cb of integrator 1 drawn and written 1.5% wider and longer (4.68 um), about 3% larger; the array's pitch widens to fit them, and LVS matches | f0_corners | +0.421% (tt), -1.062% (ss_hot), +1.282% (ff_cold), 1.69 to 1.80 points above the clean figures | -1.340%, -2.753%, -0.521% | no (listed): the row fails without the fault, so signoff finds it can catch nothing |
-| clock_order | P1D and P2D switch with P1 and P2 | q_corners | Q -94.6 (tt), -85.1 (ss_hot), -77.3 (ff_cold): the ring grows at every corner | -508, -145, 574 | no (listed): as feedback_cap |
-| tail_halved | OTA tail at 7 of 14 fingers; the copy writes its own start-up state (`make views startup`) | q_corners | Q -46.8 (tt), -29.3 (ss_hot), -93.7 (ff_cold), f0 -8.4% to -12.5% | -508, -145, 574 | no (listed): as feedback_cap |
+| feedback_cap | every sub-unit of Cb of integrator 1 drawn and written 1.5% wider and longer (4.68 um), about 3% larger; the array's pitch widens to fit them, and LVS matches | f0_corners | +0.945% (tt), -0.093% (ss_hot), +1.498% (ff_cold): +1.82 and +1.80 points at tt and ss_hot | -0.872%, -1.888%, no value at ff_cold | no (listed): the row fails without the fault, so signoff finds it can catch nothing |
+| clock_order | P1D and P2D switch with P1 and P2 | q_corners | Q -107.8 (tt), -102.1 (ss_hot), -85.0 (ff_cold): the ring grows at every corner | -558, -188, no value at ff_cold | no (listed): as feedback_cap |
+| tail_halved | OTA tail at 7 of 14 fingers; the copy writes its own start-up state (`make views startup`) | q_corners | Q -77.3 (tt), -41.8 (ss_hot), -214.4 (ff_cold), f0 -6.07%, -9.70% and -3.43% | -558, -188, no value at ff_cold | no (listed): as feedback_cap |
 | guard_ring | no tap in the P+ ring around the OTA's input quad | `make guard` | "cell ota: 16 input-pair gates not enclosed by a closed P+ tap ring" | every cell passes | yes |
 
-Figures of signoff's faults check in `.ci/run` on commit dcde8d2 pinned to two cores, which caught 1 of 4 (OPEN, every miss on signoff/pending) after 614 s; the copies' figures are read from their run folders. The rows run on the extracted resonator, which misses f0 and Q at tt and ss_hot without any fault, so signoff finds that a fault against those rows can catch nothing, although each copy moves its row at ff_cold past the limit where the clean resonator meets it. The feedback_cap copy now carries the fault in its layout as well: in step 5 its layout writer refused the larger sub-units, so its extracted resonator kept the sized Cb. Without its own start-up state the tail_halved copy failed its start-up check in a one-off run (VG2's common mode moved 49 mV in the last start-up period, on the layout with sparse tap contacts tried in this step), because halving the tail moves the OTA's input common mode at rest. With the shields between the sides (faults check of `.ci/run` on a clean clone of ed06bc4, which again caught 1 of 4): feedback_cap reads f0 +1.142% (tt), +0.163% (ss_hot) and +1.598% (ff_cold) against -0.677%, -1.616% and -0.215% clean, 1.78 to 1.82 points above; clock_order reads Q -113.5, -105.6 and -86.8 and tail_halved Q -85.3, -43.3 and -259.4 (f0 -3.2% to -9.4%), against -731, -217 and 1588 clean. Each copy moves its row at tt or ff_cold past the limit, and the rows still fail at ss_hot (f0) or at tt and ss_hot (Q) without any fault. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
+Figures of signoff's faults check in `signoff run signoff/resonator.toml` on commit d8f41ba (the ring deck with its 0.5 ns step, eight cores), which caught 1 of 4 (OPEN, every miss on signoff/pending) after 1,083 s; the copies' figures are read from their run folders. The rows run on the extracted resonator, which misses f0 at ss_hot and Q at tt and ss_hot without any fault, and whose fit at ff_cold does not resolve the ring's slow decay and so gives no value, so signoff finds that a fault against those rows can catch nothing. At ff_cold each copy still moves its row past the limit or makes its ring grow, where the clean ring reads a slow decay that the fit does not resolve. The feedback_cap copy carries the fault in its layout as well as in its netlist. Without its own start-up state the tail_halved copy failed its start-up check in a one-off run (VG2's common mode moved 49 mV in the last start-up period, on the layout with sparse tap contacts tried in step 5b-1), because halving the tail moves the OTA's input common mode at rest. In step 4b, on the schematic, all three of the first faults were caught (feedback_cap 2.20% to 2.55%, clock_order 1.21% to 2.33% with a growing ring, tail_halved 0.42% at tt and 1.31% at ss_hot).
