@@ -492,11 +492,13 @@ Figures of `signoff run signoff/resonator.toml` on commit d8f41ba, whose ring de
 | f0 error (%) | tt | -0.872 | -0.731 | +-1 |
 | f0 error (%) | ss_hot | -1.888 | -1.371 | +-1 |
 | f0 error (%) | ff_cold | no value: decay not resolved | -0.442 | +-1 |
+| f0 error (%) | ff 85 C, one run outside CI (below) | -1.400 | -1.082 | +-1 |
 | f0 error (%), 20 mismatch samples | tt | -0.972 to -0.698 in 16; 4 give no value | | +-1 |
 | f0 error (%), 200 mV kick | tt | -0.976 | | +-1 |
 | Q | tt | -558 | -1232 | >= 20 |
 | Q | ss_hot | -188 | -241 | >= 20 |
 | Q | ff_cold | no value: decay not resolved | 996 | >= 20 |
+| Q | ff 85 C, one run outside CI (below) | -420 | -588 | >= 20 |
 | Q, 20 mismatch samples | tt | -663 to -402 in 16; 4 give no value | | >= 20 |
 | settle1 (%) | tt | 0.729 at 439 mV | 0.396 | <= 0.1 |
 | settle1 (%) | ss_hot | 1.504 at 427 mV | 0.890 | <= 0.1 |
@@ -508,6 +510,7 @@ Figures of `signoff run signoff/resonator.toml` on commit d8f41ba, whose ring de
 | area (um2) | | 54,220 | 54,912 | <= 30,000 |
 
 - The ring grows at tt and ss_hot. f0 misses its row at ss_hot and meets it at tt, in each of the 16 mismatch samples that give a figure and with the 200 mV kick, the last by 0.024 point.
+- At ff 85 C with low R and C, a crossing of the specification's -40 C to 85 C that no row's corner takes, the ring fails f0, more than 1% low, and grows: -1.400% and Q -420 (ln r = 0.00184 +- 0.00003 a sample). That is one run outside CI, in a copy of the ff_cold run folder of the signoff run above with the temperature at 85 C, started from the ff_cold state with 20 periods at rest before the kick where the deck has two, because that corner has no state of its own; over the last of those periods the common mode moved by 0.06 mV and the differential outputs by 34 mV and 57 mV, a ring of the resonator's own under the kick's (row midtank:crossings). The model's [drawn] table has the miss and the growth there too, -1.082% and Q -588.
 - At ff_cold the fit reads a decay of ln r = -0.000168 +- 0.000062 a sample, under three standard errors, so the bench gives neither f0 nor Q and the rows f0_corners and q_corners fail there on the missing value. Four of the 20 mismatch samples at tt give no value the same way: their rings grow by 0.0013 to 0.0015 a sample, with standard errors of 0.00043 to 0.00071.
 - The shields between the sides halved the f0 error at every corner and the growth of the ring at tt against the first layout, in runs of both layouts with the ring deck's earlier step (section Results after extraction); the model said so before those runs (its [drawn] f0 moved from -1.387% to -0.731% at tt on the new view alone).
 - The model holds f0 at tt (0.14 point) and Q at ss_hot (22%), and misses f0 at ss_hot by 0.52 point and Q at tt, where it sits on the right side of zero. Its settling reads 1.7 to 2.2 times low at every corner, where it was within its x1.5 band on the first layout: with the coupling between the sides mostly gone, what the model has not got weighs more (tests/report/test_predictions.py lists each case with its figures).
