@@ -39,6 +39,11 @@ Cl2n out2n 0 {cout}
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 * KLU for the extracted netlist, as in the ring bench.
 .option klu
+* 1 aF from every node to ground. Without it, at these tolerances, the transient's Newton steps fail to
+* converge for some orders of the extracted netlist's cards, which change from one extraction of the same
+* layout to the next, and the deck does not end within its time limit; with it every order tried ran, and the
+* settle figures moved by at most 0.06% of themselves (resonator note, Benches).
+.option cshunt=1e-18
 
 .nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1d)=0 v(xdut.p1db)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.p2d)={vdd} v(xdut.p2db)=0
 * START-UP STATE: benches/corner_run.py puts in the state of the corner that signoff runs

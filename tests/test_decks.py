@@ -81,3 +81,36 @@ def test_garbled_or_missing_transients_fail():
         largest_steps("tran 25n 650n 0 1n 2n")
     with pytest.raises(ValueError, match="runs no transient"):
         largest_steps("* a deck with an operating point only\nop\n")
+
+
+# The settle deck's shunt capacitance from every node, at most 1 aF (resonator note, Benches).
+CSHUNT = re.compile(r"^\.option\b.*\bcshunt=(\S+)", re.IGNORECASE | re.MULTILINE)
+LARGEST_SHUNT = 1e-18
+
+
+def shunt(deck: str) -> float:
+    """The shunt capacitance that a deck's options give every node, in farads; none raises ValueError."""
+    found = CSHUNT.findall(deck)
+    if len(found) != 1:
+        raise ValueError(f"the deck names cshunt {len(found)} times")
+    value = float(found[0])
+    if value <= 0:
+        raise ValueError(f"cshunt of {value}")
+    return value
+
+
+def test_settle_deck_shunts_every_node_with_at_most_an_attofarad():
+    assert shunt((ROOT / "benches" / "settle.sp").read_text()) <= LARGEST_SHUNT
+
+
+def test_shunt_reads_the_option_and_refuses_a_missing_or_garbled_one():
+    assert shunt(".option klu\n.option cshunt=1e-18\n") == pytest.approx(1e-18)
+    assert shunt(".option cshunt=1.1e-18\n") > LARGEST_SHUNT
+    with pytest.raises(ValueError, match="0 times"):
+        shunt(".option klu\n")
+    with pytest.raises(ValueError, match="2 times"):
+        shunt(".option cshunt=1e-18\n.option cshunt=1e-19\n")
+    with pytest.raises(ValueError, match="cshunt of"):
+        shunt(".option cshunt=0\n")
+    with pytest.raises(ValueError):
+        shunt(".option cshunt=tiny\n")

@@ -217,6 +217,18 @@ The ring deck's largest time step, one-off runs at tt on the extracted resonator
 
 The settle deck runs at reltol = 1e-5, vntol = 10 nV and abstol = 10 fA, and writes its values with twelve digits. Its numerical floor was shown once in step 4b with the ideal-element stand-in tests/cases/ideal_resonator_cell.spice (gain-of-1e4 OTAs, 10 Ohm switches, phases from CLK): every clocked value equalled its held value to the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer, so the floor is below 1e-5 %. That run was made with the eight-period deck of step 4b and was not repeated with the two-period deck.
 
+The settle deck also gives every node 1 aF to ground (`.option cshunt=1e-18`). signoff's extraction of one layout is not the same from one run to the next: the five extractions of this layout made on this machine on one day have 11,857 to 11,861 resistors and 4,398 or 4,402 capacitors, and two of them compared card by card differ in the resistor networks of OTA 2's XP and YN nets and in the order of the cards. At the deck's tolerances the transient then depended on the order of the cards: in `.ci/run` on a clean clone of a61d9b3 on six cores the settle runs did not end within 30 minutes at any corner, and on another clone, pinned to two cores, they ended. One-off runs at tt in copies of the run folders (`ngspice -b`, the first 20 ns of the first transient, tt):
+
+| Netlist | Without cshunt | With 1 aF |
+|---|---|---|
+| extraction of the signoff run of d8f41ba, as written | 15.7 s | 14.3 s |
+| the same, resistor cards in reverse order | not ended in 120 s (990 Newton iterations for the first 0.5 ns, against 41) | 10.5 s |
+| extraction of the six-core CI run | not ended in 240 s | 12.3 s |
+
+- A stricter pivot (`.option pivrel=0.5`) also let every order run, but a whole settle run then took 802 s to 1,102 s of CPU. 1 TOhm from every node let the first 0.5 ns run, but would discharge the floating plates. Looser tolerances (reltol 1e-4, or the default vntol and abstol), `method=gear`, `itl4=100`, gmin of 1e-10 or 1e-15 and the Sparse solver did not let the reversed cards run.
+- Whole settle runs at tt with 1 aF: integrator 1 0.72899% and integrator 2 0.41053% on the reversed cards of the d8f41ba extraction, against 0.72855% and 0.41039% without it as written (the signoff run), and 0.72897% and 0.41153% on the six-core extraction, against 0.72862% and 0.41141% there with the stricter pivot. So 1 aF moves the figures by at most 0.06% of themselves, and a change of extraction by 0.3%. The runs took 392 s to 403 s of CPU.
+- The ring and supply decks run at reltol 1e-4 and the default vntol and abstol, and did not stall on any extraction seen; they keep no shunt.
+
 ### Start-up state
 
 Every bench holds, with .ic during the operating point, the 29 nodes that the resonator leaves floating or that carry its state: both sides of OUT1 and OUT2, the virtual grounds, the top and driven plates, the common-mode sense and refresh plates, CM1, CM2 and VCMI. ngspice releases them at t = 0, in the p2 where every bench begins, and the clock generator starts from its own operating point with CLK low. Without the outputs held, the operating point left them where the open-loop OTA puts them (0.04 V at tt), and the eight periods of start-up of step 5 ended with a ring of 100 mV to 200 mV differential on both outputs, on which the kick and the settle step rode (design review R5b-2).
@@ -323,6 +335,8 @@ Step 5b-3 (the shielded layout) on this machine, whose cores ran the same extrac
 | `.ci/run`, clean clone of 9c0f1f9, alone on the machine | eight, unpinned | red: the three settle runs passed the 20-minute time limit, so the met rows settle1_transfer and settle2_transfer gave no value (SIGNOFF FAIL); stopped in the faults check | virtual environment 17, views 15 (15), guard 1 (0), tables 29 (193), size 33 (42), unit tests 188 (226) |
 | the CI service on 9c0f1f9 | its own | red after 3,076 s: the settle runs at all three corners passed the 20-minute time limit (SIGNOFF FAIL) | signoff 2,766 s, 8,958 CPU s; faults 1,001 s |
 | `.ci/run`, clean clone of 7d8ef81 (settle limit 30 minutes, supply 15), alone on the machine | eight, unpinned | green, SIGNOFF OPEN, 2,466 s, 190.5 CPU minutes | virtual environment 23, views 19 (18), guard 1 (0), tables 36 (229), size 36 (46), unit tests 218 (258), signoff 2,123 (10,838; spec 1,164, faults 958), report tests 10 (13); a ring run 189 s to 232 s, a settle run 485 s to 529 s, a supply run 263 s to 271 s |
+| `.ci/run`, clean clone of a61d9b3 (ring deck with its 0.5 ns step), empty HOME | two (`taskset -c 0,1`), with the run below on the other six | green, SIGNOFF OPEN, 5,499 s (91.6 min), 161.0 CPU minutes | virtual environment 17, views 14 (14), guard 0 (0), tables 96 (185), size 35 (37), unit tests 203 (211), signoff 5,127 (9,187; spec 3,392, faults 1,734), report tests 7 (8); a ring run 161 s to 212 s, a settle run 437 s to 471 s, a supply run 201 s to 235 s |
+| `.ci/run`, clean clone of a61d9b3, empty HOME, at the same time | six (`taskset -c 2-7`) | red after 3,847 s: the settle runs did not end within 30 minutes at any corner, so the met rows settle1_transfer and settle2_transfer gave no value (SIGNOFF FAIL); its extraction put the cards in an order on which the settle deck stalls (section Benches) | virtual environment 17, views 15 (15), guard 1 (0), tables 38 (194), size 31 (40), unit tests 207 (241), signoff 3,538 (8,107) |
 
 Run alone, the same settle deck took 484 s. The budget of 120 CPU minutes is not met on this machine today: the run of ed06bc4 took 176.8 CPU minutes, 168.7 of them in signoff. With the first layout's netlist a ring period cost as much the same day, so the layout did not move the budget. The CI service slowed as well: it passed commit e6f5da0 of step 5b-2 in 1,829 s, and on 9c0f1f9 its settle runs took more than 20 minutes, at least 2.4 times the 495 s of this machine.
 
