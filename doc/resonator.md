@@ -217,7 +217,7 @@ The ring deck's largest time step, one-off runs at tt on the extracted resonator
 
 The settle deck runs at reltol = 1e-5, vntol = 10 nV and abstol = 10 fA, and writes its values with twelve digits. Its numerical floor was shown once in step 4b with the ideal-element stand-in tests/cases/ideal_resonator_cell.spice (gain-of-1e4 OTAs, 10 Ohm switches, phases from CLK): every clocked value equalled its held value to the seven digits that ngspice's measure keeps, 2e-8 V on a 450 mV transfer, so the floor is below 1e-5 %. That run was made with the eight-period deck of step 4b and was not repeated with the two-period deck.
 
-The settle deck also gives every node 1 aF to ground (`.option cshunt=1e-18`). signoff's extraction of one layout is not the same from one run to the next: the five extractions of this layout made on this machine on one day have 11,857 to 11,861 resistors and 4,398 or 4,402 capacitors, and two of them compared card by card differ in the resistor networks of OTA 2's XP and YN nets and in the order of the cards. At the deck's tolerances the transient then depended on the order of the cards: in `.ci/run` on a clean clone of a61d9b3 on six cores the settle runs did not end within 30 minutes at any corner, and on another clone, pinned to two cores, they ended. One-off runs at tt in copies of the run folders (`ngspice -b`, the first 20 ns of the first transient, tt):
+The settle deck also gives every node 1 aF to ground (`.option cshunt=1e-18`). signoff's extraction of one layout is not the same from one run to the next: the five extractions of this layout made on this machine on one day have 11,857 to 11,861 resistors and 4,398 or 4,402 capacitors, and two of them compared card by card differ in the resistor networks of OTA 2's XP and YN nets and in the order of the cards. At the deck's tolerances the transient then depended on the order of the cards: in `.ci/run` on a clean clone of a61d9b3 on six cores the settle runs did not end within 30 minutes at any corner, and on another clone, pinned to two cores, they ended. One-off runs at tt in copies of the run folders (`ngspice -b`, the first 20 ns of the first transient; transient CPU s):
 
 | Netlist | Without cshunt | With 1 aF |
 |---|---|---|
